@@ -1,0 +1,98 @@
+Hilt-Ramp calibration: searches from code -15 and from code +15, each followed by a shorted conversion
+.param period=1u ibias=250n vrst=0.65
+.include $ROOT/benches/harness/stage.inc
+.include $ROOT/benches/harness/cosim.inc
+.csparam period={period}
+.option method=gear reltol=1e-4
+
+Vvin vin 0 0
+
+* code -15 loaded in conversion 1, search started in conversion 2
+* code +15 loaded in conversion 8, search started in conversion 9
+Vrst_n rst_n_src 0 pwl(0 {vdd} 5n {vdd} 6n 0 500n 0 501n {vdd})
+Vtrim_load trim_load_src 0 pwl(0 0 0.6u 0 0.601u {vdd} 0.99u {vdd} 0.991u 0
++ 7.1u 0 7.101u {vdd} 7.99u {vdd} 7.991u 0)
+Vstart start_src 0 pwl(0 0 1.1u 0 1.101u {vdd} 1.5u {vdd} 1.501u 0
++ 8.1u 0 8.101u {vdd} 8.5u {vdd} 8.501u 0)
+* trim_in is -15 (10001) until 5 us, then +15 (01111)
+Vtrim4 trim4_src 0 pwl(0 {vdd} 5u {vdd} 5.001u 0)
+Vtrim3 trim3_src 0 pwl(0 0 5u 0 5.001u {vdd})
+Vtrim2 trim2_src 0 pwl(0 0 5u 0 5.001u {vdd})
+Vtrim1 trim1_src 0 pwl(0 0 5u 0 5.001u {vdd})
+Vtrim0 trim0_src 0 {vdd}
+
+.control
+set num_threads=1
+save outp outn sarp sarn done off_a3 off_a2 off_a1 off_a0 off_b3 off_b2 off_b1 off_b0
+tran 0.2n 15u
+let held_p = v(outp) - v(sarp)
+let held_n = v(outn) - v(sarn)
+let vth = 0.6
+
+* search from -15
+meas tran done_a when v(done)=0.6 rise=1
+meas tran a3 find v(off_a3) at=6.99u
+meas tran a2 find v(off_a2) at=6.99u
+meas tran a1 find v(off_a1) at=6.99u
+meas tran a0 find v(off_a0) at=6.99u
+meas tran b3 find v(off_b3) at=6.99u
+meas tran b2 find v(off_b2) at=6.99u
+meas tran b1 find v(off_b1) at=6.99u
+meas tran b0 find v(off_b0) at=6.99u
+let code_a = 8*(b3 gt vth) + 4*(b2 gt vth) + 2*(b1 gt vth) + (b0 gt vth)
+let code_a = code_a - 8*(a3 gt vth) - 4*(a2 gt vth) - 2*(a1 gt vth) - (a0 gt vth)
+meas tran hp_a find held_p at=7.904u
+meas tran hn_a find held_n at=7.904u
+
+* search from +15
+meas tran done_b when v(done)=0.6 rise=2
+meas tran a3 find v(off_a3) at=13.99u
+meas tran a2 find v(off_a2) at=13.99u
+meas tran a1 find v(off_a1) at=13.99u
+meas tran a0 find v(off_a0) at=13.99u
+meas tran b3 find v(off_b3) at=13.99u
+meas tran b2 find v(off_b2) at=13.99u
+meas tran b1 find v(off_b1) at=13.99u
+meas tran b0 find v(off_b0) at=13.99u
+let code_b = 8*(b3 gt vth) + 4*(b2 gt vth) + 2*(b1 gt vth) + (b0 gt vth)
+let code_b = code_b - 8*(a3 gt vth) - 4*(a2 gt vth) - 2*(a1 gt vth) - (a0 gt vth)
+meas tran hp_b find held_p at=14.904u
+meas tran hn_b find held_n at=14.904u
+
+* cycles from the start request to done
+let cycles_a = floor((done_a - 1.1u) / period + 0.999)
+let cycles_b = floor((done_b - 8.1u) / period + 0.999)
+let offset_a_mv = 1000 * (hp_a - hn_a) / 4
+let offset_b_mv = 1000 * (hp_b - hn_b) / 4
+let cycles = cycles_a
+if cycles_b > cycles_a
+  let cycles = cycles_b
+end
+
+* A search that does not settle to the same code with a trimmed offset has not
+* settled, whatever its length, so it is reported as 99 cycles.
+let settled = 1
+if abs(code_a - code_b) > 1
+  let settled = 0
+end
+if abs(offset_a_mv) > 2.5
+  let settled = 0
+end
+if abs(offset_b_mv) > 2.5
+  let settled = 0
+end
+if settled < 0.5
+  let cycles = 99
+end
+echo "code_from_low = $&code_a"
+echo "code_from_high = $&code_b"
+echo "cycles_from_low = $&cycles_a"
+echo "cycles_from_high = $&cycles_b"
+echo "offset_from_low_mv = $&offset_a_mv"
+echo "offset_from_high_mv = $&offset_b_mv"
+echo "settled = $&settled"
+echo "cycles = $&cycles"
+echo "conversions = 15"
+shell sh $ROOT/benches/harness/cputime.sh
+.endc
+.end

@@ -1,0 +1,104 @@
+Hilt-Ramp noise estimate from .noise and kT/C
+.param vrst=0.65
+.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.option method=gear reltol=1e-4
+
+Vdd vdd 0 {vdd}
+Vcm cm 0 0.6
+Vcol colsrc 0 {vrst}
+Vhigh high 0 {vdd}
+Vlow low 0 0
+Vbias_src bias_top 0 {vdd}
+
+* The detector is held in its reset with the tail on (ph_p high), the state it has
+* through the ramp until the trip, so its operating point is the crossing's.
+
+* virtual-ground capacitance: the array's copy with the top plates open, every
+* bottom plate and output held, and the detector's pair on xp and xn
+Xcx_sampler colsrc cm xp_cx xn_cx cm cm low high low high low high low vdd 0 cds_sampler
+Xcx_zcd xp_cx xn_cx vbn_cx high low low low low low low low low low low low trip_cx tripb_cx vdd 0 zcd
+Xcx_ramp ibias_cx out_cx1 out_cx2 high low low vbn_cx vdd 0 ramp_source
+Icx_bias bias_top ibias_cx 250n
+Rcx_p xp_cx cm 1T noisy=0
+Rcx_n xn_cx cm 1T noisy=0
+Icx_p 0 xp_cx dc 0 ac 1
+Icx_n xn_cx 0 dc 0 ac 1
+
+* one unit capacitor of the array, for C1 and C2 at this corner
+Xunit unit 0 cap_cmim w=7.07u l=7.07u
+Vunit unit_src 0 dc 0 ac 1
+Runit unit_src unit 1 noisy=0
+
+* preamplifier noise, referred to xp - xn
+Xpre_zcd xp_pre cm vbn_pre high low low low low low low low low low low low trip_pre tripb_pre vdd 0 zcd
+Xpre_ramp ibias_pre out_pre1 out_pre2 high low low vbn_pre vdd 0 ramp_source
+Ipre_bias bias_top ibias_pre 250n
+Vxp xp_pre 0 dc 0.6 ac 1
+
+* ramp sources running into a held output, for their current noise
+Xsrc_ramp ibias_src outp_src outn_src low high low vbn_src vdd 0 ramp_source
+Isrc_bias bias_top ibias_src 250n
+Rsrc_p outp_src cm 1k noisy=0
+Rsrc_n outn_src cm 1k noisy=0
+
+* detector delay from two ramps of xp - xn, at the stage's rate and at half of it
+Xtd1_zcd xp_1 xn_1 vbn_td ph_p ph_t low low low low low low low low low low trip_1 tripb_1 vdd 0 zcd
+Xtd2_zcd xp_2 xn_2 vbn_td ph_p ph_t low low low low low low low low low low trip_2 tripb_2 vdd 0 zcd
+Xtd_ramp ibias_td out_td1 out_td2 high low low vbn_td vdd 0 ramp_source
+Itd_bias bias_top ibias_td 250n
+Vph_p ph_p_src 0 pwl(0 {vdd} 100n {vdd} 100.1n 0)
+Vph_t ph_t_src 0 pwl(0 0 100n 0 100.1n {vdd})
+Xbuf_p ph_p ph_p_src vdd 0 sg13g2_buf_1
+Xbuf_t ph_t ph_t_src vdd 0 sg13g2_buf_1
+Vd1p xp_1 0 pwl(0 0.5 100n 0.5 400n 0.675)
+Vd1n xn_1 0 pwl(0 0.7 100n 0.7 400n 0.525)
+Vd2p xp_2 0 pwl(0 0.55 100n 0.55 400n 0.6375)
+Vd2n xn_2 0 pwl(0 0.65 100n 0.65 400n 0.5625)
+
+.control
+set num_threads=1
+save trip_1 trip_2
+tran 0.05n 400n
+meas tran trip_1_at when v(trip_1)=0.6 rise=1 td=100n
+meas tran trip_2_at when v(trip_2)=0.6 rise=1 td=100n
+* zero crossings: 100 ns + 200 mV / (350 mV / 300 ns) and the same at half the rate
+let cross_1 = 100n + 0.2 / (0.35 / 300n)
+let cross_2 = 100n + 0.1 / (0.175 / 300n)
+let rate_1 = 0.35 / 300n
+let rate_2 = 0.175 / 300n
+let late_1 = trip_1_at - cross_1
+let late_2 = trip_2_at - cross_2
+* late = delay - centre / rate, solved for the delay
+let td = (late_1 * rate_1 - late_2 * rate_2) / (rate_1 - rate_2)
+let td_ns = 1e9 * td
+echo "td_ns = $&td_ns"
+
+op
+ac lin 1 1meg 1meg
+let cx_f = 1 / (2 * pi * 1e6 * mag(v(xp_cx)))
+let unit_f = 1 / (2 * pi * 1e6 * mag(v(unit) / (v(unit_src) - v(unit))))
+let cx_ff = 1e15 * cx_f[0]
+let unit_ff = 1e15 * unit_f[0]
+echo "cx_ff = $&cx_ff"
+echo "unit_ff = $&unit_ff"
+
+let fstop = 1 / (2 * td)
+noise v(xpre_zcd.preamp) vxp dec 20 1e3 $&fstop
+setplot noise2
+let preamp_in_uv = 1e6 * inoise_total
+let fstop_mhz = 1e-6 * fstop
+echo "fstop_mhz = $&fstop_mhz"
+echo "preamp_in_uv = $&preamp_in_uv"
+
+noise v(outp_src) vlow lin 1 1e6 1e6
+setplot noise3
+let si_p = (onoise_spectrum[0] / 1000)^2
+noise v(outn_src) vlow lin 1 1e6 1e6
+setplot noise5
+let si_n = (onoise_spectrum[0] / 1000)^2
+echo "si_p = $&si_p"
+echo "si_n = $&si_n"
+echo "conversions = 0"
+shell sh $ROOT/benches/harness/cputime.sh
+.endc
+.end

@@ -1,0 +1,41 @@
+Hilt-Ramp offset: one conversion at code 0, calibration from code 0, one trimmed conversion
+.param period=1u ibias=250n vrst=0.65
+.include $ROOT/benches/harness/stage.inc
+.include $ROOT/benches/harness/cosim.inc
+.csparam period={period}
+.option method=gear reltol=1e-4
+
+* input shorted at the pixel, every conversion
+Vvin vin 0 0
+
+* logic: reset, then a search started in the second conversion
+Vrst_n rst_n_src 0 pwl(0 {vdd} 5n {vdd} 6n 0 500n 0 501n {vdd})
+Vstart start_src 0 pwl(0 0 1.1u 0 1.101u {vdd} 1.5u {vdd} 1.501u 0)
+Vtrim_load trim_load_src 0 0
+Vtrim4 trim4_src 0 0
+Vtrim3 trim3_src 0 0
+Vtrim2 trim2_src 0 0
+Vtrim1 trim1_src 0 0
+Vtrim0 trim0_src 0 0
+
+.control
+set num_threads=1
+save outp outn sarp sarn done
+tran 0.2n 8u
+let held_p = v(outp) - v(sarp)
+let held_n = v(outn) - v(sarn)
+meas tran hp0 find held_p at=0.904u
+meas tran hn0 find held_n at=0.904u
+meas tran hp7 find held_p at=7.904u
+meas tran hn7 find held_n at=7.904u
+meas tran done_at when v(done)=0.6 rise=1
+let done_us = 1e6 * done_at
+let untrimmed_mv = 1000 * (hp0 - hn0) / 4
+let offset_mv = 1000 * (hp7 - hn7) / 4
+echo "done_us = $&done_us"
+echo "untrimmed_mv = $&untrimmed_mv"
+echo "offset_mv = $&offset_mv"
+echo "conversions = 8"
+shell sh $ROOT/benches/harness/cputime.sh
+.endc
+.end

@@ -1,0 +1,158 @@
+* CDS sampler: bottom-plate sampled C1 = 4 Cu, C2 = 1 Cu on each side
+.subckt cds_sampler col vcmi xp xn outp outn cal ph_z ph_r ph_rd ph_s ph_sd ph_t vdd vss
+
+* C1p, four units, top plate on xp
+XC1p1 xp bp cap_cmim w=7.07u l=7.07u
+XC1p2 xp bp cap_cmim w=7.07u l=7.07u
+XC1p3 xp bp cap_cmim w=7.07u l=7.07u
+XC1p4 xp bp cap_cmim w=7.07u l=7.07u
+
+* C1n, four units
+XC1n1 xn bn cap_cmim w=7.07u l=7.07u
+XC1n2 xn bn cap_cmim w=7.07u l=7.07u
+XC1n3 xn bn cap_cmim w=7.07u l=7.07u
+XC1n4 xn bn cap_cmim w=7.07u l=7.07u
+
+* C2p, C2n
+XC2p xp outp cap_cmim w=7.07u l=7.07u
+XC2n xn outn cap_cmim w=7.07u l=7.07u
+
+* estimated plate loads, 2% of each MIM bottom plate
+Cplate_bp bp vss 6f
+Cplate_bn bn vss 6f
+Cplate_outp outp vss 1.5f
+Cplate_outn outn vss 1.5f
+
+* estimated wire loads
+Cwire_xp xp vss 1f
+Cwire_xn xn vss 1f
+Cwire_bp bp vss 1f
+Cwire_bn bn vss 1f
+Cwire_outp outp vss 1f
+Cwire_outn outn vss 1f
+Cwire_col col vss 1f
+Cwire_vcmi vcmi vss 1f
+
+* top-plate switches
+* under 30 kOhm at vcmi at ss_cold, small fixed injection
+XMtop_pn xp r vcmi vss sg13_lv_nmos w=1u l=0.13u ng=1
+XMtop_pp xp r_b vcmi vdd sg13_lv_pmos w=2u l=0.13u ng=1
+XMtop_nn xn s vcmi vss sg13_lv_nmos w=1u l=0.13u ng=1
+XMtop_np xn s_b vcmi vdd sg13_lv_pmos w=2u l=0.13u ng=1
+
+* bottom-plate switches to col
+* under 20 kOhm over 0.35 to 0.95 V at ss_cold
+XMbot_pn bp rd_col col vss sg13_lv_nmos w=4u l=0.13u ng=2
+XMbot_pp bp rd_col_b col vdd sg13_lv_pmos w=8u l=0.13u ng=4
+XMbot_nn bn sd_col col vss sg13_lv_nmos w=4u l=0.13u ng=2
+XMbot_np bn sd_col_b col vdd sg13_lv_pmos w=8u l=0.13u ng=4
+
+* calibration short to vcmi
+* only ever sees vcmi, so half the col switch
+XMcal_pn bp rd_cm vcmi vss sg13_lv_nmos w=1u l=0.13u ng=1
+XMcal_pp bp rd_cm_b vcmi vdd sg13_lv_pmos w=2u l=0.13u ng=1
+XMcal_nn bn sd_cm vcmi vss sg13_lv_nmos w=1u l=0.13u ng=1
+XMcal_np bn sd_cm_b vcmi vdd sg13_lv_pmos w=2u l=0.13u ng=1
+
+* joining switch
+* The gate is bootstrapped to bp + vdd because the joined plates sit anywhere from
+* 0.35 to 0.95 V, where a plain transmission gate at ss_cold is tens of kOhm. The
+* ramp current through it (C1/2 times 1.2 mV/ns) would then give a col-dependent offset.
+* under 200 Ohm at ss_cold, 0.15 mV output offset
+XMjoin bp boot_gate bn vss sg13_lv_nmos w=10u l=0.13u ng=4
+
+* bootstrap
+* about 6 times the gate load, so boot_gate - bp reaches 0.94 V at ss_cold
+XCboot boot_top boot_bot cap_cmim w=10u l=10u
+* estimated plate load
+Cplate_boot boot_bot vss 3f
+XMboot_dis boot_bot join_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+* n-wells on boot_top, which never falls below vdd
+XMboot_chg boot_top boot_gate vdd boot_top sg13_lv_pmos w=1u l=0.13u ng=1
+XMboot_top boot_gate boot_ctl boot_top boot_top sg13_lv_pmos w=1u l=0.13u ng=1
+XMboot_bot boot_bot boot_gate bp vss sg13_lv_nmos w=1u l=0.13u ng=1
+* cascodes keep boot_gate and boot_ctl, up to about 1.9 V, off the pull-down drains
+XMboot_off boot_gate vdd boot_off_m vss sg13_lv_nmos w=1u l=0.13u ng=1
+XMboot_offd boot_off_m join_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+XMboot_ctl boot_ctl vdd boot_ctl_m vss sg13_lv_nmos w=1u l=0.13u ng=1
+XMboot_ctld boot_ctl_m join vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+* weak, so that the pull-down wins at the start of join
+XMboot_ctlu boot_ctl boot_gate boot_top boot_top sg13_lv_pmos w=0.3u l=0.13u ng=1
+
+* output reset to vcmi
+* outp - outn under 10 uV by the strobe at ss_cold, with the 250 fF SAR load
+XMz_pn outp z vcmi vss sg13_lv_nmos w=8u l=0.13u ng=4
+XMz_pp outp z_b vcmi vdd sg13_lv_pmos w=16u l=0.13u ng=8
+XMz_nn outn z vcmi vss sg13_lv_nmos w=8u l=0.13u ng=4
+XMz_np outn z_b vcmi vdd sg13_lv_pmos w=16u l=0.13u ng=8
+
+* phase buffers
+XMr1n r_b ph_r vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMr1p r_b ph_r vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XMr2n r r_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMr2p r r_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XMs1n s_b ph_s vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMs1p s_b ph_s vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XMs2n s s_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMs2p s s_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XMz1n z_b ph_z vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+XMz1p z_b ph_z vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+XMz2n z z_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+XMz2p z z_b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+
+* cal gating of the bottom-plate phases
+XMcaln cal_b cal vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMcalp cal_b cal vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XMrdn rd_b ph_rd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMrdp rd_b ph_rd vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XMsdn sd_b ph_sd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMsdp sd_b ph_sd vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+
+* rd_col = ph_rd and not cal
+XMrc1n rd_col rd_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMrc2n rd_col cal vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMrc1p rd_col_m rd_b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+XMrc2p rd_col cal rd_col_m vdd sg13_lv_pmos w=2u l=0.13u ng=1
+XMrc3n rd_col_b rd_col vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMrc3p rd_col_b rd_col vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+
+* rd_cm = ph_rd and cal
+XMrm1n rd_cm rd_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMrm2n rd_cm cal_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMrm1p rd_cm_m rd_b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+XMrm2p rd_cm cal_b rd_cm_m vdd sg13_lv_pmos w=2u l=0.13u ng=1
+XMrm3n rd_cm_b rd_cm vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMrm3p rd_cm_b rd_cm vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+
+* sd_col = ph_sd and not cal
+XMsc1n sd_col sd_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMsc2n sd_col cal vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMsc1p sd_col_m sd_b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+XMsc2p sd_col cal sd_col_m vdd sg13_lv_pmos w=2u l=0.13u ng=1
+XMsc3n sd_col_b sd_col vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMsc3p sd_col_b sd_col vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+
+* sd_cm = ph_sd and cal
+XMsm1n sd_cm sd_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMsm2n sd_cm cal_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMsm1p sd_cm_m sd_b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+XMsm2p sd_cm cal_b sd_cm_m vdd sg13_lv_pmos w=2u l=0.13u ng=1
+XMsm3n sd_cm_b sd_cm vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMsm3p sd_cm_b sd_cm vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+
+* join = ph_t or (neither ph_z nor ph_sd)
+* The plates are joined from the end of ph_sd, not only in ph_t. Both top plates are
+* locked by then, and left floating apart through ph_p they would take bn above vdd
+* and xp down to 0.2 V.
+XMj1n idle ph_z vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMj2n idle ph_sd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMj1p idle_m ph_z vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+XMj2p idle ph_sd idle_m vdd sg13_lv_pmos w=2u l=0.13u ng=1
+XMj3n join_b ph_t vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMj4n join_b idle vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMj3p join_m ph_t vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+XMj4p join_b idle join_m vdd sg13_lv_pmos w=2u l=0.13u ng=1
+XMj5n join join_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+XMj5p join join_b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+
+.ends cds_sampler

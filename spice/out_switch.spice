@@ -1,0 +1,59 @@
+* output sampling switch with delayed opening
+.subckt out_switch sarp sarn vcmo ph_p trip vdd vss
+
+* estimated wire loads
+Cwire_sarp sarp vss 1f
+Cwire_sarn sarn vss 1f
+Cwire_vcmo vcmo vss 1f
+
+* hold switches to vcmo
+* carry only the common-mode current, open first
+XMhold_pn sarp main vcmo vss sg13_lv_nmos w=1u l=0.13u ng=1
+XMhold_pp sarp main_b vcmo vdd sg13_lv_pmos w=4u l=0.13u ng=2
+XMhold_nn sarn main vcmo vss sg13_lv_nmos w=1u l=0.13u ng=1
+XMhold_np sarn main_b vcmo vdd sg13_lv_pmos w=4u l=0.13u ng=2
+
+* joining switch
+* It opens last, so whatever the hold switches inject is shared before sarp and sarn float.
+* Two mirrored halves give sarp and sarn the same diffusion, because one even-finger
+* device puts more of it on its source side.
+* PMOS carries it at ss_cold: 1.6 mV drop, 0.4 ns into 250 fF
+XMjoin_n1 sarp join sarn vss sg13_lv_nmos w=4u l=0.13u ng=2
+XMjoin_n2 sarn join sarp vss sg13_lv_nmos w=4u l=0.13u ng=2
+XMjoin_p1 sarp join_b sarn vdd sg13_lv_pmos w=8u l=0.13u ng=4
+XMjoin_p2 sarn join_b sarp vdd sg13_lv_pmos w=8u l=0.13u ng=4
+
+* trip delay
+* Only the rising trip is slowed, by the long pull-down into 75 fF. It gives 4.7 to 6.9 ns
+* over the corners, more than 15 time constants of the switch.
+XMd1p slow trip vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XMd1n slow trip vss vss sg13_lv_nmos w=0.3u l=4u ng=1
+XCdelay slow vss cap_cmim w=7.07u l=7.07u
+XMd2n trip_d slow vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMd2p trip_d slow vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XMd3n keep trip_d vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMd3p keep trip_d vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+
+* main = ph_p or keep
+XMm1n main_b ph_p vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMm2n main_b keep vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMm1p main_m ph_p vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+XMm2p main_b keep main_m vdd sg13_lv_pmos w=2u l=0.13u ng=1
+XMm3n main main_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMm3p main main_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+
+* join lags main by two slow inverters, about 0.9 ns
+XMk1n keep_b keep vss vss sg13_lv_nmos w=0.3u l=1u ng=1
+XMk1p keep_b keep vdd vdd sg13_lv_pmos w=0.6u l=1u ng=1
+XMk2n keep_late keep_b vss vss sg13_lv_nmos w=0.3u l=1u ng=1
+XMk2p keep_late keep_b vdd vdd sg13_lv_pmos w=0.6u l=1u ng=1
+
+* join = ph_p or keep_late
+XMj1n join_b ph_p vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMj2n join_b keep_late vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMj1p join_m ph_p vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+XMj2p join_b keep_late join_m vdd sg13_lv_pmos w=2u l=0.13u ng=1
+XMj3n join join_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMj3p join join_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+
+.ends out_switch

@@ -1,0 +1,126 @@
+* Hilt-Ramp ramp sources, P up on outp and N down on outn
+.subckt ramp_source ibias outp outn ph_p ph_t trip vbn vdd vss
+
+* N cascode bias, ibias sets vcasn on its own pin
+* long and narrow so the N bottoms sit near 0.2 V
+XMcasn_diode ibias ibias vss vss sg13_lv_nmos w=0.6u l=24u ng=2
+XMcasp_feed vcasp ibias vss vss sg13_lv_nmos w=0.3u l=24u ng=1
+XMpref_feed vgp ibias vss vss sg13_lv_nmos w=0.3u l=24u ng=1
+
+* P cascode bias
+* P bottoms near 0.15 V below vdd
+XMcasp_diode vcasp vcasp vdd vdd sg13_lv_pmos w=0.3u l=6u ng=1
+
+* P reference, 125 nA
+XMpref pref vgp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
+XMpref_cas vgp vcasp pref vdd sg13_lv_pmos w=1u l=1u ng=1
+
+* N reference, fed by one P unit
+XMnfeed nfeed vgp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
+XMnfeed_cas vgn vcasp nfeed vdd sg13_lv_pmos w=1u l=1u ng=1
+XMnref_cas vgn ibias nref vss sg13_lv_nmos w=2u l=1u ng=1
+* strong inversion keeps vgn above the cascode knee at ff_hot
+XMnref nref vgn vss vss sg13_lv_nmos w=0.5u l=8u ng=1
+
+* vbn diode, 250 nA from two P units
+XMvbn_feed vbn_feed vgp vdd vdd sg13_lv_pmos w=2u l=4u ng=2
+XMvbn_feed_cas vbn vcasp vbn_feed vdd sg13_lv_pmos w=2u l=1u ng=2
+XMvbn vbn vbn vss vss sg13_lv_nmos w=2u l=1u ng=1
+
+* bias decoupling
+XCvgn vgn vss cap_cmim w=10u l=10u
+XCvgp vgp vdd cap_cmim w=10u l=10u
+XCcasn ibias vss cap_cmim w=10u l=10u
+XCcasp vcasp vdd cap_cmim w=10u l=10u
+* the zcd tail switches on vbn
+XCvbn vbn vss cap_cmim w=10u l=10u
+
+* run while ph_t is high and trip is low
+XMtrip_n trip_b trip vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMtrip_p trip_b trip vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+XMrun_n1 run_b ph_t run_mid vss sg13_lv_nmos w=0.6u l=0.13u ng=1
+XMrun_n2 run_mid trip_b vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
+XMrun_p1 run_b ph_t vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+XMrun_p2 run_b trip_b vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+XMrun_n run run_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMrun_p run run_b vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+
+* Refresh and dump during ph_p, and also while ph_t and trip are both low.
+* The second term covers power-up, where it gives the held gates a DC path so the operating point converges.
+XMidle_n1 idle ph_t vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMidle_n2 idle trip vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMidle_p1 idle_mid ph_t vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
+XMidle_p2 idle trip idle_mid vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
+XMrefresh_n1 refresh_b ph_p vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMrefresh_n2 refresh_b idle vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMrefresh_p1 refresh_mid ph_p vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
+XMrefresh_p2 refresh_b idle refresh_mid vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
+XMrefresh_n refresh refresh_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMrefresh_p refresh refresh_b vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+
+* precharge drive
+XMpre_bn pre_b ph_p vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMpre_bp pre_b ph_p vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+XMpre_n pre pre_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMpre_p pre pre_b vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+
+* Sampled bottom gates. The bottoms swing between saturation and triode at every start and stop,
+* and their channel charge would kick vgn and vgp for hundreds of ns. The gates are held on their own
+* caps instead and only joined to the mirror in steady state during ph_p.
+XMhold_n hold_n refresh vgn vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+* half-size dummies cancel switch injection
+XMhold_n_dummy hold_n refresh_b hold_n vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+XMhold_p hold_p refresh_b vgp vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+XMhold_p_dummy hold_p refresh hold_p vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+XChold_n hold_n vss cap_cmim w=10u l=10u
+XChold_p hold_p vdd cap_cmim w=10u l=10u
+
+* N source, 10 units steered to outn or to vdd
+* strong inversion, matches the N reference unit
+XMn_bottom steer_n hold_n vss vss sg13_lv_nmos w=5u l=8u ng=10
+XMn_switch_out cas_n run steer_n vss sg13_lv_nmos w=1u l=0.13u ng=1
+XMn_switch_dump dump_n refresh steer_n vss sg13_lv_nmos w=1u l=0.13u ng=1
+* short cascode keeps the channel charge at each start under 1 fC
+XMn_cas_out outn ibias cas_n vss sg13_lv_nmos w=20u l=1u ng=10
+XMn_cas_dump vdd ibias dump_n vss sg13_lv_nmos w=20u l=1u ng=10
+XMn_park_out cas_n run vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+XMn_park_dump dump_n refresh vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+
+* P source, 10 units steered to outp or to vss
+XMp_bottom steer_p hold_p vdd vdd sg13_lv_pmos w=10u l=4u ng=10
+XMp_switch_out cas_p run_b steer_p vdd sg13_lv_pmos w=2u l=0.13u ng=1
+XMp_switch_dump dump_p refresh_b steer_p vdd sg13_lv_pmos w=2u l=0.13u ng=1
+XMp_cas_out outp vcasp cas_p vdd sg13_lv_pmos w=10u l=1u ng=10
+XMp_cas_dump vss vcasp dump_p vdd sg13_lv_pmos w=10u l=1u ng=10
+XMp_park_out cas_p run_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMp_park_dump dump_p refresh_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+
+* Drain dummies. Their far terminal goes to the opposite rail so they stay hard off at ff_hot.
+XMn_dummy outp vss vdd vss sg13_lv_nmos w=20u l=1u ng=10
+XMp_dummy outn vdd vss vdd sg13_lv_pmos w=10u l=1u ng=10
+
+* precharge, stacked against leakage, with mirrored dummies
+XMpre_outp outp pre pre_mid_n vss sg13_lv_nmos w=1u l=0.3u ng=1
+XMpre_outp2 pre_mid_n pre vss vss sg13_lv_nmos w=1u l=0.3u ng=1
+XMpre_outn outn pre_b pre_mid_p vdd sg13_lv_pmos w=2u l=0.3u ng=1
+XMpre_outn2 pre_mid_p pre_b vdd vdd sg13_lv_pmos w=2u l=0.3u ng=1
+XMpre_dummy_p outp vdd vss vdd sg13_lv_pmos w=2u l=0.3u ng=1
+XMpre_dummy_n outn vss vdd vss sg13_lv_nmos w=1u l=0.3u ng=1
+
+* Wire loads. Every MIM bottom plate sits on a rail, so no plate load is added.
+Cw_outp outp vss 2f
+Cw_outn outn vss 2f
+Cw_steer_n steer_n vss 1f
+Cw_steer_p steer_p vss 1f
+Cw_cas_n cas_n vss 1f
+Cw_dump_n dump_n vss 1f
+Cw_cas_p cas_p vss 1f
+Cw_dump_p dump_p vss 1f
+Cw_hold_n hold_n vss 1f
+Cw_hold_p hold_p vss 1f
+Cw_vgn vgn vss 1f
+Cw_vgp vgp vss 1f
+Cw_ibias ibias vss 1f
+Cw_vcasp vcasp vss 1f
+Cw_vbn vbn vss 1f
+.ends
