@@ -12,8 +12,8 @@ Vvin vin 0 0
 Vrst_n rst_n_src 0 pwl(0 {vdd} 5n {vdd} 6n 0 500n 0 501n {vdd})
 Vtrim_load trim_load_src 0 pwl(0 0 0.6u 0 0.601u {vdd} 0.99u {vdd} 0.991u 0
 + 7.1u 0 7.101u {vdd} 7.99u {vdd} 7.991u 0)
-Vstart start_src 0 pwl(0 0 1.1u 0 1.101u {vdd} 1.5u {vdd} 1.501u 0
-+ 8.1u 0 8.101u {vdd} 8.5u {vdd} 8.501u 0)
+Vstart start_src 0 pwl(0 0 1.5u 0 1.501u {vdd} 2.2u {vdd} 2.201u 0
++ 8.5u 0 8.501u {vdd} 9.2u {vdd} 9.201u 0)
 * trim_in is -15 (10001) until 5 us, then +15 (01111)
 Vtrim4 trim4_src 0 pwl(0 {vdd} 5u {vdd} 5.001u 0)
 Vtrim3 trim3_src 0 pwl(0 0 5u 0 5.001u {vdd})
@@ -60,8 +60,8 @@ meas tran hp_b find held_p at=14.904u
 meas tran hn_b find held_n at=14.904u
 
 * cycles from the start request to done
-let cycles_a = floor((done_a - 1.1u) / period + 0.999)
-let cycles_b = floor((done_b - 8.1u) / period + 0.999)
+let cycles_a = floor((done_a - 1.5u) / period + 0.999)
+let cycles_b = floor((done_b - 8.5u) / period + 0.999)
 let offset_a_mv = 1000 * (hp_a - hn_a) / 4
 let offset_b_mv = 1000 * (hp_b - hn_b) / 4
 let cycles = cycles_a

@@ -11,7 +11,7 @@ Vvin vin 0 pwl(0 0 6u 0 6.001u -0.125 6.999u -0.125 7u 0 7.999u 0 8u 0.125
 + 8.999u 0.125 9u -0.3 9.999u -0.3 10u 0.3)
 
 Vrst_n rst_n_src 0 pwl(0 {vdd} 5n {vdd} 6n 0 500n 0 501n {vdd})
-Vstart start_src 0 pwl(0 0 0.6u 0 0.601u {vdd} 0.9u {vdd} 0.901u 0)
+Vstart start_src 0 pwl(0 0 0.5u 0 0.501u {vdd} 1.2u {vdd} 1.201u 0)
 Vtrim_load trim_load_src 0 0
 Vtrim4 trim4_src 0 0
 Vtrim3 trim3_src 0 0

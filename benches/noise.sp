@@ -35,16 +35,14 @@ Xpre_ramp ibias_pre out_pre1 out_pre2 high low low vbn_pre vdd 0 ramp_source
 Ipre_bias bias_top ibias_pre 250n
 Vxp xp_pre 0 dc 0.6 ac 1
 
-* ramp sources running into a held output, for their current noise
-Xsrc_ramp ibias_src outp_src outn_src low high low vbn_src vdd 0 ramp_source
-Isrc_bias bias_top ibias_src 250n
-Rsrc_p outp_src cm 1k noisy=0
-Rsrc_n outn_src cm 1k noisy=0
-
-* detector delay from two ramps of xp - xn, at the stage's rate and at half of it
+* detector delay: the static threshold from a slow ramp of xp - xn (0.058 mV/ns, where
+* a 6 ns delay adds 0.35 mV), then the delay at the stage's rate (1.17 mV/ns)
 Xtd1_zcd xp_1 xn_1 vbn_td ph_p ph_t low low low low low low low low low low trip_1 tripb_1 vdd 0 zcd
 Xtd2_zcd xp_2 xn_2 vbn_td ph_p ph_t low low low low low low low low low low trip_2 tripb_2 vdd 0 zcd
-Xtd_ramp ibias_td out_td1 out_td2 high low low vbn_td vdd 0 ramp_source
+* its ramp sources run into outputs held at 0.6 V, for their current
+Xtd_ramp ibias_td out_td1 out_td2 ph_p ph_t low vbn_td vdd 0 ramp_source
+Vsense_p out_td1 cm 0
+Vsense_n cm out_td2 0
 Itd_bias bias_top ibias_td 250n
 Vph_p ph_p_src 0 pwl(0 {vdd} 100n {vdd} 100.1n 0)
 Vph_t ph_t_src 0 pwl(0 0 100n 0 100.1n {vdd})
@@ -52,52 +50,49 @@ Xbuf_p ph_p ph_p_src vdd 0 sg13g2_buf_1
 Xbuf_t ph_t ph_t_src vdd 0 sg13g2_buf_1
 Vd1p xp_1 0 pwl(0 0.5 100n 0.5 400n 0.675)
 Vd1n xn_1 0 pwl(0 0.7 100n 0.7 400n 0.525)
-Vd2p xp_2 0 pwl(0 0.55 100n 0.55 400n 0.6375)
-Vd2n xn_2 0 pwl(0 0.65 100n 0.65 400n 0.5625)
+Vd2p xp_2 0 pwl(0 0.585 100n 0.585 700n 0.6025)
+Vd2n xn_2 0 pwl(0 0.615 100n 0.615 700n 0.5975)
 
 .control
 set num_threads=1
-save trip_1 trip_2
-tran 0.05n 400n
+save trip_1 trip_2 vsense_p#branch vsense_n#branch xp_cx unit unit_src
+tran 0.1n 700n
 meas tran trip_1_at when v(trip_1)=0.6 rise=1 td=100n
 meas tran trip_2_at when v(trip_2)=0.6 rise=1 td=100n
-* zero crossings: 100 ns + 200 mV / (350 mV / 300 ns) and the same at half the rate
-let cross_1 = 100n + 0.2 / (0.35 / 300n)
-let cross_2 = 100n + 0.1 / (0.175 / 300n)
 let rate_1 = 0.35 / 300n
-let rate_2 = 0.175 / 300n
-let late_1 = trip_1_at - cross_1
-let late_2 = trip_2_at - cross_2
-* late = delay - centre / rate, solved for the delay
-let td = (late_1 * rate_1 - late_2 * rate_2) / (rate_1 - rate_2)
+let rate_2 = 0.035 / 600n
+let threshold = -0.03 + rate_2 * (trip_2_at - 100n)
+let td = trip_1_at - (100n + (threshold + 0.2) / rate_1)
 let td_ns = 1e9 * td
+let threshold_mv = 1000 * threshold
+echo "threshold_mv = $&threshold_mv"
 echo "td_ns = $&td_ns"
+set td_s = "$&td"
+meas tran ramp_p avg vsense_p#branch from=250n to=350n
+meas tran ramp_n avg vsense_n#branch from=250n to=350n
+let ramp_p_ua = 1e6 * ramp_p
+let ramp_n_ua = 1e6 * ramp_n
+echo "ramp_p_ua = $&ramp_p_ua"
+echo "ramp_n_ua = $&ramp_n_ua"
 
 op
 ac lin 1 1meg 1meg
 let cx_f = 1 / (2 * pi * 1e6 * mag(v(xp_cx)))
 let unit_f = 1 / (2 * pi * 1e6 * mag(v(unit) / (v(unit_src) - v(unit))))
-let cx_ff = 1e15 * cx_f[0]
-let unit_ff = 1e15 * unit_f[0]
+let cx_ff = 1e15 * cx_f
+let unit_ff = 1e15 * unit_f
 echo "cx_ff = $&cx_ff"
 echo "unit_ff = $&unit_ff"
 
-let fstop = 1 / (2 * td)
+let fstop = 1 / (2 * $td_s)
+let fstop_mhz = 1e-6 * fstop
+echo "fstop_mhz = $&fstop_mhz"
+delete all
 noise v(xpre_zcd.preamp) vxp dec 20 1e3 $&fstop
 setplot noise2
 let preamp_in_uv = 1e6 * inoise_total
-let fstop_mhz = 1e-6 * fstop
-echo "fstop_mhz = $&fstop_mhz"
 echo "preamp_in_uv = $&preamp_in_uv"
 
-noise v(outp_src) vlow lin 1 1e6 1e6
-setplot noise3
-let si_p = (onoise_spectrum[0] / 1000)^2
-noise v(outn_src) vlow lin 1 1e6 1e6
-setplot noise5
-let si_n = (onoise_spectrum[0] / 1000)^2
-echo "si_p = $&si_p"
-echo "si_n = $&si_n"
 echo "conversions = 0"
 shell sh $ROOT/benches/harness/cputime.sh
 .endc

@@ -10,7 +10,7 @@ Vvin vin 0 0
 
 * logic: reset, then a search started in the second conversion
 Vrst_n rst_n_src 0 pwl(0 {vdd} 5n {vdd} 6n 0 500n 0 501n {vdd})
-Vstart start_src 0 pwl(0 0 1.1u 0 1.101u {vdd} 1.5u {vdd} 1.501u 0)
+Vstart start_src 0 pwl(0 0 1.5u 0 1.501u {vdd} 2.2u {vdd} 2.201u 0)
 Vtrim_load trim_load_src 0 0
 Vtrim4 trim4_src 0 0
 Vtrim3 trim3_src 0 0

@@ -4,7 +4,8 @@ ngspice has no periodic noise analysis and its devices are silent in a transient
 the noise of this clocked stage is built from four terms: the top-plate kT/C of the
 virtual grounds, the detector's preamplifier integrated to 1/(2 t_d), the output
 switch's kT/C on the SAR capacitors, and the ramp sources' current noise over the
-detector delay, when nothing corrects it.
+detector delay, when nothing corrects it. The sources' density is taken as full shot
+noise (2 q I), the weak-inversion bound for their long bottom devices.
 """
 
 import math
@@ -13,6 +14,7 @@ import os
 from measure.runlog import BenchError, main, need
 
 BOLTZMANN = 1.380649e-23
+ELECTRON = 1.602176634e-19
 GAIN = 4.0
 SAR_F = 250e-15
 
@@ -24,7 +26,8 @@ def noise_terms(values, temp_c):
     unit = need(values, "unit_ff") * 1e-15
     td = need(values, "td_ns") * 1e-9
     preamp_in = need(values, "preamp_in_uv") * 1e-6
-    densities = (need(values, "si_p"), need(values, "si_n"))
+    currents = (need(values, "ramp_p_ua") * 1e-6, need(values, "ramp_n_ua") * 1e-6)
+    densities = tuple(2 * ELECTRON * current for current in currents)
     if min(cx, unit, td, preamp_in) <= 0 or min(densities) < 0 or cx <= 5 * unit:
         raise BenchError("a capacitance, delay or density is out of its physical range")
     source_density = sum(densities)

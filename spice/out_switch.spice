@@ -24,11 +24,12 @@ XMjoin_p1 sarp join_b sarn vdd sg13_lv_pmos w=8u l=0.13u ng=4
 XMjoin_p2 sarn join_b sarp vdd sg13_lv_pmos w=8u l=0.13u ng=4
 
 * trip delay
-* Only the rising trip is slowed, by the long pull-down into 75 fF. It gives 4.7 to 6.9 ns
-* over the corners, more than 15 time constants of the switch.
+* Only the rising trip is slowed, by the long pull-down into 25 fF, for at least five
+* time constants of the switch. It must stay under about 4 ns at ss_cold, because a trip
+* forced at the end of ph_t has to be held before ph_z pulls the outputs at 905 ns.
 XMd1p slow trip vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XMd1n slow trip vss vss sg13_lv_nmos w=0.3u l=4u ng=1
-XCdelay slow vss cap_cmim w=7.07u l=7.07u
+XCdelay slow vss cap_cmim w=4.05u l=4.05u
 XMd2n trip_d slow vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMd2p trip_d slow vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XMd3n keep trip_d vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1

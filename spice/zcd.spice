@@ -4,13 +4,34 @@
 * switched tail, 48 units of the vbn diode
 * Expect about 17 uA at tt, not 12 uA, because the tail drain sits near 0.27 V
 * against 0.22 V on the diode and the L=1u units have strong DIBL.
-Xtail tail vbn vss vss sg13_lv_nmos w=2u l=1u m=48
+Xtail tail tail_gate vss vss sg13_lv_nmos w=2u l=1u m=48
+
+* tail gate held through the ramp
+* Turning the tail on kicks vbn, which then recovers over about 200 ns, so a ramp
+* that crosses late saw a different tail current, and so a different threshold,
+* from one that crosses early. The gate follows vbn while ph_t is low and is held
+* on its own capacitor through ph_t, so the tail current is the same at every trip.
+Xtail_hold_n tail_gate hold_on vbn vss sg13_lv_nmos w=0.5u l=0.13u
+Xtail_hold_p tail_gate hold_off vbn vdd sg13_lv_pmos w=1u l=0.13u
+Xtail_hold_cap tail_gate vss cap_cmim w=10u l=10u
+Xhold_off_n hold_off hold_on vss vss sg13_lv_nmos w=0.5u l=0.13u
+Xhold_off_p hold_off hold_on vdd vdd sg13_lv_pmos w=1u l=0.13u
+Xhold_on_n hold_on ph_t vss vss sg13_lv_nmos w=0.5u l=0.13u
+Xhold_on_p hold_on ph_t vdd vdd sg13_lv_pmos w=1u l=0.13u
 Xtail_switch source enable tail vss sg13_lv_nmos w=4u l=0.13u ng=2
 
 * input pair
 * 15 um^2 each, 4 sigma about 6 mV on xp - xn
 Xpair_a mirror xn source vss sg13_lv_nmos w=15u l=1u ng=6
 Xpair_b preamp xp source vss sg13_lv_nmos w=15u l=1u ng=6
+
+* pair parked off while the tail is off
+* The top plates lock at 230 ns and 470 ns with the pair's gates on them. A floating
+* tail node or drain would drift between the two instants and leave a differential
+* charge that depends on the last conversion, so all three are held at vdd.
+Xpark_source source enable vdd vdd sg13_lv_pmos w=1u l=0.13u
+Xpark_mirror mirror enable vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+Xpark_preamp preamp enable vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 
 * mirror load, 0.3u fingers, 1 mV step per finger
 * Side b mixes mirror and diode fingers to hold the preamp gain near 10, because

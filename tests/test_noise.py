@@ -15,8 +15,8 @@ cx_ff = 450
 unit_ff = 75
 fstop_mhz = 100
 preamp_in_uv = 200
-si_p = 4e-25
-si_n = 4e-25
+ramp_p_ua = 1.2483
+ramp_n_ua = 1.2483
 """
 
 
@@ -49,7 +49,7 @@ def test_missing_term_fails():
 
 def test_negative_density_fails():
     with pytest.raises(BenchError):
-        noise_terms(read_values(LOG.replace("si_n = 4e-25", "si_n = -4e-25")), 27.0)
+        noise_terms(read_values(LOG.replace("ramp_n_ua = 1.2483", "ramp_n_ua = -1.2")), 27.0)
 
 
 def test_garbled_value_fails():

@@ -5,7 +5,9 @@
 * conversion clock, rising at 960 ns of each period
 Vclk clk_src 0 pulse(0 {vdd} {960n*sc} {edge} {edge} {500n*sc} {period})
 
-.model to_logic adc_bridge in_low='0.4*vdd' in_high='0.6*vdd' rise_delay=10p fall_delay=10p
+* One threshold, with no unknown band between two: an edge that passes through an
+* unknown state reaches the logic as two rising edges, so every clock counted twice.
+.model to_logic adc_bridge in_low='0.5*vdd' in_high='0.5*vdd' rise_delay=10p fall_delay=10p
 .model to_level dac_bridge out_low=0 out_high={vdd} t_rise=50p t_fall=50p
 .model search d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/cal_search.vvp"] delay=10p
 

@@ -31,13 +31,15 @@ Ccol col 0 1p
 Ibias vdd ibias {ibias}
 
 * bench phases, buffered by kit cells for real edges
-Vph_z ph_z_src 0 pulse({vdd} 0 {475n*sc} {edge} {edge} {430n*sc} {period})
+Vph_z ph_z_src ph_z_power_up pulse({vdd} 0 {475n*sc} {edge} {edge} {430n*sc} {period})
+Vph_z_power_up ph_z_power_up 0 pwl(0 {-vdd} 2n {-vdd} 2.1n 0)
 Vph_r ph_r_src 0 pulse(0 {vdd} {10n*sc} {edge} {edge} {220n*sc} {period})
 Vph_rd ph_rd_src 0 pulse(0 {vdd} {10n*sc} {edge} {edge} {230n*sc} {period})
 Vph_s ph_s_src 0 pulse(0 {vdd} {250n*sc} {edge} {edge} {220n*sc} {period})
 Vph_sd ph_sd_src 0 pulse(0 {vdd} {250n*sc} {edge} {edge} {230n*sc} {period})
-* ph_p is also high for the first 2 ns, so the operating point starts from a reset
-* detector latch and refreshed source gates, as after the first ph_p of a running chip
+* ph_p is also high for the first 2 ns (and ph_z low), so the operating point starts
+* from a reset detector latch and refreshed source gates, as after the first ph_p of a
+* running chip
 Vph_p ph_p_src ph_p_power_up pulse(0 {vdd} {490n*sc} {edge} {edge} {30n*sc} {period})
 Vph_p_power_up ph_p_power_up 0 pwl(0 {vdd} 2n {vdd} 2.1n 0)
 Vph_t ph_t_src 0 pulse(0 {vdd} {520n*sc} {edge} {edge} {380n*sc} {period})
