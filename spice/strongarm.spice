@@ -8,30 +8,46 @@ XMgate_na strobeb ph_c gate_mid vss sg13_lv_nmos w=1u l=0.13u
 XMgate_nb gate_mid cal vss vss sg13_lv_nmos w=1u l=0.13u
 XMgate_pa strobeb ph_c vdd vdd sg13_lv_pmos w=1u l=0.13u
 XMgate_pb strobeb cal vdd vdd sg13_lv_pmos w=1u l=0.13u
+* two more stages so the input switches open before the strobe
+XMlate1_n late1 strobeb vss vss sg13_lv_nmos w=0.5u l=0.13u
+XMlate1_p late1 strobeb vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMlate2_n late2 late1 vss vss sg13_lv_nmos w=0.5u l=0.13u
+XMlate2_p late2 late1 vdd vdd sg13_lv_pmos w=1u l=0.13u
 * strobe driver, sized for the tail and six reset gates
-XMstrobe_n strobe strobeb vss vss sg13_lv_nmos w=2u l=0.13u
-XMstrobe_p strobe strobeb vdd vdd sg13_lv_pmos w=4u l=0.13u
+XMstrobe_n strobe late2 vss vss sg13_lv_nmos w=4u l=0.13u ng=2
+XMstrobe_p strobe late2 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4
 
-* input switches, closed only with cal
-XMsw_pn gp cal sarp vss sg13_lv_nmos w=1u l=0.13u
-XMsw_pp gp calb sarp vdd sg13_lv_pmos w=1u l=0.13u
-XMsw_nn gn cal sarn vss sg13_lv_nmos w=1u l=0.13u
-XMsw_np gn calb sarn vdd sg13_lv_pmos w=1u l=0.13u
+* input switches closed with cal, open through ph_c
+* The gates are held on their own capacitance while the latch decides. Left on the
+* switches, the latch's kickback settled through two mismatched resistances and gave
+* the comparator about 10 mV of offset.
+XMtrack_n1 track ph_c vss vss sg13_lv_nmos w=0.5u l=0.13u
+XMtrack_n2 track calb vss vss sg13_lv_nmos w=0.5u l=0.13u
+XMtrack_p1 track_mid calb vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMtrack_p2 track ph_c track_mid vdd sg13_lv_pmos w=1u l=0.13u
+XMtrackb_n trackb track vss vss sg13_lv_nmos w=0.5u l=0.13u
+XMtrackb_p trackb track vdd vdd sg13_lv_pmos w=1u l=0.13u
+
+XMsw_pn gp track sarp vss sg13_lv_nmos w=1u l=0.13u
+XMsw_pp gp trackb sarp vdd sg13_lv_pmos w=1u l=0.13u
+XMsw_nn gn track sarn vss sg13_lv_nmos w=1u l=0.13u
+XMsw_np gn trackb sarn vdd sg13_lv_pmos w=1u l=0.13u
 * gates parked at vss while the comparator is unused
 XMpark_p gp calb vss vss sg13_lv_nmos w=0.5u l=0.13u
 XMpark_n gn calb vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * tail
-XMtail tail strobe vss vss sg13_lv_nmos w=4u l=0.13u
-* input pair, 30 um2 each for about 1 mV sigma across the pair
-XMin_p side_p gp tail vss sg13_lv_nmos w=6u l=5u ng=2
-XMin_n side_n gn tail vss sg13_lv_nmos w=6u l=5u ng=2
+XMtail tail strobe vss vss sg13_lv_nmos w=8u l=0.13u ng=4
+* input pair, 20 um2 each for about 1.2 mV sigma across the pair
+* Wide and short, so its gain ahead of the latch keeps the latch's own mismatch small.
+XMin_p side_p gp tail vss sg13_lv_nmos w=20u l=1u ng=4
+XMin_n side_n gn tail vss sg13_lv_nmos w=20u l=1u ng=4
 * cross-coupled NMOS
-XMlat_np dec_p dec_n side_p vss sg13_lv_nmos w=2u l=0.13u
-XMlat_nn dec_n dec_p side_n vss sg13_lv_nmos w=2u l=0.13u
+XMlat_np dec_p dec_n side_p vss sg13_lv_nmos w=4u l=0.3u ng=2
+XMlat_nn dec_n dec_p side_n vss sg13_lv_nmos w=4u l=0.3u ng=2
 * cross-coupled PMOS
-XMlat_pp dec_p dec_n vdd vdd sg13_lv_pmos w=2u l=0.13u
-XMlat_pn dec_n dec_p vdd vdd sg13_lv_pmos w=2u l=0.13u
+XMlat_pp dec_p dec_n vdd vdd sg13_lv_pmos w=4u l=0.3u ng=2
+XMlat_pn dec_n dec_p vdd vdd sg13_lv_pmos w=4u l=0.3u ng=2
 * reset of every inner node while the strobe is low
 XMrst_op dec_p strobe vdd vdd sg13_lv_pmos w=1u l=0.13u
 XMrst_on dec_n strobe vdd vdd sg13_lv_pmos w=1u l=0.13u
