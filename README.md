@@ -1,0 +1,77 @@
+# Hilt-Ramp
+
+Hilt-Ramp is a column amplifier for a CMOS image sensor on IHP SG13G2. It samples a
+pixel's reset and signal levels from the column line and hands four times their
+difference to the column SAR ADC, as a differential charge on the SAR's two 250 fF
+sampling capacitors. The charge transfer is zero-crossing based: two current sources
+ramp the outputs toward each other and a detector stops them when the virtual grounds
+cross. There is no op-amp and no loop to stabilise, and between conversions only two
+small bias mirrors draw current. It converts one pixel at 1 MS/s from 1.08 to 1.32 V
+over -20 to 85 C.
+
+```
+ pixel -R_sf-+- col -> cds_sampler --- xp, xn ---> zcd --- trip ---+--> ramp_source: both ramps stop
+       C_col +         C1 = 4 Cu, C2 = 1 Cu        ^               +--> preamp tail off
+                             ^ C2 to outp, outn    |               +--> out_switch opens ~3 ns later
+                             |         off_a, off_b, half_a, half_b         |
+ ibias -> ramp_source --- outp, outn ---> SAR caps 250 fF --- sarp, sarn ---+-- at vcmo until the trip
+          P up, N down, precharge                                  |
+                                        strongarm (cal only) <-----+ --- cmp ---> cal_search
+```
+
+A conversion is one period of the bench clock. The outputs are precharged to
+-vdd differential, then the P source ramps outp up and the N source ramps outn down
+until xp equals xn, where the differential output is (C1/C2)(Vrst - Vsig) plus the
+detector's offset. The detector's offset, with the ramp overshoot, is trimmed once at
+start-up by a binary search in `rtl/cal_search.sv`, with the input shorted and a
+StrongARM reading the SAR plates. The design is described in `doc/` and the design
+failures met on the way are in `doc/failures.rst`.
+
+## Blocks
+
+| cell | file | contents |
+|---|---|---|
+| cds_sampler | spice/cds_sampler.spice | 10 unit MIMs (7.07 um square), bottom-plate sampling, cal short, bootstrapped joining switch, output reset |
+| ramp_source | spice/ramp_source.spice | cascoded P and N sources of 1.28 uA steered by trip, held bottom gates, precharge, drain dummies, vbn |
+| zcd | spice/zcd.spice | nMOS pair with mixed mirror load, 4-bit banks and a half step on each side, threshold stage, edge-armed trip latch |
+| out_switch | spice/out_switch.spice | SAR plates held at vcmo from ph_p until about 3 ns after the trip |
+| strongarm | spice/strongarm.spice | calibration-only comparator on sarp and sarn, gates held through the strobe |
+| hilt_ramp | spice/hilt_ramp.spice | the stage |
+| cal_search | rtl/cal_search.sv | signed -15..+15 offset search, five conversions after start |
+
+## Results
+
+RESULTS_TABLE
+
+## Use
+
+The project needs the `signoff` command (installed on this machine as
+`/usr/local/bin/signoff`), ngspice 45 with its d_cosim and Icarus Verilog support,
+Icarus Verilog, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 and pytest. Only a
+line `SIGNOFF PASS` from `signoff run` means signed off; `SIGNOFF OPEN` means that
+everything that failed is on the pending list `signoff/pending`.
+
+The main job, a calibrated pixel record through the whole stage at the typical
+corner (calibration, then pixels at -125, 0, +125, -300 and +300 mV):
+
+    make frame
+
+The tests (pytest, then `signoff run signoff/hilt_ramp.toml` whole):
+
+    make test
+
+Other targets: `make rtl`, `make pytest`, `make signoff`, and each bench at one corner,
+for example `make inl CORNER=ss_cold`.
+
+## Layout of the project
+
+| folder | contents |
+|---|---|
+| spice | one subcircuit a file |
+| rtl | cal_search and its d_cosim wrapper |
+| benches | one ngspice deck for each bench; `harness` holds the stage's surroundings |
+| benches/blocks | block testbenches of the first cut |
+| measure | post scripts of the frame and noise benches |
+| signoff | the configuration, the locked limits and the pending list |
+| tests | pytest tests, the Icarus test of cal_search and the planted faults |
+| doc | design review findings and design failures |
