@@ -2,7 +2,7 @@
 
 CONFIG := signoff/hilt_ramp.toml
 CORNER ?= tt
-BENCHES := gain inl offset noise power calibration frame fast
+BENCHES := gain inl offset noise power calibration frame fast logic
 
 .PHONY: all rtl test pytest signoff record $(BENCHES) clean
 
@@ -15,7 +15,7 @@ build/rtl/cal_search.vvp: rtl/cal_search.sv rtl/cal_search_cosim.sv
 	iverilog -g2012 -o $@ $^
 
 pytest:
-	python3 -m pytest -q tests
+	python3 -m pytest -q -rP tests
 
 signoff: rtl
 	signoff run $(CONFIG)
