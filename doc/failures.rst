@@ -56,3 +56,36 @@ Detector delay of 10 ns
 With a plain current-mirror load the preamplifier's output slewed from the rail and
 the crossing-to-trip delay was about 10 ns. Side b of the load now mixes mirror and
 diode fingers, which holds the preamplifier gain near 10 and the delay near 6 ns.
+
+Detector threshold moved with the trip time
+-------------------------------------------
+Two ideal ramps of the same rate, one starting at -130 mV and one at -330 mV, tripped
+3.3 mV apart on xp - xn, which bent the stage's transfer curve. Turning the tail on at
+ph_p kicks vbn, which then recovers over about 200 ns, so a late crossing saw another
+tail current (and another threshold) than an early one. The tail gate now follows vbn
+while ph_t is low and is held on its own 150 fF capacitor through the ramp. The two
+ramps now trip 1.2 mV apart, and that part depends only on the starting overdrive.
+
+Calibration ended a conversion early
+------------------------------------
+In the stage testbenches the search raised done after four conversions and ended on a
+wrong code. The logic bridges had an unknown band between two thresholds, and each
+clock edge that passed through it reached the co-simulated logic as two rising edges
+(0 to X, then X to 1). The bridges now have one threshold at vdd/2.
+
+StrongARM offset of about 10 mV with mismatch
+---------------------------------------------
+Over five mismatch samples the calibration ended up to 16 mV off, because the
+StrongARM misread inputs of 35 mV. With its gates on the input switches during the
+strobe, the latch's kickback settled through two mismatched switch resistances. The
+gates are now held on their own capacitance from the rise of ph_c (the switches open
+two gate delays before the strobe), and the pair is wider and shorter (20 um by 1 um).
+The comparator's offset is now within 3 mV over five samples, and the trimmed offset of
+the stage within 2 mV at every corner.
+
+Output switch opened after ph_z on a forced trip
+------------------------------------------------
+With its first delay of 5 to 7 ns, the output switch opened after ph_z (905 ns) had
+started to pull the outputs toward vcmi, whenever the trip was forced at the end of
+ph_t. The delay capacitor is now 25 fF, for 2.4 ns at tt and 3.2 ns at ss_cold, still
+more than five time constants of the switch.
