@@ -24,8 +24,9 @@ A conversion is one period of the bench clock. The outputs are precharged to
 until xp equals xn, where the differential output is (C1/C2)(Vrst - Vsig) plus the
 detector's offset. The detector's offset, with the ramp overshoot, is trimmed once at
 start-up by a binary search in `rtl/cal_search.sv`, with the input shorted and a
-StrongARM reading the SAR plates. The design is described in `doc/` and the design
-failures met on the way are in `doc/failures.rst`.
+StrongARM reading the SAR plates. The review findings and how they are covered are in
+`doc/design_review.rst`, and the design failures met on the way are in
+`doc/failures.rst`.
 
 ## Blocks
 
@@ -41,7 +42,39 @@ failures met on the way are in `doc/failures.rst`.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from one run of `.ci/run` on a clean clone on 2026-12-19
+(`signoff run signoff/hilt_ramp.toml`, signoff 1.6c), on the schematic netlists with
+their estimated wire and plate loads. Nothing is drawn or extracted yet, and the model
+is not built, so no figure comes from an extracted layout or from the model. Offset rows
+take five fixed-seed mismatch samples at each corner. Corners are tt (1.2 V, 27 C),
+ss_cold (1.08 V, -20 C) and ff_hot (1.32 V, 85 C).
+
+| row | limit | tt | worst over corners | status |
+|---|---|---|---|---|
+| gain | 3.96 to 4.04 V/V | 4.015 | 4.015 (ss_cold) | met |
+| inl | at most 2 mV | 1.40 | 2.55 (ss_cold) | missed at ss_cold, pending |
+| offset, trimmed | within 2.5 mV | -1.37 (worst of 5) | -1.99 (ff_hot) | met |
+| offset, untrimmed (reported) | none | -4.93 to 2.13 | -8.34 to 5.66 | reported |
+| noise (estimate from .noise and kT/C) | at most 450 uVrms | 366 (27 C), 420 (85 C) | | met |
+| power, 1.2 V, 27 C, 1 MS/s | at most 15 uW | 11.9 | | met |
+| calibration | at most 12 cycles | 6 | 6 | met |
+| function_tt (frame error) | at most 17 mV | 3.28 | | met |
+| function (frame error) | at most 17 mV | 3.28 | 4.67 (ss_cold) | met |
+| handoff (common mode at the crossing) | at most 120 mV | 3.5 | 8.3 (ff_hot) | met |
+| logic_reset (Icarus) | 0 unknown outputs | 0 | | met |
+| model, logic_bench, flow_violations, flow_setup, flow_hold | | not built | | pending |
+| gain_2ms (stretch) | 3.96 to 4.04 V/V | 3.973 | | met |
+| inl_2ms (stretch) | at most 2 mV | 6.90 | | missed |
+| power_8uw (stretch) | at most 8 uW | 11.9 | | missed |
+
+The power figure counts the bench's phase buffers and the bias current, and one of its
+three conversions is beyond the range. The frame bench also prints the trip time of
+its +125 mV sample (764 ns at tt, against 800 ns at the latest). A conversion of the
+whole stage took 33 to 49 s of one core in that run, with eight simulations sharing the
+machine, against the plan's 20 s. The run took about 30 minutes.
+
+The planted fault (C2 drawn as two units, `tests/faults/c2_two_units.patch`) was
+caught by the gain row.
 
 ## Use
 
