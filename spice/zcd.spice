@@ -2,8 +2,8 @@
 .subckt zcd xp xn vbn ph_p ph_t off_a3 off_a2 off_a1 off_a0 off_b3 off_b2 off_b1 off_b0 half_a half_b trip tripb vdd vss
 
 * switched tail, 48 units of the vbn diode
-* Expect about 17 uA at tt, not 12 uA, because the tail drain sits near 0.27 V
-* against 0.22 V on the diode and the L=1u units have strong DIBL.
+* It runs above 12 uA, because its drain sits near 0.27 V against 0.22 V on the
+* diode and the L=1u units have strong DIBL. Its switch is below the gate hold.
 Xtail tail tail_gate vss vss sg13_lv_nmos w=2u l=1u m=48
 
 * tail gate held through the ramp
