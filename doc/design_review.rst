@@ -37,7 +37,7 @@ bring the check.
        not hold.
      - serious
      - The StrongARM reads sarp and sarn through switches closed only with cal. The
-       trip stops sources and tail first and opens the output switch about 5 ns later.
+       trip stops sources and tail first and opens the output switch about 3 ns later.
      - offset and calibration benches; frame bench prints the trip time of its
        +125 mV sample. Every corner: not yet (corner sweeps).
    * - R4
