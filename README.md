@@ -71,7 +71,7 @@ The power figure counts the bench's phase buffers and the bias current, and one 
 three conversions is beyond the range. The frame bench also prints the trip time of
 its +125 mV sample (764 ns at tt, against 800 ns at the latest). A conversion of the
 whole stage took 33 to 49 s of one core in that run, with eight simulations sharing the
-machine, against the plan's 20 s. The run took about 30 minutes.
+machine, against the plan's 20 s. The whole CI run took 1361 s.
 
 The planted fault (C2 drawn as two units, `tests/faults/c2_two_units.patch`) was
 caught by the gain row.
