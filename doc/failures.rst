@@ -20,7 +20,10 @@ source holds its bottom gates on capacitors that are joined to the mirror only d
 ph_p (or while ph_t and trip are both low), and the detector's trip latch came out of
 the operating point set, which left those gates floating. The testbenches now start
 with ph_p high and ph_z low for 2 ns, the state after the first ph_p of a running
-chip, so the operating point is a reset one.
+chip, so the operating point is a reset one. This mends the benches, not the circuit:
+a stage that powers up with its trip latch set still refreshes those gates for only
+30 ns per conversion, and how many conversions it needs before its ramp current is
+right has not been measured yet.
 
 Each conversion remembered the last one
 ---------------------------------------

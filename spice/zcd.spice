@@ -3,7 +3,7 @@
 
 * switched tail, 48 units of the vbn diode
 * It runs above 12 uA, because its drain sits near 0.27 V against 0.22 V on the
-* diode and the L=1u units have strong DIBL. Its switch is below the gate hold.
+* diode and the L=1u units have strong DIBL. The tail switch follows the gate hold.
 Xtail tail tail_gate vss vss sg13_lv_nmos w=2u l=1u m=48
 
 * tail gate held through the ramp
