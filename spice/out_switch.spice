@@ -1,10 +1,6 @@
 * output sampling switch with delayed opening
 .subckt out_switch sarp sarn vcmo ph_p trip vdd vss
 
-* estimated wire loads
-Cwire_sarp sarp vss 1f
-Cwire_sarn sarn vss 1f
-Cwire_vcmo vcmo vss 1f
 
 * hold switches to vcmo
 * carry only the common-mode current, open first

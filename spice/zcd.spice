@@ -155,11 +155,4 @@ Xtrip_p trip latch_b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
 Xtripb_n tripb latch vss vss sg13_lv_nmos w=1u l=0.13u
 Xtripb_p tripb latch vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
 
-* estimated wire loads
-Cw_source source vss 2f
-Cw_mirror mirror vss 2f
-Cw_preamp preamp vss 1f
-Cw_sense sense vss 1f
-Cw_trip trip vss 2f
-Cw_tripb tripb vss 2f
 .ends zcd
