@@ -1,6 +1,7 @@
 Hilt-Ramp calibration: searches from code -15 and from code +15, each followed by a shorted conversion
 .param period=1u ibias=250n vrst=0.65
 .include $ROOT/benches/harness/stage.inc
+.include $ROOT/benches/harness/powerup.inc
 .include $ROOT/benches/harness/cosim.inc
 .csparam period={period}
 .option method=gear reltol=1e-4
@@ -24,7 +25,7 @@ Vtrim0 trim0_src 0 {vdd}
 .control
 set num_threads=1
 save outp outn sarp sarn done off_a3 off_a2 off_a1 off_a0 off_b3 off_b2 off_b1 off_b0
-tran 0.2n 15u
+tran 0.2n 15u 0 1n
 let held_p = v(outp) - v(sarp)
 let held_n = v(outn) - v(sarn)
 let vth = 0.6

@@ -1,6 +1,7 @@
 Hilt-Ramp frame: calibration, then pixels at -125, 0, +125 mV and two beyond the range
 .param period=1u ibias=250n vrst=0.65
 .include $ROOT/benches/harness/stage.inc
+.include $ROOT/benches/harness/powerup.inc
 .include $ROOT/benches/harness/cosim.inc
 .csparam period={period}
 .csparam half_supply={vdd/2}
@@ -21,8 +22,8 @@ Vtrim0 trim0_src 0 0
 
 .control
 set num_threads=1
-save outp outn sarp sarn done xstage.trip vdd#branch
-tran 0.2n 11u
+save outp outn sarp sarn vcmo ph_z done xstage.trip xstage.xout.main vdd#branch
+tran 0.2n 11u 0 1n
 let held_p = v(outp) - v(sarp)
 let held_n = v(outn) - v(sarn)
 let idd = -vdd#branch
@@ -39,16 +40,31 @@ let vin[4] = 0.3
 let k = 0
 while k < 5
   let start = (k + 6) * period
+  let from = start + 0.5 * period
   let when = start + 0.904 * period
+  let after = start + 0.915 * period
   meas tran hp find held_p at=$&when
   meas tran hn find held_n at=$&when
   let held = hp - hn
-  let from = start + 0.5 * period
+
+  * trip, opening of the output switch, and ph_z
   meas tran trip_at when v(xstage.trip)=$&half_supply rise=1 td=$&from
-  meas tran outp_at find v(outp) at=$&trip_at
-  meas tran outn_at find v(outn) at=$&trip_at
-  let cm_mv = 1000 * ((outp_at + outn_at) / 2 - half_supply)
+  meas tran open_at when v(xstage.xout.main)=$&half_supply fall=1 td=$&trip_at
+  meas tran z_at when v(ph_z)=$&half_supply rise=1 td=$&from
   let trip_ns = 1e9 * (trip_at - start)
+  let open_ns = 1e9 * (open_at - start)
+  let z_ns = 1e9 * (z_at - start)
+
+  * common mode at the hold, and what the SAR keeps after ph_z
+  meas tran outp_at find v(outp) at=$&open_at
+  meas tran outn_at find v(outn) at=$&open_at
+  meas tran sarp_at find v(sarp) at=$&after
+  meas tran sarn_at find v(sarn) at=$&after
+  meas tran vcmo_at find v(vcmo) at=$&after
+  let sar = sarn_at - sarp_at
+  let cm_hold_mv = 1000 * ((outp_at + outn_at) / 2 - half_supply)
+  let cm_sar_mv = 1000 * ((sarp_at + sarn_at) / 2 - vcmo_at)
+
   let window_from = start + 0.912 * period
   let window_to = start + 0.918 * period
   meas tran supply avg idd from=$&window_from to=$&window_to
@@ -56,8 +72,12 @@ while k < 5
   let vin_now = vin[k]
   echo "vin_$&k = $&vin_now"
   echo "held_$&k = $&held"
+  echo "sar_$&k = $&sar"
   echo "trip_ns_$&k = $&trip_ns"
-  echo "cm_mv_$&k = $&cm_mv"
+  echo "open_ns_$&k = $&open_ns"
+  echo "z_ns_$&k = $&z_ns"
+  echo "cm_hold_mv_$&k = $&cm_hold_mv"
+  echo "cm_sar_mv_$&k = $&cm_sar_mv"
   echo "supply_ua_$&k = $&supply_ua"
   let k = k + 1
 end

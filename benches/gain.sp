@@ -1,34 +1,55 @@
-Hilt-Ramp gain: two conversions at -100 mV and +100 mV input
+Hilt-Ramp gain: conversions at +100 mV and -100 mV input after one discarded conversion
 .param period=1u ibias=250n vrst=0.65
 .include $ROOT/benches/harness/stage.inc
+.include $ROOT/benches/harness/powerup.inc
 .include $ROOT/benches/harness/tied.inc
 .csparam period={period}
 .option method=gear reltol=1e-4
 
-Vvin vin 0 pwl(0 -0.1 {period-1n} -0.1 {period} 0.1)
+Vvin vin 0 pwl(0 0 {period-1n} 0 {period} 0.1 {2*period-1n} 0.1 {2*period} -0.1)
 
 .control
 set num_threads=1
 save outp outn sarp sarn
-tran 0.2n 2u
+tran 0.2n 3u 0 1n
 let held_p = v(outp) - v(sarp)
 let held_n = v(outn) - v(sarn)
-let held = vector(2)
+let held = vector(3)
+let sar = vector(3)
 let k = 0
-while k < 2
+while k < 3
   let when = (k + 0.904) * period
+  let after = (k + 0.915) * period
   meas tran hp find held_p at=$&when
   meas tran hn find held_n at=$&when
+  meas tran sp find v(sarp) at=$&after
+  meas tran sn find v(sarn) at=$&after
   let held[k] = hp - hn
+  let sar[k] = sn - sp
   let k = k + 1
 end
-let held_low = held[0]
 let held_high = held[1]
+let held_low = held[2]
 let gain = (held_high - held_low) / 0.2
+
+* What the SAR plates keep after ph_z lies on a line through the held results, with
+* the share that their own parasitics leave and a small pedestal.
+let held_mean = mean(held)
+let sar_mean = mean(sar)
+let sar_ratio = mean((held - held_mean) * (sar - sar_mean)) / mean((held - held_mean) * (held - held_mean))
+let sar_pedestal = sar_mean - sar_ratio * held_mean
+let sar_off_mv = 1000 * vecmax(abs(sar - sar_ratio * held - sar_pedestal))
+
+* A sample that the SAR does not keep as it was held fails the row.
+if sar_off_mv > 5
+  let gain = 0
+end
 echo "held_low = $&held_low"
 echo "held_high = $&held_high"
+echo "sar_ratio = $&sar_ratio"
+echo "sar_off_mv = $&sar_off_mv"
 echo "gain = $&gain"
-echo "conversions = 2"
+echo "conversions = 3"
 shell sh $ROOT/benches/harness/cputime.sh
 .endc
 .end

@@ -56,7 +56,7 @@ Vd2n xn_2 0 pwl(0 0.615 100n 0.615 700n 0.5975)
 .control
 set num_threads=1
 save trip_1 trip_2 vsense_p#branch vsense_n#branch xp_cx unit unit_src
-tran 0.1n 700n
+tran 0.1n 700n 0 0.5n
 meas tran trip_1_at when v(trip_1)=0.6 rise=1 td=100n
 meas tran trip_2_at when v(trip_2)=0.6 rise=1 td=100n
 let rate_1 = 0.35 / 300n

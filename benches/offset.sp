@@ -1,6 +1,7 @@
 Hilt-Ramp offset: one conversion at code 0, calibration from code 0, one trimmed conversion
 .param period=1u ibias=250n vrst=0.65
 .include $ROOT/benches/harness/stage.inc
+.include $ROOT/benches/harness/powerup.inc
 .include $ROOT/benches/harness/cosim.inc
 .csparam period={period}
 .option method=gear reltol=1e-4
@@ -21,7 +22,7 @@ Vtrim0 trim0_src 0 0
 .control
 set num_threads=1
 save outp outn sarp sarn done
-tran 0.2n 8u
+tran 0.2n 8u 0 1n
 let held_p = v(outp) - v(sarp)
 let held_n = v(outn) - v(sarn)
 meas tran hp0 find held_p at=0.904u

@@ -1,6 +1,7 @@
 Hilt-Ramp power: three conversions at 1 MS/s with calibration idle, the last beyond the range
 .param period=1u ibias=250n vrst=0.65
 .include $ROOT/benches/harness/stage.inc
+.include $ROOT/benches/harness/powerup.inc
 .include $ROOT/benches/harness/tied.inc
 .csparam period={period}
 .csparam supply={vdd}
@@ -11,7 +12,7 @@ Vvin vin 0 pwl(0 0 {period-1n} 0 {period} 0.1 {2*period-1n} 0.1 {2*period} 0.3)
 .control
 set num_threads=1
 save vdd#branch
-tran 0.2n 3u
+tran 0.2n 3u 0 1n
 let idd = -vdd#branch
 meas tran iavg avg idd from=0 to=3u
 meas tran idle avg idd from=2.912u to=2.918u

@@ -81,9 +81,12 @@ XMn_bottom steer_n hold_n vss vss sg13_lv_nmos w=5u l=8u ng=10
 XMn_switch_out cas_n run steer_n vss sg13_lv_nmos w=1u l=0.13u ng=1
 XMn_switch_dump dump_n refresh steer_n vss sg13_lv_nmos w=1u l=0.13u ng=1
 * short cascode keeps the channel charge at each start under 1 fC
+* The output cascodes' sources are left to float when a source stops, so each
+* cascode cuts itself off in the forward direction. Parked at the opposite rail, a
+* cascode conducted backwards into an output near its own rail until the hold, which
+* compressed the top of the range at slow corners.
 XMn_cas_out outn ibias cas_n vss sg13_lv_nmos w=20u l=1u ng=10
 XMn_cas_dump vdd ibias dump_n vss sg13_lv_nmos w=20u l=1u ng=10
-XMn_park_out cas_n run vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 XMn_park_dump dump_n refresh vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 
 * P source, 10 units steered to outp or to vss
@@ -92,7 +95,6 @@ XMp_switch_out cas_p run_b steer_p vdd sg13_lv_pmos w=2u l=0.13u ng=1
 XMp_switch_dump dump_p refresh_b steer_p vdd sg13_lv_pmos w=2u l=0.13u ng=1
 XMp_cas_out outp vcasp cas_p vdd sg13_lv_pmos w=10u l=1u ng=10
 XMp_cas_dump vss vcasp dump_p vdd sg13_lv_pmos w=10u l=1u ng=10
-XMp_park_out cas_p run_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMp_park_dump dump_p refresh_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 * Drain dummies. Their far terminal goes to the opposite rail so they stay hard off at ff_hot.
@@ -107,20 +109,4 @@ XMpre_outn2 pre_mid_p pre_b vdd vdd sg13_lv_pmos w=2u l=0.3u ng=1
 XMpre_dummy_p outp vdd vss vdd sg13_lv_pmos w=2u l=0.3u ng=1
 XMpre_dummy_n outn vss vdd vss sg13_lv_nmos w=1u l=0.3u ng=1
 
-* Wire loads. Every MIM bottom plate sits on a rail, so no plate load is added.
-Cw_outp outp vss 2f
-Cw_outn outn vss 2f
-Cw_steer_n steer_n vss 1f
-Cw_steer_p steer_p vss 1f
-Cw_cas_n cas_n vss 1f
-Cw_dump_n dump_n vss 1f
-Cw_cas_p cas_p vss 1f
-Cw_dump_p dump_p vss 1f
-Cw_hold_n hold_n vss 1f
-Cw_hold_p hold_p vss 1f
-Cw_vgn vgn vss 1f
-Cw_vgp vgp vss 1f
-Cw_ibias ibias vss 1f
-Cw_vcasp vcasp vss 1f
-Cw_vbn vbn vss 1f
 .ends

@@ -1,15 +1,13 @@
 * Stage with its surroundings: supplies, references, pixel source, phases and SAR load
 * A deck sets .param period, ibias and vrst, drives node vin (the pixel's input, reset
-* minus signal level, one level each conversion) and the stage's control pins.
+* minus signal level, one level each conversion) and the stage's control pins, and
+* includes powerup.inc or brings up vdd, ph_z_power_up and ph_p_power_up itself.
 
 .include $ROOT/spice/hilt_ramp.spice
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 .param sc = 'period/1u'
 .param edge = 0.1n
-
-* supply
-Vdd vdd 0 {vdd}
 
 * references behind the chip's reference impedance
 Vcmi_ref cmi_src 0 0.6
@@ -32,17 +30,14 @@ Ibias vdd ibias {ibias}
 
 * bench phases, buffered by kit cells for real edges
 Vph_z ph_z_src ph_z_power_up pulse({vdd} 0 {475n*sc} {edge} {edge} {430n*sc} {period})
-Vph_z_power_up ph_z_power_up 0 pwl(0 {-vdd} 2n {-vdd} 2.1n 0)
 Vph_r ph_r_src 0 pulse(0 {vdd} {10n*sc} {edge} {edge} {220n*sc} {period})
 Vph_rd ph_rd_src 0 pulse(0 {vdd} {10n*sc} {edge} {edge} {230n*sc} {period})
 Vph_s ph_s_src 0 pulse(0 {vdd} {250n*sc} {edge} {edge} {220n*sc} {period})
 Vph_sd ph_sd_src 0 pulse(0 {vdd} {250n*sc} {edge} {edge} {230n*sc} {period})
-* ph_p is also high for the first 2 ns (and ph_z low), so the operating point starts
-* from a reset detector latch and refreshed source gates, as after the first ph_p of a
-* running chip
 Vph_p ph_p_src ph_p_power_up pulse(0 {vdd} {490n*sc} {edge} {edge} {30n*sc} {period})
-Vph_p_power_up ph_p_power_up 0 pwl(0 {vdd} 2n {vdd} 2.1n 0)
-Vph_t ph_t_src 0 pulse(0 {vdd} {520n*sc} {edge} {edge} {380n*sc} {period})
+* ph_t ends 15 ns before ph_z, so that a trip forced by its fall has opened the output
+* switch (about 4 ns later at slow corners) well before ph_z pulls the outputs to vcmi
+Vph_t ph_t_src 0 pulse(0 {vdd} {520n*sc} {edge} {edge} {370n*sc} {period})
 Vph_c ph_c_src 0 pulse(0 {vdd} {920n*sc} {edge} {edge} {30n*sc} {period})
 Xbuf_z ph_z ph_z_src vdd 0 sg13g2_buf_2
 Xbuf_r ph_r ph_r_src vdd 0 sg13g2_buf_2
