@@ -25,7 +25,7 @@ Vtrim0 trim0_src 0 {vdd}
 .control
 set num_threads=1
 save outp outn sarp sarn done off_a3 off_a2 off_a1 off_a0 off_b3 off_b2 off_b1 off_b0
-tran 0.2n 15u 0 1n
+tran 0.2n 15u 0 0.5n
 let held_p = v(outp) - v(sarp)
 let held_n = v(outn) - v(sarn)
 let vth = 0.6

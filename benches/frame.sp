@@ -23,7 +23,7 @@ Vtrim0 trim0_src 0 0
 .control
 set num_threads=1
 save outp outn sarp sarn vcmo ph_z done xstage.trip xstage.xout.main vdd#branch
-tran 0.2n 11u 0 1n
+tran 0.2n 11u 0 0.5n
 let held_p = v(outp) - v(sarp)
 let held_n = v(outn) - v(sarn)
 let idd = -vdd#branch

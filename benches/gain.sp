@@ -11,7 +11,7 @@ Vvin vin 0 pwl(0 0 {period-1n} 0 {period} 0.1 {2*period-1n} 0.1 {2*period} -0.1)
 .control
 set num_threads=1
 save outp outn sarp sarn
-tran 0.2n 3u 0 1n
+tran 0.2n 3u 0 0.5n
 let held_p = v(outp) - v(sarp)
 let held_n = v(outn) - v(sarn)
 let held = vector(3)

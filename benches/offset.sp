@@ -22,7 +22,7 @@ Vtrim0 trim0_src 0 0
 .control
 set num_threads=1
 save outp outn sarp sarn done
-tran 0.2n 8u 0 1n
+tran 0.2n 8u 0 0.5n
 let held_p = v(outp) - v(sarp)
 let held_n = v(outn) - v(sarn)
 meas tran hp0 find held_p at=0.904u

@@ -12,7 +12,7 @@ Vvin vin 0 pwl(0 0 {period-1n} 0 {period} 0.1 {2*period-1n} 0.1 {2*period} 0.3)
 .control
 set num_threads=1
 save vdd#branch
-tran 0.2n 3u 0 1n
+tran 0.2n 3u 0 0.5n
 let idd = -vdd#branch
 meas tran iavg avg idd from=0 to=3u
 meas tran idle avg idd from=2.912u to=2.918u

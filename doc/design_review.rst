@@ -2,7 +2,7 @@ Design review findings
 ======================
 
 The plan was reviewed before design work started, and a second review of the plan
-added two cases (C1 and C2). This table keeps each finding that held, what was done
+added two cases (C1 and C2). The first cut was then reviewed as built (D1 to D8). This table keeps each finding that held, what was done
 about it and the run that covers it. "not yet" names the part of the work that will
 bring the check.
 
@@ -80,3 +80,59 @@ bring the check.
        failing count (99) unless both searches, from -15 and +15, end within one code
        of each other with a trimmed offset within 2.5 mV.
      - calibration bench.
+   * - D1
+     - The held result was read at 904 ns, before ph_z, where a late output switch is
+       invisible. A trip forced at the end of ph_t (900 ns) opened the switch at
+       905.0 ns at ss_cold and 906.2 ns at ss, 85 C, 1.08 V, after ph_z, and the SAR
+       then kept 0.29 V of a 0.79 V result.
+     - serious
+     - Confirmed on the schematic (ss, 85 C, 1.08 V: switch open at 904.9 ns, the SAR
+       plates after ph_z kept 0.38 of the held result against 0.93 in range). ph_t now
+       ends at 890 ns, so a forced trip opens the switch about 5 ns later and 10 ns
+       before ph_z. Every stage bench reads the SAR plates after ph_z as well (915 ns)
+       and fails any conversion whose SAR reading lies more than 5 mV off the line
+       through the in-range ones.
+     - gain and inl benches (sar_off_mv), frame bench (held_ok, switch_margin_ns and
+       the project's hold_margin row, at least 2 ns); crossed corners.
+   * - D2
+     - Linearity and gain started on the first conversion after the operating point
+       and stepped monotonically, so a memory term was absorbed by the end-point fit.
+     - minor
+     - The gain, inl and fast benches discard their first conversion. The inl and fast
+       benches visit the eleven levels in a jumping order and print memory_mv, level 0 V
+       after the +0.5 V end less level 0 V after the -0.5 V end.
+     - inl and fast benches (memory_mv).
+   * - D3
+     - At the stop the output cascodes conducted backwards from their parked sources
+       into an output near its rail, which compressed the top of the range (inl
+       2.55 mV at ss_cold).
+     - serious
+     - Confirmed on the schematic: between trip and hold the output moved by +3.0 mV
+       mid-range and -1.7 mV at the top at ss, 85 C, 1.08 V. Switching the cascode
+       gates off was tried first; their gate-drain overlap kicked each output by about
+       8 mV and the gate's charge sharing slowed the ramp start, which moved the gain to
+       4.044 at ss_cold. The fix kept removes the park devices of the output cascodes,
+       so a stopped cascode cuts itself off in the forward direction and nothing flows
+       backwards. The move between trip and hold is now 12.6 to 13.0 mV over the range
+       at ss_cold (a constant, trimmed with the offset), and inl at ss_cold is 0.77 mV.
+     - inl row at every corner; crossed corners.
+   * - D4
+     - The handoff common mode was taken at the trip edge, before the outputs move.
+     - minor
+     - cm_error_mv is the worse of the output common mode when the output switch opens,
+       against vdd/2, and the SAR plates' common mode after ph_z, against vcmo, over all
+       five frame samples.
+     - handoff row (frame bench).
+   * - D5
+     - No transient set a maximum step, so every run stepped at 0.2 ns or less.
+     - serious
+     - Every transient now gives its maximum step: 1 ns at 1 MS/s and 0.5 ns at
+       2 MS/s, chosen on the gain bench at tt (held results at 1 ns and at 0.5 ns within
+       0.05 mV; at 2 ns they were 0.37 mV off). The noise bench's delay transient uses
+       0.5 ns (its 85 C figure agreed within 0.01 uV at 0.25 ns). A conversion of the
+       whole stage now costs about 30 s of one core at tt with the machine partly
+       loaded, against 68 s before. The 10 s aim was not reached: device evaluation
+       takes over 90% of the time (about 4.8 ms a Newton iteration for some 400 PSP
+       devices, 3.4 iterations a time point), and the phase edges alone take about
+       1,300 time points a conversion.
+     - every bench prints its conversion count and CPU seconds.

@@ -92,3 +92,49 @@ With its first delay of 5 to 7 ns, the output switch opened after ph_z (905 ns) 
 started to pull the outputs toward vcmi, whenever the trip was forced at the end of
 ph_t. The delay capacitor is now 25 fF, for 2.4 ns at tt and 3.2 ns at ss_cold, still
 more than five time constants of the switch.
+
+Output cascodes conducted backwards after the stop
+--------------------------------------------------
+The top of the range read 2.4 mV low at ss_cold, and at ss, 85 C, 1.08 V the output
+moved by +3.0 mV mid-range but -1.7 mV at the top between the trip and the hold. When a
+source stopped, its park device pulled the output cascode's source to the opposite
+rail while the cascode's gate stayed biased, so near the end of the range the cascode
+conducted from the park into the output. The park devices of the two output cascodes
+are gone. A stopped cascode now cuts itself off in the forward direction, and the move
+between trip and hold is a constant 12.6 to 13.0 mV over the range at ss_cold, which
+the calibration trims with the offset.
+
+Switched cascode gates kicked the outputs
+-----------------------------------------
+The first attempt at the fix above pulled the output cascodes' gates to their rails
+when a source stopped. The gate-drain overlap of the wide cascodes kicked each output
+by about 8 mV at the stop, and at each start the gates shared charge with the bias
+lines and slowed the ramp's first 100 ns, which moved the gain to 4.044 at ss_cold. The
+gates are on their bias lines again.
+
+Forced trip opened the output switch after ph_z
+-----------------------------------------------
+At ss, 85 C, 1.08 V a pixel beyond the range, tripped by the fall of ph_t at 900 ns,
+opened the output switch at 904.9 ns, after ph_z had started to pull the outputs to
+vcmi, and the SAR kept 0.38 of the held result instead of 0.93. The benches read the
+held result at 904 ns and could not see it. ph_t now ends at 890 ns, 15 ns before ph_z,
+and the benches also read the SAR plates after ph_z.
+
+Transients stopped with a time step too small
+---------------------------------------------
+With a 1 ns maximum step, three of fourteen mismatch samples of a calibration probe at
+ff_hot, and one run at tt, stopped near the trip of a conversion with the input shorted,
+where both outputs pass vcmi just as the detector fires ("timestep too small", trouble
+with node vcmi). Raising the Newton iteration limit did not help, and tighter absolute
+tolerances moved the failure to another run. Every bench now steps at 0.5 ns at most,
+with which the failing runs complete.
+
+Calibration nulled another offset than the conversion's
+-------------------------------------------------------
+With the input shorted, conversions with cal high read about 1.1 mV (input-referred)
+above conversions through the column switches at ff_hot, and 0.85 mV at tt, over eleven
+mismatch samples, so the search left that much behind. With the StrongARM's input
+switches held open the difference at tt fell to 0.22 mV: the comparator's input pair
+was joined to the SAR plates from the start of every calibration conversion and loaded
+them through the hold. The StrongARM now reads the plates only from ph_z to ph_c, and
+its gates are parked at vcmo outside the read and the decision.

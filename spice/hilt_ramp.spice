@@ -8,7 +8,7 @@ Xramp ibias outp outn ph_p ph_t trip vbn vdd vss ramp_source
 Xzcd xp xn vbn ph_p ph_t off_a3 off_a2 off_a1 off_a0 off_b3 off_b2 off_b1 off_b0
 + half_a half_b trip tripb vdd vss zcd
 Xout sarp sarn vcmo ph_p trip vdd vss out_switch
-Xcmp sarp sarn ph_c cal cmp vdd vss strongarm
+Xcmp sarp sarn vcmo ph_z ph_c cal cmp vdd vss strongarm
 
 * estimated wiring between the blocks
 * xp and xn run about 40 um from the array to the pair

@@ -1,5 +1,5 @@
 * StrongARM comparator for calibration, reads the SAR plates through cal-only switches
-.subckt strongarm sarp sarn ph_c cal cmp vdd vss
+.subckt strongarm sarp sarn vcmo ph_z ph_c cal cmp vdd vss
 
 * cal and strobe gating
 XMcalin_n calb cal vss vss sg13_lv_nmos w=0.5u l=0.13u
@@ -17,14 +17,21 @@ XMlate2_p late2 late1 vdd vdd sg13_lv_pmos w=1u l=0.13u
 XMstrobe_n strobe late2 vss vss sg13_lv_nmos w=4u l=0.13u ng=2
 XMstrobe_p strobe late2 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4
 
-* input switches closed with cal, open through ph_c
-* The gates are held on their own capacitance while the latch decides. Left on the
-* switches, the latch's kickback settled through two mismatched resistances and gave
-* the comparator about 10 mV of offset.
+* input switches closed from ph_z to ph_c, with cal
+* The SAR plates are read only once ph_z has returned the outputs to vcmi. Joined to
+* them from the start of the conversion, the pair's gates loaded the plates through the
+* hold and the calibration nulled an offset about 1 mV (input-referred) away from that
+* of a conversion. The gates are held on their own capacitance while the latch decides,
+* because the latch's kickback settling through two mismatched switch resistances gave
+* about 10 mV of offset.
+XMzb_n zb ph_z vss vss sg13_lv_nmos w=0.5u l=0.13u
+XMzb_p zb ph_z vdd vdd sg13_lv_pmos w=1u l=0.13u
 XMtrack_n1 track ph_c vss vss sg13_lv_nmos w=0.5u l=0.13u
 XMtrack_n2 track calb vss vss sg13_lv_nmos w=0.5u l=0.13u
-XMtrack_p1 track_mid calb vdd vdd sg13_lv_pmos w=1u l=0.13u
-XMtrack_p2 track ph_c track_mid vdd sg13_lv_pmos w=1u l=0.13u
+XMtrack_n3 track zb vss vss sg13_lv_nmos w=0.5u l=0.13u
+XMtrack_p1 track_mid calb vdd vdd sg13_lv_pmos w=1.5u l=0.13u
+XMtrack_p2 track_mid2 ph_c track_mid vdd sg13_lv_pmos w=1.5u l=0.13u
+XMtrack_p3 track zb track_mid2 vdd sg13_lv_pmos w=1.5u l=0.13u
 XMtrackb_n trackb track vss vss sg13_lv_nmos w=0.5u l=0.13u
 XMtrackb_p trackb track vdd vdd sg13_lv_pmos w=1u l=0.13u
 
@@ -32,9 +39,20 @@ XMsw_pn gp track sarp vss sg13_lv_nmos w=1u l=0.13u
 XMsw_pp gp trackb sarp vdd sg13_lv_pmos w=1u l=0.13u
 XMsw_nn gn track sarn vss sg13_lv_nmos w=1u l=0.13u
 XMsw_np gn trackb sarn vdd sg13_lv_pmos w=1u l=0.13u
-* gates parked at vss while the comparator is unused
-XMpark_p gp calb vss vss sg13_lv_nmos w=0.5u l=0.13u
-XMpark_n gn calb vss vss sg13_lv_nmos w=0.5u l=0.13u
+
+* gates parked at vcmo outside the read and the decision
+* Parked near the plates' own level, the gates take almost no common-mode charge from
+* them when the read starts, so their mismatch adds no offset.
+XMpark_n1 park track vss vss sg13_lv_nmos w=0.5u l=0.13u
+XMpark_n2 park ph_c vss vss sg13_lv_nmos w=0.5u l=0.13u
+XMpark_p1 park_mid track vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMpark_p2 park ph_c park_mid vdd sg13_lv_pmos w=1u l=0.13u
+XMparkb_n park_b park vss vss sg13_lv_nmos w=0.5u l=0.13u
+XMparkb_p park_b park vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMpark_pn gp park vcmo vss sg13_lv_nmos w=0.5u l=0.13u
+XMpark_pp gp park_b vcmo vdd sg13_lv_pmos w=1u l=0.13u
+XMpark_nn gn park vcmo vss sg13_lv_nmos w=0.5u l=0.13u
+XMpark_np gn park_b vcmo vdd sg13_lv_pmos w=1u l=0.13u
 
 * tail
 XMtail tail strobe vss vss sg13_lv_nmos w=8u l=0.13u ng=4
