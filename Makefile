@@ -42,3 +42,22 @@ CROSSED_CORNERS := ss_cold_high,ss_hot_low,ff_hot_low,ff_cold_high,sf_cold,sf_ho
 .PHONY: crossed
 crossed:
 	signoff sim benches/crossed/corners.toml cds_sampler ramp_source zcd out_switch strongarm --corner $(CROSSED_CORNERS) -j 2
+
+# recorded mismatch sweeps, outside CI; each writes records/BENCH_mismatch.md
+SWEEP_CORNERS ?= tt,ss_cold,ff_hot
+.PHONY: sweep-gain sweep-offset sweep-frame
+# failing samples are recorded too, and then fail the target
+sweep-gain sweep-offset sweep-frame: sweep-%: rtl layout
+	mkdir -p records
+	status=0; \
+	signoff sim $(CONFIG) $* --corner $(SWEEP_CORNERS) --samples $(SAMPLES_$*) -j 4 --out build/signoff/sweep_$* || status=1; \
+	python3 -m measure.record build/signoff/sweep_$* "make sweep-$* SWEEP_CORNERS=$(SWEEP_CORNERS)" > build/signoff/sweep_$*.md && \
+	mv build/signoff/sweep_$*.md records/$*_mismatch.md && exit $$status
+SAMPLES_gain := 20
+SAMPLES_offset := 20
+SAMPLES_frame := 10
+
+# picture of the drawn core, written to doc/core.png
+.PHONY: plot
+plot: layout
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/plot.py

@@ -15,12 +15,12 @@ Vvin vin 0 0.1
 .control
 set num_threads=1
 save outp outn sarp sarn
-tran 0.2n 24u 0 0.5n
+tran 0.2n 20u 0 0.5n
 let held_p = v(outp) - v(sarp)
 let held_n = v(outn) - v(sarn)
-let held = vector(24)
+let held = vector(20)
 let k = 0
-while k < 24
+while k < 20
   let when = (k + 0.904) * period
   meas tran hp find held_p at=$&when
   meas tran hn find held_n at=$&when
@@ -32,21 +32,21 @@ end
 
 * conversions to discard: those before the last one more than 0.5 mV from the
 * settled result, which the last three must share
-let settled = held[23]
+let settled = held[19]
 let discard = 0
 let k = 0
-while k < 24
+while k < 20
   if abs(held[k] - settled) > 0.5m
     let discard = k + 1
   end
   let k = k + 1
 end
-if discard > 21
+if discard > 17
   let discard = 99
 end
 echo "settled_v = $&settled"
 echo "discard_conversions = $&discard"
-echo "conversions = 24"
+echo "conversions = 20"
 shell sh $ROOT/benches/harness/cputime.sh
 .endc
 .end

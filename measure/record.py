@@ -1,0 +1,57 @@
+"""Writes the record of a mismatch sweep from the folder that `signoff sim --out` left."""
+
+import csv
+import subprocess
+import sys
+from datetime import datetime, timezone
+from pathlib import Path
+
+from measure.runlog import BenchError
+
+
+def record(folder, command):
+    spec = Path(folder) / "spec"
+    values = spec / "values.csv"
+    table = spec / "table.md"
+    for path in (values, table):
+        if not path.is_file():
+            raise BenchError(f"there is no {path}")
+    with values.open() as handle:
+        rows = list(csv.DictReader(handle))
+    if not rows:
+        raise BenchError(f"{values} holds no figures")
+    columns = {"row", "where", "value", "unit", "netlist"}
+    if not columns <= set(rows[0]):
+        raise BenchError(f"{values} lacks the columns {sorted(columns - set(rows[0]))}")
+
+    commit = subprocess.run(["git", "log", "-1", "--format=%h"], capture_output=True,
+                            text=True).stdout.strip() or "unknown"
+    changed = subprocess.run(["git", "status", "--short", "spice", "benches", "layout"],
+                             capture_output=True, text=True).stdout.strip()
+    when = datetime.now(timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+    lines = [
+        "<!-- written by measure/record.py from the run below; do not edit by hand -->",
+        "",
+        f"Command: `{command}`",
+        "",
+        f"Run on {when}, commit {commit}{' with uncommitted changes' if changed else ''}.",
+        "",
+        table.read_text().strip(),
+        "",
+        "| row | where | value | unit | netlist |",
+        "|---|---|---|---|---|",
+    ]
+    lines += [f"| {r['row']} | {r['where']} | {r['value']} | {r['unit']} | {r['netlist']} |"
+              for r in rows]
+    return "\n".join(lines) + "\n"
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 3:
+        print("usage: python3 -m measure.record FOLDER COMMAND", file=sys.stderr)
+        sys.exit(2)
+    try:
+        sys.stdout.write(record(sys.argv[1], sys.argv[2]))
+    except BenchError as error:
+        print(f"measure.record: {error}", file=sys.stderr)
+        sys.exit(1)
