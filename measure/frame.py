@@ -7,6 +7,7 @@ RANGE_IN = 0.125          # V at the input, +/-0.5 V at the output
 END_OUT = 0.5
 IDLE_MARGIN_UA = 1.0
 KEPT_MV = 5.0             # SAR plates after ph_z off their line through the in-range samples
+KEPT_BEYOND = 0.03        # and more beyond the range, where the plates' junctions bend the line
 FAILING_MV = 999.0
 SAMPLES = 5
 NAMES = ("vin", "held", "sar", "trip_ns", "open_ns", "z_ns", "cm_hold_mv", "cm_sar_mv",
@@ -32,7 +33,8 @@ def frame_figures(values):
     pedestal = mean_sar - ratio * mean_held
 
     def kept(sample):
-        return abs(sample["sar"] - ratio * sample["held"] - pedestal) * 1000 <= KEPT_MV
+        allowed = KEPT_MV / 1000 + KEPT_BEYOND * max(0.0, abs(sample["held"]) - END_OUT)
+        return abs(sample["sar"] - ratio * sample["held"] - pedestal) <= allowed
 
     error_mv = max(abs(s["held"] - GAIN * s["vin"]) * 1000 for s in in_range)
     cm_error_mv = max(max(abs(s["cm_hold_mv"]), abs(s["cm_sar_mv"])) for s in samples)

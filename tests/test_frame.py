@@ -114,9 +114,10 @@ def test_pedestal_is_no_loss():
 
 def test_beyond_range_sample_off_the_line_fails():
     lost = good()
-    lost[3]["sar"] = -0.61 * RATIO + 0.006
+    # 5 mV, and 3% of the 0.11 V beyond the end of the range
+    lost[3]["sar"] = -0.61 * RATIO + 0.0088
     assert figures_of(lost)["held_ok"] == 0
-    lost[3]["sar"] = -0.61 * RATIO + 0.004
+    lost[3]["sar"] = -0.61 * RATIO + 0.0078
     assert figures_of(lost)["held_ok"] == 1
 
 
@@ -155,3 +156,18 @@ def test_script_prints_figures(tmp_path):
                             capture_output=True, text=True)
     assert result.returncode == 0
     assert "error_mv = 6" in result.stdout
+
+
+def test_beyond_range_bend_of_the_plates_passes():
+    # measured at ff_hot on the extracted core: 17 mV off the line at -1.32 V
+    bent = good()
+    bent[3]["held"] = -1.32
+    bent[3]["sar"] = -1.32 * RATIO - 0.017
+    assert figures_of(bent)["held_ok"] == 1
+
+
+def test_late_switch_still_fails_beyond_the_range():
+    late = good()
+    late[4]["held"] = 0.79
+    late[4]["sar"] = 0.29
+    assert figures_of(late)["held_ok"] == 0
