@@ -37,7 +37,7 @@ clean:
 layout:
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/core.py
 
-# block benches at the crossed corners, outside CI, written to build/signoff/crossed
+# block benches at the crossed corners, outside CI, written under build/signoff
 CROSSED_CORNERS := ss_cold_high,ss_hot_low,ff_hot_low,ff_cold_high,sf_cold,sf_hot,fs_cold,fs_hot,mim_wcs_ff,mim_bcs_ss
 .PHONY: crossed
 crossed:

@@ -136,3 +136,36 @@ bring the check.
        devices, 3.4 iterations a time point), and the phase edges alone take about
        1,300 time points a conversion.
      - every bench prints its conversion count and CPU seconds.
+   * - D6
+     - Noise margin after extraction: 420 uV at 85 C against 450 on the schematic,
+       and the drawn wiring adds to the virtual-ground capacitance.
+     - minor
+     - Measured on the drawn core: Cx grows from 571 to 598 fF at 85 C, but the drawn
+       detector is slower (t_d 15.5 ns against 8.9 ns), which halves the bandwidth the
+       preamplifier's noise is integrated over. The estimate is 392 uV at 85 C and
+       345 uV at 27 C (extracted zcd and ramp_source), against 434 and 377 uV on the
+       schematic. No design change was needed.
+     - noise row, which simulates the extracted netlists.
+   * - D7
+     - The crossed corner slow, hot and 1.08 V makes D1 and D3 worst, and no locked
+       corner runs it.
+     - serious
+     - The D1 and D3 cases were first confirmed there (see above). Every block's short
+       bench was run once at the crossed corners, and the frame bench at the two worst;
+       the record is in benches/crossed/README.rst.
+     - make crossed (recorded, outside CI).
+   * - D8
+     - The trimmed offset missed beyond the fifth mismatch sample (+2.90 mV in sample
+       14 at ff_hot).
+     - serious
+     - Found with a probe that alternates conversions through the column switches and
+       through the cal path at a fixed code: at ff_hot over eleven samples the cal path
+       read 0.97 to 1.33 mV (input-referred) above the column path, at tt 0.85 mV. With
+       the StrongARM's input switches held open the difference at tt fell to 0.22 mV,
+       so the comparator's input pair, joined to the SAR plates through the whole
+       calibration conversion, loaded them through the hold. The StrongARM now reads the
+       plates only from ph_z to ph_c, with its gates parked at vcmo outside that
+       window; the difference at tt is 0.25 mV. Five samples at ff_hot on the schematic
+       then end at -0.45 to +1.50 mV.
+     - offset row (five samples in CI); make sweep-offset records twenty samples at
+       every corner.
