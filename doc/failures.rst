@@ -138,3 +138,32 @@ switches held open the difference at tt fell to 0.22 mV: the comparator's input 
 was joined to the SAR plates from the start of every calibration conversion and loaded
 them through the hold. The StrongARM now reads the plates only from ph_z to ph_c, and
 its gates are parked at vcmo outside the read and the decision.
+
+Drawn detector nearly doubled its delay
+---------------------------------------
+The first zcd layout put 73 fF of wiring on the preamplifier's output and moved the
+detector's threshold at the trip by 13 mV on xp - xn. Facing rows now share channels,
+preamp, sense, xp and xn have empty neighbouring tracks, and the tracks are as narrow
+as the rules allow, which leaves 38.5 fF on preamp. The drawn detector still trips
+after 11.4 ns instead of 6.8 ns at tt (zcd block bench) and its threshold sits 5.6 mV
+higher, which the calibration absorbs. The longer delay halves the bandwidth over
+which the preamplifier's noise is integrated, so the noise estimate fell.
+
+Unshielded join track beside the SAR plates
+-------------------------------------------
+An early out_switch routing coupled the hold switches' gate tracks 0.7 fF more to
+sarp than to sarn, which left 0.97 mV of differential error on the SAR plates at
+ss_cold when the switch opened. sarp and sarn now run between two vcmo shields over
+their whole length, for 0.03 to 0.05 mV. The planted layout fault brings a gate track
+back beside sarp.
+
+Slow start-up of the ramp sources
+---------------------------------
+After the supply ramps up with no forced reset, the held result takes 13 to 15
+conversions to settle within 0.5 mV. The sources' bottom gates sit on their own
+capacitors and are joined to the mirror only during ph_p, and each 30 ns refresh closes
+only about a third of the remaining error, because the bottom gates (about 750 fF)
+share their charge with the mirror's much smaller gate node. A four times larger
+mirror decoupling capacitor was tried and gained little (11 conversions at tt), because
+the mirror itself then settles more slowly. The stage's user discards the first 16
+conversions after power-up (startup row).

@@ -508,6 +508,30 @@ def assign_tracks(channel, lines):
     channel.count = len(tracks)
 
 
+def shield_inputs(channel, lines):
+    """A vss track between xp and xn where they share a channel, run out to the vss line.
+
+    xp locks at 230 ns while xn still holds the previous conversion until its own reset
+    at 250 ns, so any xp-xn coupling carries the last result into the next one.
+    """
+    inputs = [entry for entry in channel.tracks if entry[0] in ("xp", "xn")]
+    if len(inputs) < 2:
+        return
+    low, high = sorted(channel.tracks[entry] for entry in inputs)[:2]
+    start = snap(min(channel.spans[entry][0] for entry in inputs) - 0.5)
+    end = snap(lines["vss"] + 0.2)
+    for track in range(low + 1, high):
+        busy = any(channel.tracks[other] == track and channel.spans[other][0] < end + 0.35
+                   and start < channel.spans[other][1] + 0.35 for other in channel.tracks)
+        if not busy:
+            entry = ("vss", "shield")
+            channel.keys[entry] = entry
+            channel.tracks[entry] = track
+            channel.spans[entry] = (start, end)
+            return
+    raise ValueError(f"no free track between xp and xn in channel {channel.index}")
+
+
 # drawing
 
 def cut(top, layer, x, y):
@@ -708,6 +732,7 @@ def draw(layout):
     lines = choose_lines(channels, fixed)
     for channel in channels:
         assign_tracks(channel, lines)
+        shield_inputs(channel, lines)
     stack(plan, channels)
 
     cache = {}

@@ -24,19 +24,37 @@ A conversion is one period of the bench clock. The outputs are precharged to
 until xp equals xn, where the differential output is (C1/C2)(Vrst - Vsig) plus the
 detector's offset. The detector's offset, with the ramp overshoot, is trimmed once at
 start-up by a binary search in `rtl/cal_search.sv`, with the input shorted and a
-StrongARM reading the SAR plates. The review findings and how they are covered are in
-`doc/design_review.rst`, and the design failures met on the way are in
+StrongARM reading the SAR plates after ph_z. The review findings and how they are
+covered are in `doc/design_review.rst`, and the design failures met on the way are in
 `doc/failures.rst`.
+
+The phases come from the chip's clock. The stage needs them as below at 1 MS/s (all
+times scale with the period at 2 MS/s).
+
+| phase | on, off (ns) | action |
+|---|---|---|
+| ph_r, ph_rd | 10, 230 and 10, 240 | xp to vcmi, C1+ bottom plate to col (reset level) |
+| ph_s, ph_sd | 250, 470 and 250, 480 | xn to vcmi, C1- bottom plate to col (signal level) |
+| ph_p | 490, 520 | precharge, detector reset, tail on, output switch closed |
+| ph_t | 520, 890 | bottom plates joined, ramps run until the trip; its fall forces a trip |
+| ph_z | 905, 475 of the next period | outputs to vcmi; the SAR keeps its sample |
+| ph_c | 920, 950 | StrongARM strobe, only while cal is high |
+
+ph_t must end at least 15 ns before ph_z rises, so that a trip forced at its fall has
+opened the output switch (3.5 ns later at ss_cold) well before ph_z moves the outputs.
+After power-up the first 16 conversions must be discarded: the sources' sampled bottom
+gates are refreshed only during ph_p, and the held result takes 14 to 15 conversions
+to settle within 0.5 mV (startup bench).
 
 ## Blocks
 
 | cell | file | contents |
 |---|---|---|
 | cds_sampler | spice/cds_sampler.spice | 10 unit MIMs (7.07 um square), bottom-plate sampling, cal short, bootstrapped joining switch, output reset |
-| ramp_source | spice/ramp_source.spice | cascoded P and N sources of 1.28 uA steered by trip, held bottom gates, precharge, drain dummies, vbn |
+| ramp_source | spice/ramp_source.spice | cascoded P and N sources of 1.28 uA steered by trip, held bottom gates, output cascodes that cut themselves off at the stop, precharge, drain dummies, vbn |
 | zcd | spice/zcd.spice | nMOS pair with mixed mirror load, 4-bit banks and a half step on each side, threshold stage, edge-armed trip latch |
-| out_switch | spice/out_switch.spice | SAR plates held at vcmo from ph_p until about 3 ns after the trip |
-| strongarm | spice/strongarm.spice | calibration-only comparator on sarp and sarn, gates held through the strobe |
+| out_switch | spice/out_switch.spice | SAR plates held at vcmo from ph_p until 2.3 to 3.5 ns after the trip |
+| strongarm | spice/strongarm.spice | calibration-only comparator that reads sarp and sarn from ph_z to ph_c, gates held through the strobe and parked at vcmo otherwise |
 | hilt_ramp | spice/hilt_ramp.spice | the stage |
 | cal_search | rtl/cal_search.sv | signed -15..+15 offset search, five conversions after start |
 
@@ -89,12 +107,16 @@ corner (calibration, then pixels at -125, 0, +125, -300 and +300 mV):
 
     make frame
 
-The tests (pytest, then `signoff run signoff/hilt_ramp.toml` whole):
+The tests (pytest, then `signoff run` whole on signoff/hilt_ramp_core.toml and on
+signoff/hilt_ramp.toml, after `make layout` has drawn the core):
 
     make test
 
-Other targets: `make rtl`, `make pytest`, `make signoff`, and each bench at one corner,
-for example `make inl CORNER=ss_cold`.
+Other targets: `make rtl`, `make layout`, `make plot` (doc/core.png), `make pytest`,
+`make signoff`, each bench at one corner (for example `make inl CORNER=ss_cold`),
+`make crossed` (block benches at the crossed corners, recorded in
+benches/crossed/README.rst) and the recorded mismatch sweeps `make sweep-gain`,
+`make sweep-offset` and `make sweep-frame`, which write records/.
 
 ## Layout of the project
 
@@ -104,7 +126,10 @@ for example `make inl CORNER=ss_cold`.
 | rtl | cal_search and its d_cosim wrapper |
 | benches | one ngspice deck for each bench; `harness` holds the stage's surroundings |
 | benches/blocks | block testbenches of the first cut |
-| measure | post scripts of the frame and noise benches |
-| signoff | the configuration, the locked limits and the pending list |
+| benches/core | short benches of the drawn blocks, one row each in the core configuration |
+| benches/crossed | the crossed-corner configuration, its extra decks and the record of its runs |
+| layout | KLayout scripts of the drawn core (core.py draws zcd, ramp_source and out_switch) |
+| measure | post scripts of the frame and noise benches, and the writer of sweep records |
+| signoff | the two configurations, their locked limits and the pending list |
 | tests | pytest tests, the Icarus test of cal_search and the planted faults |
 | doc | design review findings and design failures |
