@@ -131,7 +131,7 @@ def pair_row():
 MIRROR_DEVICES = [
     # name, fingers, finger width, length, drain, gate, source
     ("load_a", 37, 0.30, 1.0, "mirror", "mirror", "vdd"),
-    ("centre", 10, 0.30, 1.0, "mirror", "mirror", "vdd"),
+    ("centre", 10, 0.49, 1.0, "mirror", "mirror", "vdd"),
     ("load_b", 34, 0.30, 1.0, "preamp", "mirror", "vdd"),
     ("diode_b", 3, 0.30, 1.0, "preamp", "preamp", "vdd"),
     ("bank_a3", 8, 0.38, 1.0, "mirror", "mirror", "bank_a3"),

@@ -41,9 +41,12 @@ Xload_b preamp mirror vdd vdd sg13_lv_pmos w=10.2u l=1u ng=34
 Xdiode_b preamp preamp vdd vdd sg13_lv_pmos w=0.9u l=1u ng=3
 
 * built-in centre on side a
-* Resize with ng (0.3u a finger) to follow the overshoot. 10 units puts the
-* threshold 8.9 mV low at tt, 1.2 mV/ns times 6.3 ns detector and 1 ns source delay.
-Xcentre mirror mirror vdd vdd sg13_lv_pmos w=3u l=1u ng=10
+* Sized to follow the overshoot of the drawn detector, whose wiring nearly doubles its
+* delay (11.4 ns against 6.8 ns at tt). Ten 0.3u fingers put the threshold 8.9 mV low
+* on the schematic, and the drawn detector's threshold sits 5.3 to 6.3 mV higher over the
+* corners, so the fingers are 0.49u, about 14.5 mV. Without it the untrimmed offset at
+* ss_cold reached the end of the banks' span.
+Xcentre mirror mirror vdd vdd sg13_lv_pmos w=4.9u l=1u ng=10
 
 * bank a, lowers the threshold
 * 0.38u fingers because side a carries the centre, to match the bank b step
