@@ -101,7 +101,9 @@ bring the check.
      - The gain, inl and fast benches discard their first conversion. The inl and fast
        benches visit the eleven levels in a jumping order and print memory_mv, level 0 V
        after the +0.5 V end less level 0 V after the -0.5 V end.
-     - inl and fast benches (memory_mv).
+     - inl and fast benches (memory_mv). The drawn zcd first brought +3.1 mV of
+       memory at ss_cold (coupling between xp and xn in its routing); with the vss
+       shield between them the inl bench reads +0.27 to +0.30 mV at all three corners.
    * - D3
      - At the stop the output cascodes conducted backwards from their parked sources
        into an output near its rail, which compressed the top of the range (inl

@@ -167,3 +167,33 @@ share their charge with the mirror's much smaller gate node. A four times larger
 mirror decoupling capacitor was tried and gained little (11 conversions at tt), because
 the mirror itself then settles more slowly. The stage's user discards the first 16
 conversions after power-up (startup row).
+
+Drawn detector carried the last conversion into the next
+--------------------------------------------------------
+With the drawn zcd the same level read 3.1 mV higher after the +0.5 V end of the range
+than after the -0.5 V end at ss_cold, against -0.4 mV on the schematic, and the
+linearity bench failed at every corner. xp locks at 230 ns while xn still holds the
+last conversion's level until its own reset at 250 ns, and the layout coupled the two
+by 1.34 fF where they share a routing channel under the input pair. A vss track now
+runs between them (0.51 fF), and the memory figure is +0.27 mV with the whole core
+extracted.
+
+Calibration ran out of span at ss_cold
+--------------------------------------
+With the drawn detector the untrimmed offset at ss_cold rose to +17 to +19 mV, and
+the trimmed offset ended at +1.8, +2.3 and +3.8 mV in three mismatch samples: the
+search had reached the end of bank b. The longer delay of the drawn detector raised
+its threshold at the trip by 5.3 to 6.3 mV over the corners, and the built-in centre
+had been sized for the schematic's delay. The centre's fingers are now 0.49 um wide
+instead of 0.3 um.
+
+Operating point failed at ss_cold
+---------------------------------
+Two mismatch samples of the offset bench at ss_cold found no operating point, neither
+by gmin and source stepping nor by the transient fallback, and their runs were lost.
+More iterations, more gmin steps, a larger gmin and tighter pivoting did not help, and
+a 1 TOhm shunt from every node to ground helped one sample but not the other. A
+10 GOhm shunt (ngspice's rshunt option) lets the operating point of all fifteen offset
+samples converge directly. It draws 0.1 nA at 1 V. On the floating top plates it
+droops xp for 240 ns longer than xn before the crossing, about 0.05 mV input-referred,
+a constant that the calibration removes.
