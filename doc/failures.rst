@@ -165,7 +165,7 @@ capacitors and are joined to the mirror only during ph_p, and each 30 ns refresh
 only about a third of the remaining error, because the bottom gates (about 750 fF)
 share their charge with the mirror's much smaller gate node. A four times larger
 mirror decoupling capacitor was tried and gained little (11 conversions at tt), because
-the mirror itself then settles more slowly. The stage's user discards the first 16
+the mirror itself then settles more slowly. The stage's user discards the first 17
 conversions after power-up (startup row).
 
 Drawn detector carried the last conversion into the next

@@ -42,9 +42,9 @@ times scale with the period at 2 MS/s).
 
 ph_t must end at least 15 ns before ph_z rises, so that a trip forced at its fall has
 opened the output switch (3.5 ns later at ss_cold) well before ph_z moves the outputs.
-After power-up the first 16 conversions must be discarded: the sources' sampled bottom
-gates are refreshed only during ph_p, and the held result takes 14 to 15 conversions
-to settle within 0.5 mV (startup bench).
+After power-up the first 17 conversions must be discarded: the sources' sampled bottom
+gates are refreshed only during ph_p, and the held result takes up to 15 conversions
+to settle within 0.5 mV (startup bench, all three corners).
 
 ## Blocks
 
