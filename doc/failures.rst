@@ -196,4 +196,6 @@ a 1 TOhm shunt from every node to ground helped one sample but not the other. A
 10 GOhm shunt (ngspice's rshunt option) lets the operating point of all fifteen offset
 samples converge directly. It draws 0.1 nA at 1 V. On the floating top plates it
 droops xp for 240 ns longer than xn before the crossing, about 0.05 mV input-referred,
-a constant that the calibration removes.
+a constant that the calibration removes. The shunt is set in the stage's configuration
+only: the drawn blocks' own benches converge without it, and on the ramp source's bench it
+raised the slope change at the ends of the range by 0.1 to 0.15 points.
