@@ -116,7 +116,9 @@ bring the check.
        4.044 at ss_cold. The fix kept removes the park devices of the output cascodes,
        so a stopped cascode cuts itself off in the forward direction and nothing flows
        backwards. The move between trip and hold is now 12.6 to 13.0 mV over the range
-       at ss_cold (a constant, trimmed with the offset), and inl at ss_cold is 0.77 mV.
+       at ss_cold (a constant, trimmed with the offset), and inl at ss_cold is 0.77 mV
+       on the schematic. With the core extracted the linearity row is missed again
+       (3.36 mV at ss_cold), by the drawn detector's longer delay (pending list).
      - inl row at every corner; crossed corners.
    * - D4
      - The handoff common mode was taken at the trip edge, before the outputs move.
@@ -131,12 +133,16 @@ bring the check.
      - Every transient now gives its maximum step: 1 ns at 1 MS/s and 0.5 ns at
        2 MS/s, chosen on the gain bench at tt (held results at 1 ns and at 0.5 ns within
        0.05 mV; at 2 ns they were 0.37 mV off). The noise bench's delay transient uses
-       0.5 ns (its 85 C figure agreed within 0.01 uV at 0.25 ns). A conversion of the
-       whole stage now costs about 30 s of one core at tt with the machine partly
-       loaded, against 68 s before. The 10 s aim was not reached: device evaluation
-       takes over 90% of the time (about 4.8 ms a Newton iteration for some 400 PSP
-       devices, 3.4 iterations a time point), and the phase edges alone take about
-       1,300 time points a conversion.
+       0.5 ns (its 85 C figure agreed within 0.01 uV at 0.25 ns). The step later had
+       to come down to 0.5 ns everywhere, because runs with the input shorted stopped at
+       1 ns (doc/failures.rst). On the schematic a conversion then cost about 30 s of
+       one core at tt with the machine partly loaded, against 68 s before; with the
+       drawn core extracted (about 510 devices where the schematic had 200) it costs 66
+       to 117 s in the clean-clone CI run with eight simulations sharing the machine.
+       The 10 s aim was not reached: device evaluation takes over 90% of the time (about
+       4.8 ms a Newton iteration for some 400 PSP devices on the schematic, 3.4
+       iterations a time point), and the phase edges alone take about 1,300 time points
+       a conversion. It stays on the pending list.
      - every bench prints its conversion count and CPU seconds.
    * - D6
      - Noise margin after extraction: 420 uV at 85 C against 450 on the schematic,
