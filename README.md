@@ -43,8 +43,8 @@ times scale with the period at 2 MS/s).
 ph_t must end at least 15 ns before ph_z rises, so that a trip forced at its fall has
 opened the output switch (3.5 ns later at ss_cold) well before ph_z moves the outputs.
 After power-up the first 17 conversions must be discarded: the sources' sampled bottom
-gates are refreshed only during ph_p, and the held result takes up to 15 conversions
-to settle within 0.5 mV (startup bench, all three corners).
+gates are refreshed only during ph_p, and the held result takes up to 16 conversions
+to settle within 0.5 mV (startup bench).
 
 ## Blocks
 
@@ -60,39 +60,66 @@ to settle within 0.5 mV (startup bench, all three corners).
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone on 2026-12-19
-(`signoff run signoff/hilt_ramp.toml`, signoff 1.6c), on the schematic netlists with
-their estimated wire and plate loads. Nothing is drawn or extracted yet, and the model
-is not built, so no figure comes from an extracted layout or from the model. Offset rows
-take five fixed-seed mismatch samples at each corner. Corners are tt (1.2 V, 27 C),
-ss_cold (1.08 V, -20 C) and ff_hot (1.32 V, 85 C).
+Every figure below comes from one run of `.ci/run` on a clean clone of commit afc04b9
+on 2026-12-20 (`signoff run` on signoff/hilt_ramp_core.toml and then
+signoff/hilt_ramp.toml, signoff 1.6c). zcd, ramp_source and out_switch are simulated
+from their extracted layouts (capacitance only); cds_sampler and strongarm are still
+schematics with estimated wire and plate loads, so every stage figure is from the stage
+with its core extracted. The model is not built, so no figure comes from the model.
+Offset rows take five fixed-seed mismatch samples at each corner. Corners are tt
+(1.2 V, 27 C), ss_cold (1.08 V, -20 C) and ff_hot (1.32 V, 85 C).
 
-| row | limit | tt | worst over corners | status |
-|---|---|---|---|---|
-| gain | 3.96 to 4.04 V/V | 4.015 | 4.015 (ss_cold) | met |
-| inl | at most 2 mV | 1.40 | 2.55 (ss_cold) | missed at ss_cold, pending |
-| offset, trimmed | within 2.5 mV | -1.37 (worst of 5) | -1.99 (ff_hot) | met |
-| offset, untrimmed (reported) | none | -4.93 to 2.13 | -8.34 to 5.66 | reported |
-| noise (estimate from .noise and kT/C) | at most 450 uVrms | 366 (27 C), 420 (85 C) | | met |
-| power, 1.2 V, 27 C, 1 MS/s | at most 15 uW | 11.9 | | met |
-| calibration | at most 12 cycles | 6 | 6 | met |
-| function_tt (frame error) | at most 17 mV | 3.28 | | met |
-| function (frame error) | at most 17 mV | 3.28 | 4.67 (ss_cold) | met |
-| handoff (common mode at the crossing) | at most 120 mV | 3.5 | 8.3 (ff_hot) | met |
-| logic_reset (Icarus) | 0 unknown outputs | 0 | | met |
-| model, logic_bench, flow_violations, flow_setup, flow_hold | | not built | | pending |
-| gain_2ms (stretch) | 3.96 to 4.04 V/V | 3.973 | | met |
-| inl_2ms (stretch) | at most 2 mV | 6.90 | | missed |
-| power_8uw (stretch) | at most 8 uW | 11.9 | | missed |
+| row | limit | tt | ss_cold | ff_hot | status |
+|---|---|---|---|---|---|
+| gain | 3.96 to 4.04 V/V | 4.0003 | 4.0012 | 4.0055 | met |
+| inl | at most 2 mV | 3.84 | 3.36 | 1.51 | missed, pending |
+| memory (inl bench, reported) | none | -0.34 | -0.15 | +0.41 | reported |
+| offset, trimmed | -2.5 to 2.5 mV | -0.07 to 1.15 | -0.14 to 0.99 | -0.54 to 1.72 | met |
+| offset, untrimmed (reported) | none | 4.2 to 9.3 | 8.4 to 13.6 | 1.1 to 6.4 | reported |
+| noise (estimate from .noise and kT/C) | at most 450 uVrms | 283 (27 C), 332 (85 C) | | | met |
+| power, 1.2 V, 27 C, 1 MS/s | at most 15 uW | 12.6 | | | met |
+| calibration | at most 12 cycles | 6 (code -5) | 6 (code -11) | 6 (code -2) | met |
+| function_tt, function (frame error) | at most 17 mV | 3.73 | 2.90 | 4.72 | met |
+| handoff (common mode at the hold and on the SAR plates) | at most 120 mV | 39.5 | 56.4 | 77.3 | met |
+| hold_margin (output switch open before ph_z) | at least 2 ns | 30.3 | 10.5 | 64.3 | met |
+| startup (conversions to discard) | at most 17 | 16 | 15 (see below) | 15 (see below) | met at tt |
+| logic_reset (Icarus) | 0 unknown outputs | 0 | | | met |
+| model, logic_bench, flow_violations, flow_setup, flow_hold | | not built | | | pending |
+| gain_2ms (stretch) | 3.96 to 4.04 V/V | 3.977 | | | met |
+| inl_2ms (stretch) | at most 2 mV | 7.51 | | | missed |
+| power_8uw (stretch) | at most 8 uW | 12.6 | | | missed |
 
-The power figure counts the bench's phase buffers and the bias current, and one of its
-three conversions is beyond the range. The frame bench also prints the trip time of
-its +125 mV sample (764 ns at tt, against 800 ns at the latest). A conversion of the
-whole stage took 33 to 49 s of one core in that run, with eight simulations sharing the
-machine, against the plan's 20 s. The whole CI run took 1361 s.
+The frame bench's +125 mV sample trips at 754 ns at tt, 758 ns at ss_cold and 743 ns
+at ff_hot, against 790 ns at the latest. CI runs the twenty-conversion start-up bench at tt only, to stay within its time. The
+ss_cold and ff_hot figures come from `signoff sim signoff/hilt_ramp.toml startup` runs
+with the core extracted, at commit 6a9f822 (ss_cold) and 5292572 (ff_hot), before the
+built-in centre was widened and the 10 GOhm shunt was added; the shunt moved tt from 15
+to 16.
 
-The planted fault (C2 drawn as two units, `tests/faults/c2_two_units.patch`) was
-caught by the gain row.
+The drawn core (signoff/hilt_ramp_core.toml), each block alone on its own bench,
+extracted:
+
+| row | limit | tt | ss_cold | ff_hot | status |
+|---|---|---|---|---|---|
+| trim_step_a (zcd, on xp - xn) | 0.68 to 1.24 mV | 0.92 | 0.76 | 1.12 | met |
+| trim_step_b (zcd, on xp - xn) | 0.68 to 1.24 mV | 1.13 | 0.90 | 1.42 | missed at ff_hot, pending |
+| ramp_slope (ramp_source) | at most 1 % | 0.93 | 1.00 | 0.94 | met |
+| switch_delay (out_switch) | 2 to 4 ns | 2.61 | 3.50 | 2.33 | met |
+| hold_injection (out_switch) | -1.2 to 1.2 mV | -0.03 | -0.03 | -0.05 | met |
+
+The trim step is read on xp - xn; the stage's Cx / (4 C2) of about 1.85 turns it into
+an input-referred step. DRC found no violation in the three blocks, LVS matched all
+three (zcd 102, ramp_source 66 and out_switch 31 devices), and the extracted wiring is
+596, 467 and 63 fF for areas of 5039, 5617 and 542 um2 (doc/core.png).
+
+Both planted faults were caught: C2 drawn as two units (tests/faults/c2_two_units.patch)
+by the gain row, and the join gate track moved beside sarp
+(tests/faults/out_switch_join_beside_sarp.patch) by the hold_injection row.
+
+With the core extracted, a conversion of the whole stage cost 66 to 85 s of one core
+in that run (gain, inl and power benches) and 102 to 117 s in the offset bench, with
+eight simulations sharing the machine. The whole CI run took about 100 minutes with
+the start-up bench at all three corners; it now runs at tt only.
 
 ## Use
 
