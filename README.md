@@ -93,8 +93,8 @@ The frame bench's +125 mV sample trips at 754 ns at tt, 758 ns at ss_cold and 74
 at ff_hot, against 790 ns at the latest. CI runs the twenty-conversion start-up bench at tt only, to stay within its time. The
 ss_cold and ff_hot figures come from `signoff sim signoff/hilt_ramp.toml startup` runs
 with the core extracted, at commit 6a9f822 (ss_cold) and 5292572 (ff_hot), before the
-built-in centre was widened and the 10 GOhm shunt was added; the shunt moved tt from 15
-to 16.
+built-in centre was widened and the 10 GOhm shunt was added (tt read 15 then, against
+16 now).
 
 The drawn core (signoff/hilt_ramp_core.toml), each block alone on its own bench,
 extracted:
