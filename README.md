@@ -116,7 +116,7 @@ by the gain row, and the join gate track moved beside sarp
 
 With the core extracted, a conversion of the whole stage cost 66 to 85 s of one core
 in that run (gain, inl and power benches) and 102 to 117 s in the offset bench, with
-eight simulations sharing the machine. The whole CI run took about 100 minutes with
+eight simulations sharing the machine. The whole CI run took 5474 s (91 minutes) with
 the start-up bench at all three corners; it now runs at tt only.
 
 ## Use
