@@ -44,7 +44,7 @@ XMz_np load_n ph_zb vcm vdrv sg13_lv_pmos w=1u l=0.13u
 .control
 set num_threads=1
 save v(outp) v(outn) v(trip) v(vdd) v(vbn) i(Vmeas_p) i(Vmeas_n) i(Vdd)
-tran 0.1n 3000n
+tran 0.1n 3000n 0 0.5n
 echo "conversions = 3"
 
 * levels about vdd/2
