@@ -57,14 +57,14 @@ N_ROW = [
 
 # switch pMOS row, left to right
 P_ROW = [
-    dummy(2.0, 0.13, "left"),
-    device("hold_pp", 4.0, 0.13, ["vcmo", "sarp", "vcmo"], "main_b", "left"),
-    device("hold_np", 4.0, 0.13, ["vcmo", "sarn", "vcmo"], "main_b", "right"),
-    dummy(2.0, 0.13, "right"),
-    dummy(2.0, 0.13, "left"),
-    device("join_p1", 8.0, 0.13, ["sarn", "sarp", "sarn", "sarp", "sarn"], "join_b", "left"),
-    device("join_p2", 8.0, 0.13, ["sarp", "sarn", "sarp", "sarn", "sarp"], "join_b", "right"),
-    dummy(2.0, 0.13, "right"),
+    dummy(2.0, 0.26, "left"),
+    device("hold_pp", 4.0, 0.26, ["vcmo", "sarp", "vcmo"], "main_b", "left"),
+    device("hold_np", 4.0, 0.26, ["vcmo", "sarn", "vcmo"], "main_b", "right"),
+    dummy(2.0, 0.26, "right"),
+    dummy(1.5, 0.26, "left"),
+    device("join_p1", 6.0, 0.26, ["sarn", "sarp", "sarn", "sarp", "sarn"], "join_b", "left"),
+    device("join_p2", 6.0, 0.26, ["sarp", "sarn", "sarp", "sarn", "sarp"], "join_b", "right"),
+    dummy(1.5, 0.26, "right"),
 ]
 
 
