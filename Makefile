@@ -45,12 +45,13 @@ crossed:
 
 # recorded mismatch sweeps, outside CI; each writes records/BENCH_mismatch.md
 SWEEP_CORNERS ?= tt,ss_cold,ff_hot
+SWEEP_JOBS ?= 4
 .PHONY: sweep-gain sweep-offset sweep-frame
 # failing samples are recorded too, and then fail the target
 sweep-gain sweep-offset sweep-frame: sweep-%: rtl layout
 	mkdir -p records
 	status=0; \
-	signoff sim $(CONFIG) $* --corner $(SWEEP_CORNERS) --samples $(SAMPLES_$*) -j 4 --out build/signoff/sweep_$* || status=1; \
+	signoff sim $(CONFIG) $* --corner $(SWEEP_CORNERS) --samples $(SAMPLES_$*) -j $(SWEEP_JOBS) --out build/signoff/sweep_$* || status=1; \
 	python3 -m measure.record build/signoff/sweep_$* "make sweep-$* SWEEP_CORNERS=$(SWEEP_CORNERS)" > build/signoff/sweep_$*.md && \
 	mv build/signoff/sweep_$*.md records/$*_mismatch.md && exit $$status
 SAMPLES_gain := 20

@@ -1,4 +1,4 @@
-Hilt-Ramp gain: conversions at +100 mV and -100 mV input after one discarded conversion
+Hilt-Ramp gain: conversions at +100 mV and -100 mV input after ten discarded conversions at 0 V
 .param period=1u ibias=250n vrst=0.65
 .include $ROOT/benches/harness/stage.inc
 .include $ROOT/benches/harness/powerup.inc
@@ -6,20 +6,23 @@ Hilt-Ramp gain: conversions at +100 mV and -100 mV input after one discarded con
 .csparam period={period}
 .option method=gear reltol=1e-4
 
-Vvin vin 0 pwl(0 0 {period-1n} 0 {period} 0.1 {2*period-1n} 0.1 {2*period} -0.1)
+* The ten conversions at 0 V let the ramp sources' sampled gates settle from the
+* operating point (see the linearity bench's levels).
+.param settle={10*period}
+Vvin vin 0 pwl(0 0 {settle-1n} 0 {settle} 0.1 {settle+period-1n} 0.1 {settle+period} -0.1)
 
 .control
 set num_threads=1
 save outp outn sarp sarn
-tran 0.2n 3u 0 0.5n
+tran 0.2n 12u 0 0.5n
 let held_p = v(outp) - v(sarp)
 let held_n = v(outn) - v(sarn)
 let held = vector(3)
 let sar = vector(3)
 let k = 0
 while k < 3
-  let when = (k + 0.904) * period
-  let after = (k + 0.915) * period
+  let when = (k + 9.904) * period
+  let after = (k + 9.915) * period
   meas tran hp find held_p at=$&when
   meas tran hn find held_n at=$&when
   meas tran sp find v(sarp) at=$&after
@@ -49,7 +52,7 @@ echo "held_high = $&held_high"
 echo "sar_ratio = $&sar_ratio"
 echo "sar_off_mv = $&sar_off_mv"
 echo "gain = $&gain"
-echo "conversions = 3"
+echo "conversions = 12"
 shell sh $ROOT/benches/harness/cputime.sh
 .endc
 .end

@@ -199,3 +199,34 @@ droops xp for 240 ns longer than xn before the crossing, about 0.05 mV input-ref
 a constant that the calibration removes. The shunt is set in the stage's configuration
 only: the drawn blocks' own benches converge without it, and on the ramp source's bench it
 raised the slope change at the ends of the range by 0.1 to 0.15 points.
+
+SAR plates leaked through the open output switch at 85 C
+--------------------------------------------------------
+At ff, 85 C, 1.08 V an in-range result moved by 0.85 mV on the SAR plates in the
+75 ns after ph_z, and a clipped one lost 93 mV (``benches/crossed``). After ph_z the
+high plate sits only about 0.12 V below vdd, and the off pMOS of the joining and hold
+switches, gate at vdd, leaked through their channels, most of it in the joining pair.
+A stack with a held middle node would not help, because the device at the plate keeps
+the same gate margin. The hold and joining pMOS are now 0.26 um long instead of
+0.13 um, which gives about nine times more conductance for the same leak, and the
+joining pair is 6 um a half instead of 8 um. The in-range move at that corner is now
+0.16 mV and the clipped loss 9.7 mV.
+
+Longer joining pMOS lifted the plates' common mode
+--------------------------------------------------
+A 1 um joining pMOS leaked less still, but its channel charge at the opening raised
+the plates' common mode by 156 mV, which brought the high plate nearer vdd and made
+the leak worse (2.6 mV). The length stays at 0.26 um.
+
+Linearity read while the stage was still settling
+-------------------------------------------------
+With the core extracted the inl row read 3.84 mV at tt and 3.36 mV at ss_cold, a bow
+with the middle of the range high. The bench discarded one conversion after the
+operating point, but from there the ramp sources' sampled gates take about ten
+conversions to reach their periodic state (see the start-up entry above). At tt with
+0 V at the input, the held result rose from 28.1 mV in conversion 1 to 32.3 mV in
+conversion 12, and vgn crept up by 3.2 mV with it. The jumping order reads both ends
+of the range in conversions 1 and 3 and the middle levels later, so the end-point fit
+turned the creep into a bow of 3.8 mV, the size of the miss. The gain, linearity and
+2 MS/s benches now discard ten conversions at 0 V, and the linearity figure is taken
+from what the SAR plates keep after ph_z.
