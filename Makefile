@@ -43,9 +43,11 @@ CROSSED_CORNERS := ss_cold_high,ss_hot_low,ff_hot_low,ff_cold_high,sf_cold,sf_ho
 crossed:
 	signoff sim benches/crossed/corners.toml cds_sampler ramp_source zcd out_switch strongarm --corner $(CROSSED_CORNERS) -j 2
 
-# recorded mismatch sweeps, outside CI; each writes records/BENCH_mismatch.md
+# recorded mismatch sweeps, outside CI; each writes records/BENCH_mismatch_CORNERS.md
 SWEEP_CORNERS ?= tt,ss_cold,ff_hot
 SWEEP_JOBS ?= 4
+comma := ,
+SWEEP_NAME = $*_mismatch_$(subst $(comma),_,$(SWEEP_CORNERS))
 .PHONY: sweep-gain sweep-offset sweep-frame
 # failing samples are recorded too, and then fail the target
 sweep-gain sweep-offset sweep-frame: sweep-%: rtl layout
@@ -53,7 +55,7 @@ sweep-gain sweep-offset sweep-frame: sweep-%: rtl layout
 	status=0; \
 	signoff sim $(CONFIG) $* --corner $(SWEEP_CORNERS) --samples $(SAMPLES_$*) -j $(SWEEP_JOBS) --out build/signoff/sweep_$* || status=1; \
 	python3 -m measure.record build/signoff/sweep_$* "make sweep-$* SWEEP_CORNERS=$(SWEEP_CORNERS)" > build/signoff/sweep_$*.md && \
-	mv build/signoff/sweep_$*.md records/$*_mismatch.md && exit $$status
+	mv build/signoff/sweep_$*.md records/$(SWEEP_NAME).md && exit $$status
 SAMPLES_gain := 20
 SAMPLES_offset := 20
 SAMPLES_frame := 10

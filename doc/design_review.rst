@@ -98,9 +98,12 @@ bring the check.
      - Linearity and gain started on the first conversion after the operating point
        and stepped monotonically, so a memory term was absorbed by the end-point fit.
      - minor
-     - The gain, inl and fast benches discard their first conversion. The inl and fast
-       benches visit the eleven levels in a jumping order and print memory_mv, level 0 V
-       after the +0.5 V end less level 0 V after the -0.5 V end.
+     - The gain, inl and fast benches first discarded one conversion; they now discard
+       ten at 0 V, because the ramp sources' sampled gates take about ten conversions
+       to settle from the operating point and the creep read as a bow on the drawn
+       core (doc/failures.rst). The inl and fast benches visit the eleven levels in a
+       jumping order and print memory_mv, level 0 V after the +0.5 V end less level
+       0 V after the -0.5 V end, as the SAR plates keep it after ph_z.
      - inl and fast benches (memory_mv). The drawn zcd first brought +3.1 mV of
        memory at ss_cold (coupling between xp and xn in its routing); with the vss
        shield between them the inl bench reads +0.27 to +0.30 mV at all three corners.
@@ -117,8 +120,9 @@ bring the check.
        so a stopped cascode cuts itself off in the forward direction and nothing flows
        backwards. The move between trip and hold is now 12.6 to 13.0 mV over the range
        at ss_cold (a constant, trimmed with the offset), and inl at ss_cold is 0.77 mV
-       on the schematic. With the core extracted the linearity row is missed again
-       (3.36 mV at ss_cold), by the drawn detector's longer delay (pending list).
+       on the schematic. With the core extracted the linearity row read 3.36 mV at
+       ss_cold, which we first put down to the drawn detector's longer delay; it was
+       the start-up creep read by the bench (D2).
      - inl row at every corner; crossed corners.
    * - D4
      - The handoff common mode was taken at the trip edge, before the outputs move.
@@ -142,7 +146,14 @@ bring the check.
        The 10 s aim was not reached: device evaluation takes over 90% of the time (about
        4.8 ms a Newton iteration for some 400 PSP devices on the schematic, 3.4
        iterations a time point), and the phase edges alone take about 1,300 time points
-       a conversion. It stays on the pending list.
+       a conversion. Profiled again alone at tt on the extracted core (gain bench, one
+       conversion): 54 s, of which 43 s is device evaluation, for 2,708 accepted time
+       points and 7,680 Newton iterations. The extraction gives each finger its own
+       device (zcd 313 devices on 127 distinct connections, ramp_source 140 on 69,
+       out_switch 48 on 35, dummies included), and the kit's PSP model costs about
+       10 us a device and iteration. A 1 ns step kept the gain bench's held results
+       within 0.08 mV of 0.5 ns and saved 26%, but it stopped runs before; 2 ns was
+       0.18 mV off. It stays on the pending list.
      - every bench prints its conversion count and CPU seconds.
    * - D6
      - Noise margin after extraction: 420 uV at 85 C against 450 on the schematic,
