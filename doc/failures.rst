@@ -229,4 +229,8 @@ conversion 12, and vgn crept up by 3.2 mV with it. The jumping order reads both 
 of the range in conversions 1 and 3 and the middle levels later, so the end-point fit
 turned the creep into a bow of 3.8 mV, the size of the miss. The gain, linearity and
 2 MS/s benches now discard ten conversions at 0 V, and the linearity figure is taken
-from what the SAR plates keep after ph_z.
+from what the SAR plates keep after ph_z. A run at tt and ss_cold with the core
+extracted then read 0.47 and 1.08 mV (1.09 and 1.94 mV on the held result before ph_z,
+which also carries the outputs' drift after the output switch has opened, and which
+the SAR does not keep). The memory figure became +0.98 mV at both corners, where the
+creep had hidden it (-0.34 and -0.15 mV before).
