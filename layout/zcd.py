@@ -134,16 +134,16 @@ MIRROR_DEVICES = [
     ("centre", 10, 0.49, 1.0, "mirror", "mirror", "vdd"),
     ("load_b", 34, 0.30, 1.0, "preamp", "mirror", "vdd"),
     ("diode_b", 3, 0.30, 1.0, "preamp", "preamp", "vdd"),
-    ("bank_a3", 8, 0.38, 1.0, "mirror", "mirror", "bank_a3"),
-    ("bank_a2", 4, 0.38, 1.0, "mirror", "mirror", "bank_a2"),
-    ("bank_a1", 2, 0.38, 1.0, "mirror", "mirror", "bank_a1"),
-    ("bank_a0", 1, 0.38, 1.0, "mirror", "mirror", "bank_a0"),
-    ("half_a", 1, 0.38, 2.0, "mirror", "mirror", "bank_ah"),
-    ("bank_b3", 8, 0.30, 1.0, "preamp", "mirror", "bank_b3"),
-    ("bank_b2", 4, 0.30, 1.0, "preamp", "mirror", "bank_b2"),
-    ("bank_b1", 2, 0.30, 1.0, "preamp", "mirror", "bank_b1"),
-    ("bank_b0", 1, 0.30, 1.0, "preamp", "mirror", "bank_b0"),
-    ("half_b", 1, 0.30, 2.0, "preamp", "mirror", "bank_bh"),
+    ("bank_a3", 8, 0.40, 1.0, "mirror", "mirror", "bank_a3"),
+    ("bank_a2", 4, 0.40, 1.0, "mirror", "mirror", "bank_a2"),
+    ("bank_a1", 2, 0.40, 1.0, "mirror", "mirror", "bank_a1"),
+    ("bank_a0", 1, 0.40, 1.0, "mirror", "mirror", "bank_a0"),
+    ("half_a", 1, 0.40, 2.0, "mirror", "mirror", "bank_ah"),
+    ("bank_b3", 8, 0.30, 1.3, "preamp", "mirror", "bank_b3"),
+    ("bank_b2", 4, 0.30, 1.3, "preamp", "mirror", "bank_b2"),
+    ("bank_b1", 2, 0.30, 1.3, "preamp", "mirror", "bank_b1"),
+    ("bank_b0", 1, 0.30, 1.3, "preamp", "mirror", "bank_b0"),
+    ("half_b", 1, 0.30, 2.6, "preamp", "mirror", "bank_bh"),
 ]
 
 # Odd units of the two sides share a twin slot pair, so each side's LSB sits opposite the other's.
@@ -154,8 +154,8 @@ MIRROR_ROWS = 6
 MIRROR_COLUMNS = 11
 
 # Facing rows are offset by SLOT_SHIFT so that their contact columns interleave and
-# both rows can land on the same tracks.
-SLOT = 3.60
+# both rows can land on the same tracks. A slot holds two of bank b's 1.3u fingers.
+SLOT = 3.90
 SLOT_SHIFT = 0.42
 
 
@@ -208,12 +208,15 @@ def mirror_rows(extra):
         shift = SLOT_SHIFT if flip else 0.0
         units = [dummy("pmos", 0.30, 1.0, 2)] + [grid[r][c] or dummy("pmos", 0.30, 1.0, 2)
                                                   for c in range(columns)] + [dummy("pmos", 0.30, 1.0, 2)]
+        end = None
         for index, item in enumerate(units):
             start = DEVICE_LEFT + index * SLOT + 0.12 + shift
-            if shift and item.length > 1.0:
-                # long single: its outer column on the shifted grid
-                start = DEVICE_LEFT + index * SLOT + 0.12 + shift + 2 * (1.0 + CONTACT_PITCH) + CONTACT_WIDTH - item.width
+            if shift and item.length > 1.0 and item.fingers == 1:
+                # long single: its outer column on the shifted grid, clear of a long neighbour
+                start += 2 * (1.0 + CONTACT_PITCH) + CONTACT_WIDTH - item.width
+                start = max(start, end + ROW_GAP)
             item.x = round(start, 3)
+            end = item.x + item.width
         x = DEVICE_LEFT + len(units) * SLOT + ROW_GAP
         for item in extra.get(r, []):
             item.x = x
@@ -429,7 +432,10 @@ def resolve(channel):
 
 
 def choose_lines(channels, fixed):
-    """One vertical Metal4 line for each net with more than one entry, clear of the others."""
+    """One vertical Metal4 line for each net with more than one entry, clear of the others.
+
+    A quiet net's line keeps a free pitch on both sides, as its tracks do.
+    """
     reach = {}
     for channel in channels:
         for entry in set(channel.keys.values()):
@@ -438,7 +444,7 @@ def choose_lines(channels, fixed):
             xs = xs + [x for x, n, _, _ in channel.stubs if n == net]
             reach[net] = (min(low, channel.index), max(high, channel.index), count + 1, xs)
     lines = dict(fixed)
-    taken = [(x, -1, len(channels) + 1) for x in fixed.values()]
+    taken = [(x, -1, len(channels) + 1, net) for net, x in fixed.items()]
     order = sorted((net for net in reach if net not in fixed and reach[net][2] > 1),
                    key=lambda n: (reach[n][0] - reach[n][1], n))
     for net in order:
@@ -449,13 +455,14 @@ def choose_lines(channels, fixed):
             x = target + LINE_PITCH * ((step + 1) // 2) * (1 if step % 2 else -1)
             if x < DEVICE_LEFT:
                 continue
-            if all(abs(x - other) >= LINE_PITCH - 1e-6 or high < other_low or low > other_high
-                   for other, other_low, other_high in taken):
+            if all(abs(x - other) >= LINE_PITCH * (2 if net in QUIET or other_net in QUIET else 1) - 1e-6
+                   or high < other_low or low > other_high
+                   for other, other_low, other_high, other_net in taken):
                 break
         else:
             raise ValueError(f"no room for the Metal4 line of {net}")
         lines[net] = snap(x)
-        taken.append((x, low, high))
+        taken.append((x, low, high, net))
     return lines
 
 

@@ -49,12 +49,14 @@ Xdiode_b preamp preamp vdd vdd sg13_lv_pmos w=0.9u l=1u ng=3
 Xcentre mirror mirror vdd vdd sg13_lv_pmos w=4.9u l=1u ng=10
 
 * bank a, lowers the threshold
-* 0.38u fingers because side a carries the centre, to match the bank b step
-Xbank_a3 mirror mirror bank_a3 vdd sg13_lv_pmos w=3.04u l=1u ng=8
-Xbank_a2 mirror mirror bank_a2 vdd sg13_lv_pmos w=1.52u l=1u ng=4
-Xbank_a1 mirror mirror bank_a1 vdd sg13_lv_pmos w=0.76u l=1u ng=2
-Xbank_a0 mirror mirror bank_a0 vdd sg13_lv_pmos w=0.38u l=1u ng=1
-Xhalf_a mirror mirror bank_ah vdd sg13_lv_pmos w=0.38u l=2u ng=1
+* 0.4u fingers because side a carries the centre. The drawn detector reads a smaller
+* step than the schematic (0.92 against 0.98 mV at tt), so the fingers are sized on
+* the extracted block.
+Xbank_a3 mirror mirror bank_a3 vdd sg13_lv_pmos w=3.2u l=1u ng=8
+Xbank_a2 mirror mirror bank_a2 vdd sg13_lv_pmos w=1.6u l=1u ng=4
+Xbank_a1 mirror mirror bank_a1 vdd sg13_lv_pmos w=0.8u l=1u ng=2
+Xbank_a0 mirror mirror bank_a0 vdd sg13_lv_pmos w=0.4u l=1u ng=1
+Xhalf_a mirror mirror bank_ah vdd sg13_lv_pmos w=0.4u l=2u ng=1
 Xswitch_a3 bank_a3 select_a3 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=4
 Xswitch_a2 bank_a2 select_a2 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
 Xswitch_a1 bank_a1 select_a1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
@@ -62,11 +64,15 @@ Xswitch_a0 bank_a0 select_a0 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 Xswitch_ah bank_ah select_ah vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 
 * bank b, raises the threshold
-Xbank_b3 preamp mirror bank_b3 vdd sg13_lv_pmos w=2.4u l=1u ng=8
-Xbank_b2 preamp mirror bank_b2 vdd sg13_lv_pmos w=1.2u l=1u ng=4
-Xbank_b1 preamp mirror bank_b1 vdd sg13_lv_pmos w=0.6u l=1u ng=2
-Xbank_b0 preamp mirror bank_b0 vdd sg13_lv_pmos w=0.3u l=1u ng=1
-Xhalf_b preamp mirror bank_bh vdd sg13_lv_pmos w=0.3u l=2u ng=1
+* 0.3u fingers as in load_b, and the step set by the length. The step follows n kT/q
+* of the pair and grows 1.5 times from -20 to 85 C, so it is centred in its window.
+* Wider fingers than the load's look flatter from ss_cold to ff_hot only because the
+* width effect moves with the process corner, and they spread the crossed corners.
+Xbank_b3 preamp mirror bank_b3 vdd sg13_lv_pmos w=2.4u l=1.3u ng=8
+Xbank_b2 preamp mirror bank_b2 vdd sg13_lv_pmos w=1.2u l=1.3u ng=4
+Xbank_b1 preamp mirror bank_b1 vdd sg13_lv_pmos w=0.6u l=1.3u ng=2
+Xbank_b0 preamp mirror bank_b0 vdd sg13_lv_pmos w=0.3u l=1.3u ng=1
+Xhalf_b preamp mirror bank_bh vdd sg13_lv_pmos w=0.3u l=2.6u ng=1
 Xswitch_b3 bank_b3 select_b3 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=4
 Xswitch_b2 bank_b2 select_b2 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
 Xswitch_b1 bank_b1 select_b1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
