@@ -234,3 +234,29 @@ extracted then read 0.47 and 1.08 mV (1.09 and 1.94 mV on the held result before
 which also carries the outputs' drift after the output switch has opened, and which
 the SAR does not keep). The memory figure became +0.98 mV at both corners, where the
 creep had hidden it (-0.34 and -0.15 mV before).
+
+Bank b's trim step grew too large when hot
+------------------------------------------
+On the drawn zcd, one step of bank b read 1.42 mV on xp - xn at ff_hot against the
+1.24 mV that the offset budget leaves. The step is n kT/q of the pair times the bank's
+share of the side current, so it grows about 1.5 times from -20 to 85 C, and bank b
+had been sized near the top of its window. Its fingers keep load_b's 0.3 um width and
+the step is now set by their length (1.3 um, half step 2.6 um), which centres it
+(0.73 to 1.14 mV over all eleven corners, extracted). Wider fingers looked flat from
+ss_cold to ff_hot, but only because the width effect follows the process corner, and
+they spread the crossed corners to 1.75 times. A step that really tracks the pair
+would need a trim current proportional to 1/T or a trim in the voltage domain.
+
+Wider array slowed the detector
+-------------------------------
+The longer bank b fingers needed a 3.9 um slot instead of 3.6 um, and the first
+drawing put preamp's Metal4 line beside bank_a2, which raised the threshold at the
+trip by 0.6 mV (about 0.5 ns more delay). The lines of the delay-setting nets (preamp,
+sense, xp and xn) now keep a free pitch on both sides, as their tracks do, and preamp
+is back at 38.7 fF.
+
+Drawn bank a read a smaller step in the wider array
+---------------------------------------------------
+In the wider array bank a's extracted step fell by about 5% (0.756 to 0.719 mV at
+ss_cold). We did not find the cause. Its fingers went from 0.38 to 0.4 um, which
+restores the step.
