@@ -9,7 +9,16 @@ from pathlib import Path
 from measure.runlog import BenchError
 
 
-def record(folder, command):
+def source_now():
+    commit = subprocess.run(["git", "log", "-1", "--format=%h"], capture_output=True,
+                            text=True).stdout.strip() or "unknown"
+    changed = subprocess.run(["git", "status", "--short", "spice", "benches", "layout"],
+                             capture_output=True, text=True).stdout.strip()
+    return f"commit {commit}{' with uncommitted changes' if changed else ''}"
+
+
+def record(folder, command, source=None):
+    """source names the commit the sweep ran on, taken before it started."""
     spec = Path(folder) / "spec"
     values = spec / "values.csv"
     table = spec / "table.md"
@@ -24,17 +33,15 @@ def record(folder, command):
     if not columns <= set(rows[0]):
         raise BenchError(f"{values} lacks the columns {sorted(columns - set(rows[0]))}")
 
-    commit = subprocess.run(["git", "log", "-1", "--format=%h"], capture_output=True,
-                            text=True).stdout.strip() or "unknown"
-    changed = subprocess.run(["git", "status", "--short", "spice", "benches", "layout"],
-                             capture_output=True, text=True).stdout.strip()
+    if source is None:
+        source = source_now()
     when = datetime.now(timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
     lines = [
         "<!-- written by measure/record.py from the run below; do not edit by hand -->",
         "",
         f"Command: `{command}`",
         "",
-        f"Run on {when}, commit {commit}{' with uncommitted changes' if changed else ''}.",
+        f"Recorded on {when}, from a run on {source}.",
         "",
         table.read_text().strip(),
         "",
@@ -47,11 +54,11 @@ def record(folder, command):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
-        print("usage: python3 -m measure.record FOLDER COMMAND", file=sys.stderr)
+    if len(sys.argv) not in (3, 4):
+        print("usage: python3 -m measure.record FOLDER COMMAND [SOURCE]", file=sys.stderr)
         sys.exit(2)
     try:
-        sys.stdout.write(record(sys.argv[1], sys.argv[2]))
+        sys.stdout.write(record(*sys.argv[1:]))
     except BenchError as error:
         print(f"measure.record: {error}", file=sys.stderr)
         sys.exit(1)

@@ -49,3 +49,8 @@ def test_empty_values_fail(tmp_path):
 def test_garbled_values_fail(tmp_path):
     with pytest.raises(BenchError):
         record(sweep(tmp_path, values="no header here\n1,2\n"), "make sweep-offset")
+
+
+def test_source_taken_before_the_run_is_kept(tmp_path):
+    text = record(sweep(tmp_path), "make sweep-offset", "commit 1234567")
+    assert "from a run on commit 1234567." in text
