@@ -1,12 +1,57 @@
 """Writes the record of a mismatch sweep from the folder that `signoff sim --out` left."""
 
 import csv
+import re
 import subprocess
 import sys
 from datetime import datetime, timezone
 from pathlib import Path
 
-from measure.runlog import BenchError
+from measure.runlog import BenchError, read_values
+
+BOOKKEEPING = {"conversions", "cpu_s"}
+
+
+def natural(name):
+    return [int(part) if part.isdigit() else part for part in re.split(r"(\d+)", name)]
+
+
+def run_figures(run):
+    """Figures of one run: its post script's if it has one, else the deck's."""
+    for log in ("post.log", "run.log"):
+        path = run / log
+        if path.is_file():
+            try:
+                values = read_values(path.read_text(errors="replace"))
+            except BenchError as error:
+                return None, str(error)
+            values = {k: v for k, v in values.items() if k not in BOOKKEEPING}
+            return (values, "") if values else (None, f"{log} holds no figures")
+    return None, "no log"
+
+
+def sample_table(spec):
+    """One line for every run, failed ones included, under the figures that any run printed."""
+    runs = sorted((run for bench in spec.iterdir() if bench.is_dir()
+                   for run in bench.iterdir() if run.is_dir()),
+                  key=lambda run: (run.parent.name, natural(run.name)))
+    if not runs:
+        raise BenchError(f"{spec} holds no runs")
+    results = [(run, *run_figures(run)) for run in runs]
+    names = []
+    for _, values, _ in results:
+        for name in values or {}:
+            if name not in names:
+                names.append(name)
+    lines = ["| run | " + " | ".join(names) + " |", "|---|" + "---|" * len(names)]
+    for run, values, fault in results:
+        where = f"{run.parent.name} {run.name}"
+        if values is None:
+            lines.append(f"| {where} | run failed: {fault} |" + " |" * (len(names) - 1))
+        else:
+            lines.append(f"| {where} | " + " | ".join(f"{values[n]:.6g}" if n in values else "-"
+                                                      for n in names) + " |")
+    return lines
 
 
 def source_now():
@@ -50,6 +95,7 @@ def record(folder, command, source=None):
     ]
     lines += [f"| {r['row']} | {r['where']} | {r['value']} | {r['unit']} | {r['netlist']} |"
               for r in rows]
+    lines += ["", "Every run, as its bench printed it:", ""] + sample_table(spec)
     return "\n".join(lines) + "\n"
 
 
