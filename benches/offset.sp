@@ -1,4 +1,4 @@
-Hilt-Ramp offset: one conversion at code 0, calibration from code 0, one trimmed conversion
+Hilt-Ramp offset: one conversion at code 0, calibration from code 0, one trimmed conversion, one at +100 mV
 .param period=1u ibias=250n vrst=0.65
 .include $ROOT/benches/harness/stage.inc
 .include $ROOT/benches/harness/powerup.inc
@@ -6,8 +6,10 @@ Hilt-Ramp offset: one conversion at code 0, calibration from code 0, one trimmed
 .csparam period={period}
 .option method=gear reltol=1e-4
 
-* input shorted at the pixel, every conversion
-Vvin vin 0 0
+* Input shorted at the pixel, then +100 mV in the last conversion. The offset is read
+* on the SAR plates after ph_z, which is what the calibration nulls, and the last two
+* conversions give the gain from the input to the plates that refers it to the input.
+Vvin vin 0 pwl(0 0 {8*period-1n} 0 {8*period} 0.1)
 
 * logic: reset, then a search started in the second conversion
 Vrst_n rst_n_src 0 pwl(0 {vdd} 5n {vdd} 6n 0 500n 0 501n {vdd})
@@ -22,21 +24,27 @@ Vtrim0 trim0_src 0 0
 .control
 set num_threads=1
 save outp outn sarp sarn done
-tran 0.2n 8u 0 0.5n
+tran 0.2n 9u 0 0.5n
 let held_p = v(outp) - v(sarp)
 let held_n = v(outn) - v(sarn)
-meas tran hp0 find held_p at=0.904u
-meas tran hn0 find held_n at=0.904u
+let sar = v(sarn) - v(sarp)
 meas tran hp7 find held_p at=7.904u
 meas tran hn7 find held_n at=7.904u
+meas tran sar0 find sar at=0.915u
+meas tran sar7 find sar at=7.915u
+meas tran sar8 find sar at=8.915u
 meas tran done_at when v(done)=0.6 rise=1
 let done_us = 1e6 * done_at
-let untrimmed_mv = 1000 * (hp0 - hn0) / 4
-let offset_mv = 1000 * (hp7 - hn7) / 4
+let sar_gain = (sar8 - sar7) / 0.1
+let untrimmed_mv = 1000 * sar0 / sar_gain
+let offset_mv = 1000 * sar7 / sar_gain
+let held_offset_mv = 1000 * (hp7 - hn7) / 4
 echo "done_us = $&done_us"
+echo "sar_gain = $&sar_gain"
+echo "held_offset_mv = $&held_offset_mv"
 echo "untrimmed_mv = $&untrimmed_mv"
 echo "offset_mv = $&offset_mv"
-echo "conversions = 8"
+echo "conversions = 9"
 shell sh $ROOT/benches/harness/cputime.sh
 .endc
 .end

@@ -186,5 +186,9 @@ bring the check.
        plates only from ph_z to ph_c, with its gates parked at vcmo outside that
        window; the difference at tt is 0.25 mV. Five samples at ff_hot on the schematic
        then end at -0.45 to +1.50 mV.
-     - offset row (five samples in CI); make sweep-offset records twenty samples at
-       every corner.
+       The offset bench read the held result before ph_z, which sits about 1.5 mV
+       (input-referred) above what the calibration nulls on the SAR plates; it now
+       reads the plates after ph_z (doc/failures.rst).
+     - offset row (five samples in CI); make sweep-offset records twenty samples at a
+       corner. Recorded so far: ff_hot, with the bench that still read the held
+       result, three of twenty samples above 2.5 mV (records/, pending list).

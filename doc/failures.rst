@@ -260,3 +260,16 @@ Drawn bank a read a smaller step in the wider array
 In the wider array bank a's extracted step fell by about 5% (0.756 to 0.719 mV at
 ss_cold). We did not find the cause. Its fingers went from 0.38 to 0.4 um, which
 restores the step.
+
+Offset read on the held result before ph_z
+------------------------------------------
+A sweep of the offset bench over twenty mismatch samples at ff_hot ended three samples
+above 2.5 mV (+4.19, +2.77 and +2.50 mV) and left a mean of about +1.5 mV after trim.
+The bench read the held result (outp - sarp) - (outn - sarn) before ph_z and divided
+it by 4, but the calibration nulls what the StrongARM reads, the SAR plates after
+ph_z, and those sit on a line with a pedestal of about -5 mV against the held result
+(inl and frame benches), about 1.5 mV input-referred. The bench now reads the SAR
+plates after ph_z and refers them to the input through the gain to the plates, taken
+from one more conversion at +100 mV. At tt with the nominal draw the same calibration
+reads -0.13 mV this way and +1.36 mV on the held result. The twenty-sample sweep has
+not been run again with the new bench.
