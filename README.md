@@ -141,7 +141,9 @@ Other targets: `make rtl`, `make layout`, `make plot` (doc/core.png), `make pyte
 `make signoff`, each bench at one corner (for example `make inl CORNER=ss_cold`),
 `make crossed` (block benches at the crossed corners, recorded in
 benches/crossed/README.rst) and the recorded mismatch sweeps `make sweep-gain`,
-`make sweep-offset` and `make sweep-frame`, which write records/.
+`make sweep-offset` and `make sweep-frame` (20, 20 and 10 samples; choose the corners
+with `SWEEP_CORNERS=ff_hot` and the parallel runs with `SWEEP_JOBS=3`), each of which
+writes records/BENCH_mismatch_CORNERS.md with every run's figures, failed ones included.
 
 ## Layout of the project
 
@@ -156,5 +158,6 @@ benches/crossed/README.rst) and the recorded mismatch sweeps `make sweep-gain`,
 | layout | KLayout scripts of the drawn core (core.py draws zcd, ramp_source and out_switch) |
 | measure | post scripts of the frame and noise benches, and the writer of sweep records |
 | signoff | the two configurations, their locked limits and the pending list |
+| records | recorded mismatch sweeps, written by measure/record.py |
 | tests | pytest tests, the Icarus test of cal_search and the planted faults |
 | doc | design review findings and design failures |
