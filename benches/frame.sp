@@ -65,8 +65,11 @@ while k < 5
   let cm_hold_mv = 1000 * ((outp_at + outn_at) / 2 - half_supply)
   let cm_sar_mv = 1000 * ((sarp_at + sarn_at) / 2 - vcmo_at)
 
-  let window_from = start + 0.912 * period
-  let window_to = start + 0.918 * period
+  * Idle supply once the sampler's bootstrap has recharged after ph_z. At ss_cold
+  * that recharge draws about 75 uA until 916 ns, which hid a burning tail and let
+  * its spread between samples decide beyond_ok.
+  let window_from = start + 0.93 * period
+  let window_to = start + 0.95 * period
   meas tran supply avg idd from=$&window_from to=$&window_to
   let supply_ua = 1e6 * supply
   let vin_now = vin[k]
