@@ -31,7 +31,8 @@ bring the check.
      - The fall of ph_t forces the trip (edge-armed, so the ph_p to ph_t edge cannot
        glitch it), and the tail is off by the end of ph_t.
      - frame bench: samples at -300 and +300 mV must land past their end of the range
-       with the supply back to idle before ph_c; power bench has one such conversion.
+       with the supply back to idle by the end of ph_c (930 to 950 ns, after the
+       sampler's bootstrap has recharged); power bench has one such conversion.
    * - R3
      - The StrongARM on the outputs loads them and calibrates a quantity the SAR does
        not hold.

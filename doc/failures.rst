@@ -273,3 +273,15 @@ plates after ph_z and refers them to the input through the gain to the plates, t
 from one more conversion at +100 mV. At tt with the nominal draw the same calibration
 reads -0.13 mV this way and +1.36 mV on the held result. The twenty-sample sweep has
 not been run again with the new bench.
+
+Frame bench read the sampler's bootstrap as idle supply
+-------------------------------------------------------
+At ss_cold the frame bench failed with beyond_ok = 0: the supply it took as idle,
+averaged from 912 to 918 ns, read 33 to 42 uA from sample to sample instead of about
+1 uA, and a beyond-range sample came out 2.5 uA above the in-range ones. When ph_z
+ends the sampler's joining phase, its bootstrap recharges while its gate is still
+pulled down through the off cascode, and at ss_cold that contention draws about
+75 uA from 906 to 916 ns (probe with the sampler's supply split by device group). The
+window sat inside it, so a tail left burning after a forced trip would have hidden
+under it too. The window is now 930 to 950 ns. The contention itself costs about
+0.7 pC a conversion at ss_cold and is not mended yet.
