@@ -107,7 +107,10 @@ bring the check.
        0 V after the -0.5 V end, as the SAR plates keep it after ph_z.
      - inl and fast benches (memory_mv). The drawn zcd first brought +3.1 mV of
        memory at ss_cold (coupling between xp and xn in its routing); with the vss
-       shield between them the inl bench reads +0.27 to +0.30 mV at all three corners.
+       shield between them the inl bench read +0.27 to +0.30 mV at all three corners,
+       but that figure still carried the start-up creep. With ten conversions
+       discarded it reads +0.94 to +1.00 mV (README, results), about 0.1% of the last
+       conversion's output.
    * - D3
      - At the stop the output cascodes conducted backwards from their parked sources
        into an output near its rail, which compressed the top of the range (inl
