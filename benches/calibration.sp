@@ -1,4 +1,4 @@
-Hilt-Ramp calibration: searches from code -15 and from code +15, each followed by a shorted conversion
+Hilt-Ramp calibration: searches from code -15 and from code +15, each followed by a shorted conversion, then one at +100 mV
 .param period=1u ibias=250n vrst=0.65
 .include $ROOT/benches/harness/stage.inc
 .include $ROOT/benches/harness/powerup.inc
@@ -6,7 +6,10 @@ Hilt-Ramp calibration: searches from code -15 and from code +15, each followed b
 .csparam period={period}
 .option method=gear reltol=1e-4
 
-Vvin vin 0 0
+* Input shorted, then +100 mV in the last conversion. The trimmed offsets are read on
+* the SAR plates after ph_z, which is what the search nulls, and the last two
+* conversions give the gain from the input to the plates that refers them to the input.
+Vvin vin 0 pwl(0 0 {15*period-1n} 0 {15*period} 0.1)
 
 * code -15 loaded in conversion 1, search started in conversion 2
 * code +15 loaded in conversion 8, search started in conversion 9
@@ -25,9 +28,10 @@ Vtrim0 trim0_src 0 {vdd}
 .control
 set num_threads=1
 save outp outn sarp sarn done off_a3 off_a2 off_a1 off_a0 off_b3 off_b2 off_b1 off_b0
-tran 0.2n 15u 0 0.5n
+tran 0.2n 16u 0 0.5n
 let held_p = v(outp) - v(sarp)
 let held_n = v(outn) - v(sarn)
+let sar = v(sarn) - v(sarp)
 let vth = 0.6
 
 * search from -15
@@ -44,6 +48,7 @@ let code_a = 8*(b3 gt vth) + 4*(b2 gt vth) + 2*(b1 gt vth) + (b0 gt vth)
 let code_a = code_a - 8*(a3 gt vth) - 4*(a2 gt vth) - 2*(a1 gt vth) - (a0 gt vth)
 meas tran hp_a find held_p at=7.904u
 meas tran hn_a find held_n at=7.904u
+meas tran sar_a find sar at=7.915u
 
 * search from +15
 meas tran done_b when v(done)=0.6 rise=2
@@ -59,12 +64,17 @@ let code_b = 8*(b3 gt vth) + 4*(b2 gt vth) + 2*(b1 gt vth) + (b0 gt vth)
 let code_b = code_b - 8*(a3 gt vth) - 4*(a2 gt vth) - 2*(a1 gt vth) - (a0 gt vth)
 meas tran hp_b find held_p at=14.904u
 meas tran hn_b find held_n at=14.904u
+meas tran sar_b find sar at=14.915u
+meas tran sar_c find sar at=15.915u
 
 * cycles from the start request to done
 let cycles_a = floor((done_a - 1.5u) / period + 0.999)
 let cycles_b = floor((done_b - 8.5u) / period + 0.999)
-let offset_a_mv = 1000 * (hp_a - hn_a) / 4
-let offset_b_mv = 1000 * (hp_b - hn_b) / 4
+let sar_gain = (sar_c - sar_b) / 0.1
+let offset_a_mv = 1000 * sar_a / sar_gain
+let offset_b_mv = 1000 * sar_b / sar_gain
+let held_offset_a_mv = 1000 * (hp_a - hn_a) / 4
+let held_offset_b_mv = 1000 * (hp_b - hn_b) / 4
 let cycles = cycles_a
 if cycles_b > cycles_a
   let cycles = cycles_b
@@ -91,9 +101,12 @@ echo "cycles_from_low = $&cycles_a"
 echo "cycles_from_high = $&cycles_b"
 echo "offset_from_low_mv = $&offset_a_mv"
 echo "offset_from_high_mv = $&offset_b_mv"
+echo "held_offset_from_low_mv = $&held_offset_a_mv"
+echo "held_offset_from_high_mv = $&held_offset_b_mv"
+echo "sar_gain = $&sar_gain"
 echo "settled = $&settled"
 echo "cycles = $&cycles"
-echo "conversions = 15"
+echo "conversions = 16"
 shell sh $ROOT/benches/harness/cputime.sh
 .endc
 .end
