@@ -192,7 +192,8 @@ bring the check.
        then end at -0.45 to +1.50 mV.
        The offset bench read the held result before ph_z, which sits about 1.5 mV
        (input-referred) above what the calibration nulls on the SAR plates; it now
-       reads the plates after ph_z (doc/failures.rst).
+       reads the plates after ph_z (doc/failures.rst), and so does the calibration
+       bench's check of its trimmed offsets.
      - offset row (five samples in CI); make sweep-offset records twenty samples at a
        corner. Recorded so far: ff_hot, with the bench that still read the held
        result, three of twenty samples above 2.5 mV (records/, pending list).

@@ -272,7 +272,10 @@ ph_z, and those sit on a line with a pedestal of about -5 mV against the held re
 plates after ph_z and refers them to the input through the gain to the plates, taken
 from one more conversion at +100 mV. At tt with the nominal draw the same calibration
 reads -0.13 mV this way and +1.36 mV on the held result. The twenty-sample sweep has
-not been run again with the new bench.
+not been run again with the new bench. The calibration bench checked its trimmed
+offsets the same way and failed the clean-clone run of 6fbe4ac at ff_hot (2.50 mV on
+the held result against 2.5, so 99 cycles); it now reads the plates too, from one
+more conversion at +100 mV.
 
 Frame bench read the sampler's bootstrap as idle supply
 -------------------------------------------------------
