@@ -60,7 +60,7 @@ to settle within 0.5 mV (startup bench).
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit afc04b9
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 6fbe4ac
 on 2026-12-20 (`signoff run` on signoff/hilt_ramp_core.toml and then
 signoff/hilt_ramp.toml, signoff 1.6c). zcd, ramp_source and out_switch are simulated
 from their extracted layouts (capacitance only); cds_sampler and strongarm are still
@@ -71,53 +71,76 @@ Offset rows take five fixed-seed mismatch samples at each corner. Corners are tt
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| gain | 3.96 to 4.04 V/V | 4.0003 | 4.0012 | 4.0055 | met |
-| inl | at most 2 mV | 3.84 | 3.36 | 1.51 | missed, pending |
-| memory (inl bench, reported) | none | -0.34 | -0.15 | +0.41 | reported |
-| offset, trimmed | -2.5 to 2.5 mV | -0.07 to 1.15 | -0.14 to 0.99 | -0.54 to 1.72 | met |
-| offset, untrimmed (reported) | none | 4.2 to 9.3 | 8.4 to 13.6 | 1.1 to 6.4 | reported |
+| gain | 3.96 to 4.04 V/V | 4.0083 | 4.0011 | 4.0067 | met |
+| inl (what the SAR keeps after ph_z) | at most 2 mV | 0.50 | 1.03 | 0.44 | met |
+| inl on the held result before ph_z (reported) | none | 1.08 | 1.79 | 0.92 | reported |
+| memory (inl bench, reported) | none | +1.00 | +0.98 | +0.94 | reported |
+| offset, trimmed (on the SAR plates) | -2.5 to 2.5 mV | -1.55 to -0.39 | -1.49 to +1.01 | -2.10 to -0.79 | met |
+| offset, untrimmed (reported) | none | 1.6 to 6.9 | 6.3 to 11.8 | -2.1 to 3.0 | reported |
 | noise (estimate from .noise and kT/C) | at most 450 uVrms | 283 (27 C), 332 (85 C) | | | met |
 | power, 1.2 V, 27 C, 1 MS/s | at most 15 uW | 12.6 | | | met |
-| calibration | at most 12 cycles | 6 (code -5) | 6 (code -11) | 6 (code -2) | met |
-| function_tt, function (frame error) | at most 17 mV | 3.73 | 2.90 | 4.72 | met |
-| handoff (common mode at the hold and on the SAR plates) | at most 120 mV | 39.5 | 56.4 | 77.3 | met |
-| hold_margin (output switch open before ph_z) | at least 2 ns | 30.3 | 10.5 | 64.3 | met |
-| startup (conversions to discard) | at most 17 | 16 | 14 | 15 | met |
+| calibration (bench of 26419bb run alone, below) | at most 12 cycles | 6 (code -4) | 6 (code -10) | 6 (code -1) | met; 6, 6 and 99 in the CI run |
+| function_tt, function (frame error) | at most 17 mV | 6.36 | 2.75 | 10.31 | met |
+| handoff (common mode at the hold and on the SAR plates) | at most 120 mV | 42.5 | 57.4 | 76.9 | met |
+| hold_margin (output switch open before ph_z) | at least 2 ns | 29.1 | 10.5 | 63.1 | met |
+| startup (conversions to discard) | at most 17 | 16 | | | met |
 | logic_reset (Icarus) | 0 unknown outputs | 0 | | | met |
 | model, logic_bench, flow_violations, flow_setup, flow_hold | | not built | | | pending |
-| gain_2ms (stretch) | 3.96 to 4.04 V/V | 3.977 | | | met |
-| inl_2ms (stretch) | at most 2 mV | 7.51 | | | missed |
+| gain_2ms (stretch) | 3.96 to 4.04 V/V | 3.991 | | | met |
+| inl_2ms (stretch) | at most 2 mV | 1.35 | | | met |
 | power_8uw (stretch) | at most 8 uW | 12.6 | | | missed |
 
-The frame bench's +125 mV sample trips at 754 ns at tt, 758 ns at ss_cold and 743 ns
-at ff_hot, against 790 ns at the latest. That run still ran the twenty-conversion start-up bench at all three corners; the
-commit after it runs it at tt only, to keep CI within its time, and
-`make startup CORNER=ss_cold` gives the others.
+In the CI run the calibration row read 99 cycles at ff_hot: its bench still checked
+the trimmed offset on the held result before ph_z (2.50 mV against 2.5) instead of on
+the SAR plates that the search nulls. Commit 26419bb makes it read the plates, as the
+offset bench does. That bench alone, `signoff sim signoff/hilt_ramp.toml calibration
+--corner tt,ss_cold,ff_hot` on 26419bb with the core extracted, gives 6 cycles from
+both start codes at every corner, with trimmed offsets of -0.13 and -0.03 mV at tt,
+-0.31 and -0.26 mV at ss_cold and +0.38 and +0.42 mV at ff_hot on the plates (+1.36 to
++2.50 mV on the held result). The whole CI was not run again on 26419bb.
+
+The gain, inl and 2 MS/s benches discard ten conversions at 0 V before they measure,
+because the ramp sources' sampled gates take about ten conversions to settle from the
+operating point (doc/failures.rst). The offset is read on the SAR plates after ph_z,
+what the calibration nulls, and referred to the input through the gain to the plates;
+on the held result before ph_z it reads 1 to 2 mV higher. The start-up bench runs at
+tt only, to keep CI within its time, and `make startup CORNER=ss_cold` gives the
+others (14 and 15 conversions at ss_cold and ff_hot in the run of afc04b9).
 
 The drawn core (signoff/hilt_ramp_core.toml), each block alone on its own bench,
-extracted:
+extracted, SIGNOFF PASS:
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
 | trim_step_a (zcd, on xp - xn) | 0.68 to 1.24 mV | 0.92 | 0.76 | 1.12 | met |
-| trim_step_b (zcd, on xp - xn) | 0.68 to 1.24 mV | 1.13 | 0.90 | 1.42 | missed at ff_hot, pending |
+| trim_step_b (zcd, on xp - xn) | 0.68 to 1.24 mV | 0.92 | 0.73 | 1.13 | met |
 | ramp_slope (ramp_source) | at most 1 % | 0.93 | 1.00 | 0.94 | met |
-| switch_delay (out_switch) | 2 to 4 ns | 2.61 | 3.50 | 2.33 | met |
-| hold_injection (out_switch) | -1.2 to 1.2 mV | -0.03 | -0.03 | -0.05 | met |
+| switch_delay (out_switch) | 2 to 4 ns | 2.63 | 3.55 | 2.35 | met |
+| hold_injection (out_switch) | -1.2 to 1.2 mV | -0.03 | -0.02 | -0.06 | met |
 
 The trim step is read on xp - xn; the stage's Cx / (4 C2) of about 1.85 turns it into
 an input-referred step. DRC found no violation in the three blocks, LVS matched all
 three (zcd 102, ramp_source 66 and out_switch 31 devices), and the extracted wiring is
-596, 467 and 63 fF for areas of 5039, 5617 and 542 um2 (doc/core.png).
+596, 467 and 64 fF for areas of 5386, 5617 and 566 um2 (doc/core.png).
 
 Both planted faults were caught: C2 drawn as two units (tests/faults/c2_two_units.patch)
 by the gain row, and the join gate track moved beside sarp
-(tests/faults/out_switch_join_beside_sarp.patch) by the hold_injection row.
+(tests/faults/out_switch_join_beside_sarp.patch) by the hold_injection row
+(6.5 to 8.4 mV).
 
-With the core extracted, a conversion of the whole stage cost 66 to 85 s of one core
-in that run (gain, inl and power benches) and 102 to 117 s in the offset bench, with
-eight simulations sharing the machine. The whole CI run took 5474 s (91 minutes) with
-the start-up bench at all three corners; it now runs at tt only.
+With the core extracted, a conversion of the whole stage cost 42 to 46 s of one core
+in that run (gain and inl benches) and 60 to 78 s in the offset bench, with eight
+simulations sharing the machine; alone at tt it costs 54 s (design review, D5). The
+whole CI run took 53 minutes (3,168 s) of wall time and 363 minutes of CPU, and its verdicts were SIGNOFF PASS for the core and SIGNOFF FAIL for the stage, on the calibration row alone (below).
+
+Recorded runs outside CI, each with its commit:
+
+| record | what | result |
+|---|---|---|
+| records/frame_mismatch_tt.md | frame bench, ten mismatch samples at tt | every sample met (error at most 11.7 mV) |
+| records/frame_mismatch_ff_hot.md | frame bench, ten mismatch samples at ff_hot | sample 9 at 17.24 mV against 17, pending |
+| records/offset_mismatch_ff_hot.md | offset bench before it read the SAR plates, twenty samples at ff_hot | three samples above 2.5 mV on the held result, pending |
+| benches/crossed/README.rst | block benches at the crossed corners, frame and inl at the hot low-supply ones | ramp slope change over its 1% allocation at 1.08 V and 85 C (pending); inl there 1.50 and 1.09 mV |
 
 ## Use
 
