@@ -60,7 +60,8 @@ to settle within 0.5 mV (startup bench).
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 6fbe4ac
+Every figure below, except the calibration row, comes from one run of `.ci/run` on a
+clean clone of commit 6fbe4ac
 on 2026-12-20 (`signoff run` on signoff/hilt_ramp_core.toml and then
 signoff/hilt_ramp.toml, signoff 1.6c). zcd, ramp_source and out_switch are simulated
 from their extracted layouts (capacitance only); cds_sampler and strongarm are still
