@@ -53,8 +53,7 @@ SWEEP_NAME = $*_mismatch_$(subst $(comma),_,$(SWEEP_CORNERS))
 sweep-gain sweep-offset sweep-frame: sweep-%: rtl layout
 	mkdir -p records
 	status=0; \
-	source="commit $$(git log -1 --format=%h)"; \
-	test -z "$$(git status --short spice benches layout)" || source="$$source with uncommitted changes"; \
+	source="$$(python3 -m measure.record --source)"; \
 	signoff sim $(CONFIG) $* --corner $(SWEEP_CORNERS) --samples $(SAMPLES_$*) -j $(SWEEP_JOBS) --out build/signoff/sweep_$* || status=1; \
 	python3 -m measure.record build/signoff/sweep_$* "make sweep-$* SWEEP_CORNERS=$(SWEEP_CORNERS)" "$$source" > build/signoff/sweep_$*.md && \
 	mv build/signoff/sweep_$*.md records/$(SWEEP_NAME).md && exit $$status

@@ -100,8 +100,11 @@ def record(folder, command, source=None):
 
 
 if __name__ == "__main__":
+    if sys.argv[1:] == ["--source"]:
+        print(source_now())
+        sys.exit(0)
     if len(sys.argv) not in (3, 4):
-        print("usage: python3 -m measure.record FOLDER COMMAND [SOURCE]", file=sys.stderr)
+        print("usage: python3 -m measure.record FOLDER COMMAND [SOURCE] | --source", file=sys.stderr)
         sys.exit(2)
     try:
         sys.stdout.write(record(*sys.argv[1:]))
