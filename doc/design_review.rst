@@ -150,7 +150,7 @@ bring the check.
        The 10 s aim was not reached: device evaluation takes over 90% of the time (about
        4.8 ms a Newton iteration for some 400 PSP devices on the schematic, 3.4
        iterations a time point), and the phase edges alone take about 1,300 time points
-       a conversion. Profiled again alone at tt on the extracted core (gain bench, one
+       a conversion. Profiled again alone at tt on the extracted core of 083fd1d (gain bench, one
        conversion): 54 s, of which 43 s is device evaluation, for 2,708 accepted time
        points and 7,680 Newton iterations. The extraction gives each finger its own
        device (zcd 313 devices on 127 distinct connections, ramp_source 140 on 69,
