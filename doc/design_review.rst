@@ -157,7 +157,15 @@ bring the check.
        out_switch 48 on 35, dummies included), and the kit's PSP model costs about
        10 us a device and iteration. A 1 ns step kept the gain bench's held results
        within 0.08 mV of 0.5 ns and saved 26%, but it stopped runs before; 2 ns was
-       0.18 mV off. It stays on the pending list.
+       0.18 mV off. Two more attempts on the offset bench at tt (nine conversions,
+       run side by side on the loaded machine against the unchanged deck's 563 s of
+       CPU): ngspice's KLU solver in place of its default sparse solver, 559 s, as the
+       solver is not where the time goes; and reltol 1e-3 in place of 1e-4, 359 s, with
+       both figures within 0.04 mV (untrimmed 4.149 against 4.160 mV, trimmed -0.095
+       against -0.129 mV). The tolerance was not changed: a third less is far from the
+       aim, and it would need every bench's figures checked against 1e-4 first. With
+       three recorded attempts the aim stays printed as unmet on the pending list,
+       at its best figure of 54 s alone.
      - every bench prints its conversion count and CPU seconds.
    * - D6
      - Noise margin after extraction: 420 uV at 85 C against 450 on the schematic,
@@ -193,7 +201,16 @@ bring the check.
        The offset bench read the held result before ph_z, which sits about 1.5 mV
        (input-referred) above what the calibration nulls on the SAR plates; it now
        reads the plates after ph_z (doc/failures.rst), and so does the calibration
-       bench's check of its trimmed offsets.
+       bench's check of its trimmed offsets. Its five samples a corner in the
+       clean-clone run of 6fbe4ac still ended at -2.10 mV (ff_hot) and a probe of
+       the decisions found the remaining term: the StrongARM's own offset, 2.3 mV
+       sigma on the SAR plates (0.7 mV input-referred), set by its latch. The latch
+       devices now have eight times the area (1.05 mV sigma over ten samples at tt), and
+       a row of the project's own, strongarm_offset, holds the comparator's offset
+       within 3.3 mV on the plates over ten samples at each corner. The cal path's
+       difference from the column path (at most 0.4 mV input-referred) and the
+       start-up creep after the search (about 0.3 mV) were measured and left as they
+       are (doc/failures.rst).
      - offset row (five samples in CI); make sweep-offset records twenty samples at a
        corner. Recorded so far: ff_hot, with the bench that still read the held
        result, three of twenty samples above 2.5 mV (records/, pending list).

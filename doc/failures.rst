@@ -288,3 +288,31 @@ pulled down through the off cascode, and at ss_cold that contention draws about
 window sat inside it, so a tail left burning after a forced trip would have hidden
 under it too. The window is now 930 to 950 ns. The contention itself costs about
 0.7 pC a conversion at ss_cold and is not mended yet.
+
+StrongARM's latch mismatch moved the calibration's null
+-------------------------------------------------------
+In the clean-clone run of 6fbe4ac the trimmed offsets on the SAR plates reached
+-2.10 mV (ff_hot, sample 4) and -1.55 mV (tt, sample 3), against 2.5 mV, and several
+searches kept code 0 with more than a trim step of offset in front of them. A probe
+of those two runs that printed the plates and the StrongARM's decision at every
+conversion showed where: at ff_hot, sample 4, the comparator took -2.16 mV on the
+plates for the same side as +0.35 mV, and at tt, sample 3, -1.62 mV; both searches
+stopped a code or two short. Two other terms were measured with a probe that drives
+cal directly at a fixed code (ten conversions, then cal and column conversions in
+turn): the cal path reads -1.47, -0.85 and +1.33 mV on the plates against the column
+path (tt nominal, tt sample 3, ff_hot sample 4), at most 0.4 mV input-referred, and
+the ramp sources' start-up creep moves the plates by +6.6 to +6.9 mV over the first
+ten conversions, of which about 1 mV (0.3 mV input-referred) comes after the
+search's last decision. The StrongARM's own offset was the large term: a block bench
+(benches/blocks/strongarm_offset.sp, a staircase on floating SAR plates with the
+stage's read window) gave a sigma of 2.3 mV on the plates over twelve samples at tt,
+-4.4 mV at worst, 1.3 mV input-referred. With the same seeds, the cross-coupled pairs
+at four times the area halved every sample, and the input pair at four times the
+area made sample 3 worse (-4.4 to -5.9 mV), because its gates take a larger share of
+the plates' charge when the read starts. The latch devices are now 16 x 0.6 um (9.6
+um2, eight times the area): over ten samples at tt the offset is 1.05 mV sigma and
+-2.13 mV at worst on the plates, where the input pair's own share is now about as
+large as the latch's, and the decision takes 13.2 ns after the strobe at ss_cold
+(4.2 ns before) and 7.5 ns at ff_hot, inside the 30 ns strobe. A row of the project's
+own (strongarm_offset) holds the offset within 3.3 mV on the plates, 1 mV
+input-referred, over ten samples at each corner.

@@ -48,11 +48,14 @@ XMbot_nn bn sd_col col vss sg13_lv_nmos w=4u l=0.13u ng=2
 XMbot_np bn sd_col_b col vdd sg13_lv_pmos w=8u l=0.13u ng=4
 
 * calibration short to vcmi
-* only ever sees vcmi, so half the col switch
-XMcal_pn bp rd_cm vcmi vss sg13_lv_nmos w=1u l=0.13u ng=1
-XMcal_pp bp rd_cm_b vcmi vdd sg13_lv_pmos w=2u l=0.13u ng=1
-XMcal_nn bn sd_cm vcmi vss sg13_lv_nmos w=1u l=0.13u ng=1
-XMcal_np bn sd_cm_b vcmi vdd sg13_lv_pmos w=2u l=0.13u ng=1
+* The same devices as the col switches, so that a calibration conversion samples, settles
+* and injects as a column conversion does. At a quarter of their size the cal path read
+* 1.3 mV on the SAR plates (0.4 mV input-referred) above the column path at the same
+* code (ff_hot, mismatch sample 4), an offset the search nulled and a conversion kept.
+XMcal_pn bp rd_cm vcmi vss sg13_lv_nmos w=4u l=0.13u ng=2
+XMcal_pp bp rd_cm_b vcmi vdd sg13_lv_pmos w=8u l=0.13u ng=4
+XMcal_nn bn sd_cm vcmi vss sg13_lv_nmos w=4u l=0.13u ng=2
+XMcal_np bn sd_cm_b vcmi vdd sg13_lv_pmos w=8u l=0.13u ng=4
 
 * joining switch
 * The gate is bootstrapped to bp + vdd because the joined plates sit anywhere from
