@@ -316,3 +316,20 @@ large as the latch's, and the decision takes 13.2 ns after the strobe at ss_cold
 (4.2 ns before) and 7.5 ns at ff_hot, inside the 30 ns strobe. A row of the project's
 own (strongarm_offset) holds the offset within 3.3 mV on the plates, 1 mV
 input-referred, over ten samples at each corner.
+With the larger latch (commit dbd7deb) the offset sweep at ff_hot ended samples 1 to 3
+exactly as before (-1.41, -0.91, -0.79 mV) and sample 4 at -0.11 mV instead of -2.10;
+with samples 5 and 6 at -1.01 and -1.65 mV the trimmed offsets still leaned about
+1 mV negative. That sweep was stopped after six samples, when the next term was found.
+
+Calibration path narrower than the column path
+----------------------------------------------
+A probe of the decisions at ff_hot, sample 1, showed the comparator deciding right
+at every step, and the search still leaving -1.41 mV: half a trim step (0.67 mV at
+ff_hot) plus a calibration conversion that read about 1.1 mV higher on the SAR plates
+than a column conversion at the same code. The alternating probe (ten conversions,
+then cal and column conversions in turn, code 0, ff_hot, sample 4) put the cal path
+1.27 mV above the column path, and the same with the pixel's reset level moved to vcmi
+(0.6 V instead of 0.65 V), so the level the plates sample was not the cause. With the
+cal switches (1 and 2 um, a quarter of the col switches) made the same devices as the
+col switches, the difference fell to -0.05 mV. The bottom plates are sampled through
+equal switches in both paths now, driven by equal gates.
