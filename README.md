@@ -50,11 +50,11 @@ to settle within 0.5 mV (startup bench).
 
 | cell | file | contents |
 |---|---|---|
-| cds_sampler | spice/cds_sampler.spice | 10 unit MIMs (7.07 um square), bottom-plate sampling, cal short, bootstrapped joining switch, output reset |
+| cds_sampler | spice/cds_sampler.spice | 10 unit MIMs (7.07 um square), bottom-plate sampling, cal short through switches equal to the col switches, bootstrapped joining switch, output reset |
 | ramp_source | spice/ramp_source.spice | cascoded P and N sources of 1.28 uA steered by trip, held bottom gates, output cascodes that cut themselves off at the stop, precharge, drain dummies, vbn |
 | zcd | spice/zcd.spice | nMOS pair with mixed mirror load, 4-bit banks and a half step on each side, threshold stage, edge-armed trip latch |
 | out_switch | spice/out_switch.spice | SAR plates held at vcmo from ph_p until 2.3 to 3.5 ns after the trip |
-| strongarm | spice/strongarm.spice | calibration-only comparator that reads sarp and sarn from ph_z to ph_c, gates held through the strobe and parked at vcmo otherwise |
+| strongarm | spice/strongarm.spice | calibration-only comparator that reads sarp and sarn from ph_z to ph_c, gates held through the strobe and parked at vcmo otherwise; latch devices of 9.6 um2 for about 1 mV of offset on the plates |
 | hilt_ramp | spice/hilt_ramp.spice | the stage |
 | cal_search | rtl/cal_search.sv | signed -15..+15 offset search, five conversions after start |
 
