@@ -211,6 +211,12 @@ bring the check.
        difference from the column path (at most 0.4 mV input-referred) and the
        start-up creep after the search (about 0.3 mV) were measured and left as they
        are (doc/failures.rst).
-     - offset row (five samples in CI); make sweep-offset records twenty samples at a
-       corner. Recorded so far: ff_hot, with the bench that still read the held
-       result, three of twenty samples above 2.5 mV (records/, pending list).
+       The cal path itself read up to 1.3 mV higher on the plates than the column
+       path at the same code (0.4 mV input-referred), because its bottom-plate
+       switches were a quarter of the col switches; they are now the same devices, and
+       the difference at ff_hot, sample 4, fell from 1.27 to -0.05 mV (doc/failures.rst).
+     - offset row (five samples in CI) and strongarm_offset row (ten samples a
+       corner in CI); make sweep-offset records twenty samples at a corner.
+       records/offset_mismatch_ff_hot.md (commit aef04d7, extracted core): all
+       twenty samples at ff_hot within -1.09 and +2.04 mV, where the sweep of 5f43b39
+       had three of twenty above 2.5 mV. tt and ss_cold are on the pending list.
