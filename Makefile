@@ -55,7 +55,7 @@ sweep-gain sweep-offset sweep-frame: sweep-%: rtl layout
 	status=0; \
 	source="$$(python3 -m measure.record --source)"; \
 	signoff sim $(CONFIG) $* --corner $(SWEEP_CORNERS) --samples $(SAMPLES_$*) -j $(SWEEP_JOBS) --out build/signoff/sweep_$* || status=1; \
-	python3 -m measure.record build/signoff/sweep_$* "make sweep-$* SWEEP_CORNERS=$(SWEEP_CORNERS)" "$$source" > build/signoff/sweep_$*.md && \
+	python3 -m measure.record build/signoff/sweep_$* "make sweep-$* SWEEP_CORNERS=$(SWEEP_CORNERS) SAMPLES_$*=$(SAMPLES_$*)" "$$source" > build/signoff/sweep_$*.md && \
 	mv build/signoff/sweep_$*.md records/$(SWEEP_NAME).md && exit $$status
 SAMPLES_gain := 20
 SAMPLES_offset := 20

@@ -219,4 +219,6 @@ bring the check.
        corner in CI); make sweep-offset records twenty samples at a corner.
        records/offset_mismatch_ff_hot.md (commit aef04d7, extracted core): all
        twenty samples at ff_hot within -1.09 and +2.04 mV, where the sweep of 5f43b39
-       had three of twenty above 2.5 mV. tt and ss_cold are on the pending list.
+       had three of twenty above 2.5 mV; ten samples at tt and at ss_cold
+       (records/, fc21577) within -0.77 and +1.02 mV. Samples 11 to 20 there are on
+       the pending list.

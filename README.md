@@ -60,53 +60,53 @@ to settle within 0.5 mV (startup bench).
 
 ## Results
 
-Every figure below, except the calibration row, comes from one run of `.ci/run` on a
-clean clone of commit 6fbe4ac
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 660713c
 on 2026-12-20 (`signoff run` on signoff/hilt_ramp_core.toml and then
 signoff/hilt_ramp.toml, signoff 1.6c). zcd, ramp_source and out_switch are simulated
 from their extracted layouts (capacitance only); cds_sampler and strongarm are still
 schematics with estimated wire and plate loads, so every stage figure is from the stage
 with its core extracted. The model is not built, so no figure comes from the model.
-Offset rows take five fixed-seed mismatch samples at each corner. Corners are tt
-(1.2 V, 27 C), ss_cold (1.08 V, -20 C) and ff_hot (1.32 V, 85 C).
+Offset rows take five fixed-seed mismatch samples at each corner, the StrongARM's row
+ten. Corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C) and ff_hot (1.32 V, 85 C).
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| gain | 3.96 to 4.04 V/V | 4.0083 | 4.0011 | 4.0067 | met |
-| inl (what the SAR keeps after ph_z) | at most 2 mV | 0.50 | 1.03 | 0.44 | met |
-| inl on the held result before ph_z (reported) | none | 1.08 | 1.79 | 0.92 | reported |
-| memory (inl bench, reported) | none | +1.00 | +0.98 | +0.94 | reported |
-| offset, trimmed (on the SAR plates) | -2.5 to 2.5 mV | -1.55 to -0.39 | -1.49 to +1.01 | -2.10 to -0.79 | met |
-| offset, untrimmed (reported) | none | 1.6 to 6.9 | 6.3 to 11.8 | -2.1 to 3.0 | reported |
+| gain | 3.96 to 4.04 V/V | 4.0084 | 4.0016 | 4.0065 | met |
+| inl (what the SAR keeps after ph_z) | at most 2 mV | 0.47 | 1.02 | 0.43 | met |
+| inl on the held result before ph_z (reported) | none | 1.04 | 1.78 | 0.91 | reported |
+| memory (inl bench, reported) | none | +0.94 | +0.95 | +0.91 | reported |
+| offset, trimmed (on the SAR plates) | -2.5 to 2.5 mV | -0.49 to +0.11 | -0.75 to +0.85 | -1.09 to +0.44 | met |
+| offset, untrimmed (reported, first conversion after power-up) | none | 1.5 to 6.7 | 6.1 to 11.7 | -2.2 to 2.9 | reported |
 | noise (estimate from .noise and kT/C) | at most 450 uVrms | 283 (27 C), 332 (85 C) | | | met |
 | power, 1.2 V, 27 C, 1 MS/s | at most 15 uW | 12.6 | | | met |
-| calibration (bench of 26419bb run alone, below) | at most 12 cycles | 6 (code -4) | 6 (code -10) | 6 (code -1) | met; 6, 6 and 99 in the CI run |
-| function_tt, function (frame error) | at most 17 mV | 6.36 | 2.75 | 10.31 | met |
-| handoff (common mode at the hold and on the SAR plates) | at most 120 mV | 42.5 | 57.4 | 76.9 | met |
-| hold_margin (output switch open before ph_z) | at least 2 ns | 29.1 | 10.5 | 63.1 | met |
-| startup (conversions to discard) | at most 17 | 16 | | | met |
+| calibration (code reached from -15 and +15) | at most 12 cycles | 6 (-4, -4) | 6 (-9, -10) | 6 (-1, -1) | met |
+| function_tt, function (frame error) | at most 17 mV | 5.85 | 6.12 | 9.94 | met |
+| handoff (common mode at the hold and on the SAR plates) | at most 120 mV | 42.5 | 56.4 | 76.4 | met |
+| hold_margin (output switch open before ph_z) | at least 2 ns | 29.3 | 10.5 | 63.1 | met |
+| startup (conversions to discard) | at most 17 | 15 | | | met |
+| strongarm_offset (on the SAR plates, ten samples) | -3.3 to 3.3 mV | -2.13 to +1.13 | -2.13 to +1.63 | -2.38 to +1.63 | met |
 | logic_reset (Icarus) | 0 unknown outputs | 0 | | | met |
 | model, logic_bench, flow_violations, flow_setup, flow_hold | | not built | | | pending |
 | gain_2ms (stretch) | 3.96 to 4.04 V/V | 3.991 | | | met |
-| inl_2ms (stretch) | at most 2 mV | 1.35 | | | met |
+| inl_2ms (stretch) | at most 2 mV | 1.28 | | | met |
 | power_8uw (stretch) | at most 8 uW | 12.6 | | | missed |
 
-In the CI run the calibration row read 99 cycles at ff_hot: its bench still checked
-the trimmed offset on the held result before ph_z (2.50 mV against 2.5) instead of on
-the SAR plates that the search nulls. Commit 26419bb makes it read the plates, as the
-offset bench does. That bench alone, `signoff sim signoff/hilt_ramp.toml calibration
---corner tt,ss_cold,ff_hot` on 26419bb with the core extracted, gives 6 cycles from
-both start codes at every corner, with trimmed offsets of -0.13 and -0.03 mV at tt,
--0.31 and -0.26 mV at ss_cold and +0.38 and +0.42 mV at ff_hot on the plates (+1.36 to
-+2.50 mV on the held result). The whole CI was not run again on 26419bb.
+The calibration bench's trimmed offsets on the plates were -0.25 and -0.15 mV at tt,
++0.55 and -0.45 mV at ss_cold and +0.31 and +0.35 mV at ff_hot. Against the run of
+6fbe4ac the trimmed offsets moved toward zero (ff_hot from -2.10 to -0.79 mV then, -1.09
+to +0.44 mV now) after two changes: the StrongARM's latch devices at eight times the
+area, and cal switches equal to the col switches (doc/failures.rst).
 
 The gain, inl and 2 MS/s benches discard ten conversions at 0 V before they measure,
 because the ramp sources' sampled gates take about ten conversions to settle from the
 operating point (doc/failures.rst). The offset is read on the SAR plates after ph_z,
 what the calibration nulls, and referred to the input through the gain to the plates;
-on the held result before ph_z it reads 1 to 2 mV higher. The start-up bench runs at
-tt only, to keep CI within its time, and `make startup CORNER=ss_cold` gives the
-others (14 and 15 conversions at ss_cold and ff_hot in the run of afc04b9).
+on the held result before ph_z it reads 1 to 2 mV higher. The untrimmed offset is
+taken in the first conversion after the operating point, before that settling, which
+moves it by about +2 mV input-referred over the next ten conversions (probes at tt
+and ff_hot, doc/failures.rst). The start-up bench runs at tt only, to keep CI within its
+time, and `make startup CORNER=ss_cold` gives the others (14 and 15 conversions at
+ss_cold and ff_hot in the run of afc04b9).
 
 The drawn core (signoff/hilt_ramp_core.toml), each block alone on its own bench,
 extracted, SIGNOFF PASS:
@@ -129,18 +129,26 @@ by the gain row, and the join gate track moved beside sarp
 (tests/faults/out_switch_join_beside_sarp.patch) by the hold_injection row
 (6.5 to 8.4 mV).
 
-With the core extracted, a conversion of the whole stage cost 42 to 46 s of one core
-in that run (gain and inl benches) and 60 to 78 s in the offset bench, with eight
-simulations sharing the machine; alone at tt it costs 54 s (design review, D5). The
-whole CI run took 53 minutes (3,168 s) of wall time and 363 minutes of CPU, and its verdicts were SIGNOFF PASS for the core and SIGNOFF FAIL for the stage, on the calibration row alone (below).
+With the core extracted, a conversion of the whole stage cost 45 to 51 s of one core
+in that run (gain and inl benches) and 61 to 78 s in the offset, calibration and frame
+benches, with the machine loaded; alone at tt it costs 54 s (design review, D5), against
+an aim of 10 s that three recorded attempts did not reach (pending list). The whole CI
+run took 81 minutes (4,879 s) of wall time and 447 minutes of CPU, with two to eight
+mismatch-sweep simulations sharing the machine through it; the run of 6fbe4ac took
+53 minutes. Its verdicts were SIGNOFF PASS for the core and
+SIGNOFF OPEN for the stage, where only the rows of the model, the logic bench and the
+flow fail, all on the pending list.
 
 Recorded runs outside CI, each with its commit:
 
 | record | what | result |
 |---|---|---|
-| records/frame_mismatch_tt.md | frame bench, ten mismatch samples at tt | every sample met (error at most 11.7 mV) |
-| records/frame_mismatch_ff_hot.md | frame bench, ten mismatch samples at ff_hot | sample 9 at 17.24 mV against 17, pending |
-| records/offset_mismatch_ff_hot.md | offset bench before it read the SAR plates, twenty samples at ff_hot | three samples above 2.5 mV on the held result, pending |
+| records/gain_mismatch_tt_ss_cold_ff_hot.md | gain bench, twenty mismatch samples at each corner (de008bb, before the cal switches were widened) | 3.986 to 4.018, all met |
+| records/offset_mismatch_ff_hot.md | offset bench on the SAR plates, twenty samples at ff_hot (aef04d7) | -1.09 to +2.04 mV, all met |
+| records/offset_mismatch_tt.md | the same, ten samples at tt (fc21577, the same circuit) | -0.77 to +0.77 mV, all met |
+| records/offset_mismatch_ss_cold.md | the same, ten samples at ss_cold (fc21577, the same circuit) | -0.75 to +1.02 mV, all met |
+| records/frame_mismatch_tt.md | frame bench, ten mismatch samples at tt (9ca33d7) | every sample met (error at most 11.7 mV) |
+| records/frame_mismatch_ff_hot.md | frame bench, ten mismatch samples at ff_hot (000f4c4, before the StrongARM and cal path changes) | sample 9 at 17.24 mV against 17; 16.91 mV on 660713c in a run of that sample alone (pending list) |
 | benches/crossed/README.rst | block benches at the crossed corners, frame and inl at the hot low-supply ones | ramp slope change over its 1% allocation at 1.08 V and 85 C (pending); inl there 1.50 and 1.09 mV |
 
 ## Use
