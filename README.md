@@ -184,7 +184,7 @@ writes records/BENCH_mismatch_CORNERS.md with every run's figures, failed ones i
 | spice | one subcircuit a file |
 | rtl | cal_search and its d_cosim wrapper |
 | benches | one ngspice deck for each bench; `harness` holds the stage's surroundings |
-| benches/blocks | block testbenches of the first cut |
+| benches/blocks | block testbenches of the first cut, and the StrongARM offset bench of the strongarm_offset row |
 | benches/core | short benches of the drawn blocks, one row each in the core configuration |
 | benches/crossed | the crossed-corner configuration, its extra decks and the record of its runs |
 | layout | KLayout scripts of the drawn core (core.py draws zcd, ramp_source and out_switch) |
