@@ -56,7 +56,7 @@ XMpark_np gn park_b vcmo vdd sg13_lv_pmos w=1u l=0.13u
 
 * tail
 XMtail tail strobe vss vss sg13_lv_nmos w=8u l=0.13u ng=4
-* input pair, 20 um2 each: about 1 mV sigma referred to the SAR plates
+* input pair, 20 um2 each
 * Its gates share the plates' charge when the read starts, so a larger pair loses in
 * that sharing what it gains in matching (at 80 um2 one sample went from -4.4 to
 * -5.9 mV); at 20 um2 the gate is near the best size for the 250 fF plates.
@@ -64,7 +64,9 @@ XMin_p side_p gp tail vss sg13_lv_nmos w=20u l=1u ng=4
 XMin_n side_n gn tail vss sg13_lv_nmos w=20u l=1u ng=4
 * cross-coupled pairs, 9.6 um2 each
 * The latch's mismatch dominated the offset at 1.2 um2 (2.3 mV sigma on the plates over
-* twelve samples, up to -4.4 mV, 1.3 mV input-referred); each fourfold area halved it.
+* twelve samples, up to -4.4 mV, 1.3 mV input-referred); four times the area halved
+* every sample. At eight times the area (this size) ten samples at tt gave 1.05 mV
+* sigma, where the input pair's own share is about as large as the latch's.
 * L = 0.6 um keeps the decision within 14 ns of the strobe at ss_cold.
 XMlat_np dec_p dec_n side_p vss sg13_lv_nmos w=16u l=0.6u ng=4
 XMlat_nn dec_n dec_p side_n vss sg13_lv_nmos w=16u l=0.6u ng=4
