@@ -1,6 +1,5 @@
 Hilt-Ramp noise estimate from .noise and kT/C
 .param vrst=0.65
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .option method=gear reltol=1e-4
 
 Vdd vdd 0 {vdd}

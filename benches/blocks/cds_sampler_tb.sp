@@ -1,6 +1,5 @@
 cds_sampler testbench: charge equation, cal short, settling and output reset
 
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 * The operating point fails at ss_cold with the plates floating. A 1 TOhm shunt
 * on every node fixes it and leaks well under 1 aC from x in a conversion.
 .option method=gear reltol=1e-4 rshunt=1e12

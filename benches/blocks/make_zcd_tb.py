@@ -44,7 +44,6 @@ def main(path):
     count = len(PLAN)
     add("zcd block bench")
     add("* written by benches/blocks/make_zcd_tb.py; edit that script, not this file")
-    add(".include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
     add(".option method=gear reltol=1e-4")
     add("")
     add("* supplies and monitors")

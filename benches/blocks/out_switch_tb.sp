@@ -1,6 +1,5 @@
 out_switch testbench: delay, drop and charge injection on the SAR capacitors
 
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .option method=gear reltol=1e-4
 
 * ramps of 3.5 V/us on each output, stopped at the trip

@@ -1,5 +1,4 @@
 Hilt-Ramp ramp_source testbench
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .option method=gear reltol=1e-4
 
 * supplies

@@ -1,6 +1,5 @@
 zcd block bench
 * written by benches/blocks/make_zcd_tb.py; edit that script, not this file
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .option method=gear reltol=1e-4
 
 * supplies and monitors

@@ -1,6 +1,5 @@
 out_switch block: opening delay and held error with the SAR loads, one conversion
 
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .option method=gear reltol=1e-4
 
 * 3.5 V/us ramps on both outputs, stopped at the trip

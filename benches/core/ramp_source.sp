@@ -1,6 +1,5 @@
 ramp_source block: ramp slope at the range ends against mid-range, second of two conversions
 
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .option method=gear reltol=1e-4
 
 * supply and bias

@@ -1,6 +1,5 @@
 zcd block: trim step of one LSB of each bank, from the threshold at the trip
 
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .option method=gear reltol=1e-4
 
 * supplies

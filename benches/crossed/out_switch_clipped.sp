@@ -1,6 +1,5 @@
 out_switch block: what the SAR plates keep after ph_z, in range and clipped at the rails
 
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .option method=gear reltol=1e-4
 
 * conversion 1 trips mid-ramp, conversion 2 runs both outputs to the rails and is

@@ -4,7 +4,6 @@
 * includes powerup.inc or brings up vdd, ph_z_power_up and ph_p_power_up itself.
 
 .include $ROOT/spice/hilt_ramp.spice
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 .param sc = 'period/1u'
 .param edge = 0.1n

@@ -2,7 +2,6 @@
 * buffers, and the SAR plates driven from node level (sarp - sarn in mV), which a
 * deck drives. Included by the StrongARM block benches.
 
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * supplies
 Vdd vdd 0 {vdd}
