@@ -5,14 +5,18 @@ Hilt-Ramp frame: calibration, then pixels at -125, 0, +125 mV and two beyond the
 .include $ROOT/benches/harness/cosim.inc
 .csparam period={period}
 .csparam half_supply={vdd/2}
+.csparam discard={discard}
 .option method=gear reltol=1e-4
 
-* input: shorted during calibration, then the five samples from conversion 7
-Vvin vin 0 pwl(0 0 6u 0 6.001u -0.125 6.999u -0.125 7u 0 7.999u 0 8u 0.125
-+ 8.999u 0.125 9u -0.3 9.999u -0.3 10u 0.3)
+* input: shorted through the discarded conversions and the calibration, then the five
+* samples
+.param begin={discard*period}
+Vvin vin 0 pwl(0 0 {begin+6u} 0 {begin+6.001u} -0.125 {begin+6.999u} -0.125 {begin+7u} 0
++ {begin+7.999u} 0 {begin+8u} 0.125 {begin+8.999u} 0.125 {begin+9u} -0.3 {begin+9.999u} -0.3
++ {begin+10u} 0.3)
 
 Vrst_n rst_n_src 0 pwl(0 {vdd} 5n {vdd} 6n 0 500n 0 501n {vdd})
-Vstart start_src 0 pwl(0 0 0.5u 0 0.501u {vdd} 1.2u {vdd} 1.201u 0)
+Vstart start_src 0 pwl(0 0 {begin+0.5u} 0 {begin+0.501u} {vdd} {begin+1.2u} {vdd} {begin+1.201u} 0)
 Vtrim_load trim_load_src 0 0
 Vtrim4 trim4_src 0 0
 Vtrim3 trim3_src 0 0
@@ -23,7 +27,9 @@ Vtrim0 trim0_src 0 0
 .control
 set num_threads=1
 save outp outn sarp sarn vcmo ph_z done xstage.trip xstage.xout.main vdd#branch
-tran 0.2n 11u 0 0.5n
+let last = discard + 11
+let tstop = (last + 0.48) * period
+tran 0.2n $&tstop 0 0.5n
 let held_p = v(outp) - v(sarp)
 let held_n = v(outn) - v(sarn)
 let idd = -vdd#branch
@@ -39,10 +45,10 @@ let vin[3] = -0.3
 let vin[4] = 0.3
 let k = 0
 while k < 5
-  let start = (k + 6) * period
+  let start = (discard + k + 6) * period
   let from = start + 0.5 * period
   let when = start + 0.904 * period
-  let after = start + 0.915 * period
+  let after = start + 1.47 * period
   meas tran hp find held_p at=$&when
   meas tran hn find held_n at=$&when
   let held = hp - hn
@@ -55,7 +61,7 @@ while k < 5
   let open_ns = 1e9 * (open_at - start)
   let z_ns = 1e9 * (z_at - start)
 
-  * common mode at the hold, and what the SAR keeps after ph_z
+  * common mode at the hold, and what the SAR keeps at the end of its hold
   meas tran outp_at find v(outp) at=$&open_at
   meas tran outn_at find v(outn) at=$&open_at
   meas tran sarp_at find v(sarp) at=$&after
@@ -84,7 +90,7 @@ while k < 5
   echo "supply_ua_$&k = $&supply_ua"
   let k = k + 1
 end
-echo "conversions = 11"
+echo "conversions = $&last"
 shell sh $ROOT/benches/harness/cputime.sh
 .endc
 .end

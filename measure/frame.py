@@ -6,9 +6,9 @@ GAIN = 4.0
 RANGE_IN = 0.125          # V at the input, +/-0.5 V at the output
 END_OUT = 0.5
 IDLE_MARGIN_UA = 1.0
-KEPT_MV = 5.0             # SAR plates after ph_z off their line through the in-range samples
-KEPT_BEYOND = 0.03        # and more beyond the range, where the plates' junctions bend the line
+KEPT_MV = 5.0             # SAR plates off their line through the in-range samples
 FAILING_MV = 999.0
+MIN_SHARE = 0.5           # below it the plates do not follow the held result at all
 SAMPLES = 5
 NAMES = ("vin", "held", "sar", "trip_ns", "open_ns", "z_ns", "cm_hold_mv", "cm_sar_mv",
          "supply_ua")
@@ -22,8 +22,8 @@ def frame_figures(values):
     if not in_range or not beyond:
         raise BenchError("the frame needs samples both inside and beyond the range")
 
-    # The SAR plates after ph_z keep a fixed share of the held result (their own
-    # parasitics take the rest) plus a small pedestal; both come from the in-range samples.
+    # The SAR plates at the end of their hold keep a fixed share of the held result (their
+    # own parasitics take the rest) plus a small pedestal; both come from the in-range samples.
     mean_held = sum(s["held"] for s in in_range) / len(in_range)
     mean_sar = sum(s["sar"] for s in in_range) / len(in_range)
     spread = sum((s["held"] - mean_held) ** 2 for s in in_range)
@@ -31,19 +31,20 @@ def frame_figures(values):
         raise BenchError("the in-range samples are too close together to give the SAR's share")
     ratio = sum((s["held"] - mean_held) * (s["sar"] - mean_sar) for s in in_range) / spread
     pedestal = mean_sar - ratio * mean_held
+    if ratio < MIN_SHARE:
+        raise BenchError(f"the SAR plates keep {ratio:.3f} of the held result")
 
-    def kept(sample):
-        allowed = KEPT_MV / 1000 + KEPT_BEYOND * max(0.0, abs(sample["held"]) - END_OUT)
-        return abs(sample["sar"] - ratio * sample["held"] - pedestal) <= allowed
-
-    error_mv = max(abs(s["held"] - GAIN * s["vin"]) * 1000 for s in in_range)
+    # what the SAR receives, referred to the output through its share
+    error_mv = max(abs(s["sar"] / ratio - GAIN * s["vin"]) * 1000 for s in in_range)
+    held_error_mv = max(abs(s["held"] - GAIN * s["vin"]) * 1000 for s in in_range)
+    kept_off_mv = max(abs(s["sar"] - ratio * s["held"] - pedestal) * 1000 for s in samples)
     cm_error_mv = max(max(abs(s["cm_hold_mv"]), abs(s["cm_sar_mv"])) for s in samples)
     idle_ua = max(s["supply_ua"] for s in in_range)
     margin_ns = min(s["z_ns"] - s["open_ns"] for s in samples)
 
     # every sample must reach the SAR as held; a clipped one also past its own end,
     # with the tail off
-    held_ok = int(all(kept(s) for s in samples))
+    held_ok = int(kept_off_mv <= KEPT_MV)
     beyond_ok = 1
     for s in beyond:
         past_end = s["held"] > END_OUT if s["vin"] > 0 else s["held"] < -END_OUT
@@ -55,6 +56,8 @@ def frame_figures(values):
     top = max(in_range, key=lambda s: s["vin"])
     return {
         "error_mv": error_mv,
+        "held_error_mv": held_error_mv,
+        "kept_off_mv": kept_off_mv,
         "cm_error_mv": cm_error_mv,
         "trip_ns": top["trip_ns"],
         "switch_margin_ns": margin_ns,

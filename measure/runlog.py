@@ -6,32 +6,53 @@ import re
 import sys
 from pathlib import Path
 
-LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(.*?)\s*$")
 
 
 class BenchError(Exception):
     pass
 
 
+class Values(dict):
+    """Figures of a log that read as one finite number each.
+
+    A deck's loops print the same measure once a pass, and ngspice adds its own
+    words to some measures, so such names are not thrown out at once. They are kept
+    in faults instead, and a script that needs one of them fails.
+    """
+
+    def __init__(self):
+        super().__init__()
+        self.faults = {}
+
+
 def read_values(text):
-    """Every name = number line of a log, as floats; a name given twice keeps the last."""
-    values = {}
+    values = Values()
     for line in text.splitlines():
         match = LINE.match(line)
         if not match:
             continue
         name, number = match.groups()
+        if name in values or name in values.faults:
+            values.pop(name, None)
+            values.faults[name] = "printed more than once"
+            continue
         try:
             value = float(number)
         except ValueError:
-            raise BenchError(f"{name} is not a number: {number!r}") from None
+            values.faults[name] = f"not a number: {number!r}"
+            continue
         if not math.isfinite(value):
-            raise BenchError(f"{name} is {number}")
+            values.faults[name] = f"not finite: {number!r}"
+            continue
         values[name] = value
     return values
 
 
 def need(values, name):
+    fault = getattr(values, "faults", {}).get(name)
+    if fault:
+        raise BenchError(f"{name} is {fault}")
     if name not in values:
         raise BenchError(f"the bench printed no {name}")
     return values[name]

@@ -114,10 +114,9 @@ def test_pedestal_is_no_loss():
 
 def test_beyond_range_sample_off_the_line_fails():
     lost = good()
-    # 5 mV, and 3% of the 0.11 V beyond the end of the range
-    lost[3]["sar"] = -0.61 * RATIO + 0.0088
+    lost[3]["sar"] = -0.61 * RATIO + 0.0051
     assert figures_of(lost)["held_ok"] == 0
-    lost[3]["sar"] = -0.61 * RATIO + 0.0078
+    lost[3]["sar"] = -0.61 * RATIO + 0.0049
     assert figures_of(lost)["held_ok"] == 1
 
 
@@ -134,12 +133,22 @@ def test_missing_sar_reading_fails():
 
 def test_garbled_value_fails():
     with pytest.raises(BenchError):
-        read_values(log(good()).replace("held_2 = 0.506", "held_2 = nan)"))
+        frame_figures(read_values(log(good()).replace("held_2 = 0.506", "held_2 = nan)")))
 
 
 def test_not_a_number_fails():
     with pytest.raises(BenchError):
-        read_values(log(good()).replace("held_2 = 0.506", "held_2 = nan"))
+        frame_figures(read_values(log(good()).replace("held_2 = 0.506", "held_2 = nan")))
+
+
+def test_value_with_a_unit_fails():
+    with pytest.raises(BenchError):
+        frame_figures(read_values(log(good()).replace("held_2 = 0.506", "held_2 = 506 mV")))
+
+
+def test_figure_printed_twice_fails():
+    with pytest.raises(BenchError):
+        frame_figures(read_values(log(good()) + "held_2 = 0.506\n"))
 
 
 def test_script_fails_without_log(tmp_path):
@@ -158,12 +167,14 @@ def test_script_prints_figures(tmp_path):
     assert "error_mv = 6" in result.stdout
 
 
-def test_beyond_range_bend_of_the_plates_passes():
+def test_beyond_range_bend_of_the_plates_fails():
     # measured at ff_hot on the extracted core: 17 mV off the line at -1.32 V
     bent = good()
     bent[3]["held"] = -1.32
     bent[3]["sar"] = -1.32 * RATIO - 0.017
-    assert figures_of(bent)["held_ok"] == 1
+    figures = figures_of(bent)
+    assert figures["held_ok"] == 0 and figures["error_mv"] > 17
+    assert figures["kept_off_mv"] == pytest.approx(17.0)
 
 
 def test_late_switch_still_fails_beyond_the_range():
@@ -171,3 +182,39 @@ def test_late_switch_still_fails_beyond_the_range():
     late[4]["held"] = 0.79
     late[4]["sar"] = 0.29
     assert figures_of(late)["held_ok"] == 0
+
+
+def test_error_is_read_on_the_plates():
+    shifted = good()
+    for s in shifted:
+        s["sar"] = RATIO * s["held"] - 0.002
+    figures = figures_of(shifted)
+    assert figures["error_mv"] == pytest.approx(3.0 + 2.0 / RATIO)
+    assert figures["held_error_mv"] == pytest.approx(6.0)
+
+
+def test_plates_that_do_not_follow_fail():
+    flat = good()
+    for s in flat:
+        s["sar"] = 0.1 * s["held"]
+    with pytest.raises(BenchError):
+        figures_of(flat)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_idle_margin_and_top_trip_in_both_orders(order):
+    samples = [sample(-0.125, -0.503, 700, -12, 0.8, open_ns=704),
+               sample(0.0, 0.002, 640, 5, 1.3, open_ns=897.1),
+               sample(0.125, 0.506, 760, 20, 0.9, open_ns=764),
+               sample(-0.3, -0.61, 890.7, -30, 1.0, open_ns=894.1),
+               sample(0.3, 0.71, 890.7, 25, 1.0, open_ns=893.9)]
+    figures = figures_of(samples[::order])
+    assert figures["idle_ua"] == pytest.approx(1.3)
+    assert figures["switch_margin_ns"] == pytest.approx(905.3 - 897.1)
+    assert figures["trip_ns"] == pytest.approx(760)
+
+
+def test_measure_repeated_by_a_loop_is_not_a_figure():
+    values = read_values("hp = 0.1\nhp = 0.2\nheld_0 = 0.3\n")
+    assert values["held_0"] == pytest.approx(0.3)
+    assert "hp" not in values

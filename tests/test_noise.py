@@ -54,7 +54,14 @@ def test_negative_density_fails():
 
 def test_garbled_value_fails():
     with pytest.raises(BenchError):
-        read_values(LOG.replace("cx_ff = 450", "cx_ff = 4.5.0"))
+        noise_terms(read_values(LOG.replace("cx_ff = 450", "cx_ff = 4.5.0")), 27.0)
+
+
+def test_virtual_ground_no_larger_than_its_capacitors_fails():
+    # Cx holds C1 and C2 (five units) and the pair's gates, so five units or less is wrong
+    with pytest.raises(BenchError):
+        noise_terms(read_values(LOG.replace("cx_ff = 450", "cx_ff = 375")), 27.0)
+    assert noise_terms(read_values(LOG.replace("cx_ff = 450", "cx_ff = 376")), 27.0)["cx_ff"] == pytest.approx(376)
 
 
 def test_script_needs_temperature(tmp_path):

@@ -8,6 +8,9 @@
 .param sc = 'period/1u'
 .param edge = 0.1n
 
+* conversions discarded after power-up, the startup row's limit
+.param discard=4
+
 * references behind the chip's reference impedance
 Vcmi_ref cmi_src 0 0.6
 Rcmi cmi_src vcmi 2k
@@ -34,9 +37,9 @@ Vph_rd ph_rd_src 0 pulse(0 {vdd} {10n*sc} {edge} {edge} {230n*sc} {period})
 Vph_s ph_s_src 0 pulse(0 {vdd} {250n*sc} {edge} {edge} {220n*sc} {period})
 Vph_sd ph_sd_src 0 pulse(0 {vdd} {250n*sc} {edge} {edge} {230n*sc} {period})
 Vph_p ph_p_src ph_p_power_up pulse(0 {vdd} {490n*sc} {edge} {edge} {30n*sc} {period})
-* ph_t ends 15 ns before ph_z, so that a trip forced by its fall has opened the output
-* switch (about 4 ns later at slow corners) well before ph_z pulls the outputs to vcmi
-Vph_t ph_t_src 0 pulse(0 {vdd} {520n*sc} {edge} {edge} {370n*sc} {period})
+* ph_t ends 15 ns before ph_z at any rate, so that a trip forced by its fall has opened
+* the output switch (about 4 ns later at slow corners) before ph_z pulls the outputs to vcmi
+Vph_t ph_t_src 0 pulse(0 {vdd} {520n*sc} {edge} {edge} {385n*sc-15n} {period})
 Vph_c ph_c_src 0 pulse(0 {vdd} {920n*sc} {edge} {edge} {30n*sc} {period})
 Xbuf_z ph_z ph_z_src vdd 0 sg13g2_buf_2
 Xbuf_r ph_r ph_r_src vdd 0 sg13g2_buf_2
