@@ -333,3 +333,33 @@ then cal and column conversions in turn, code 0, ff_hot, sample 4) put the cal p
 cal switches (1 and 2 um, a quarter of the col switches) made the same devices as the
 col switches, the difference fell to -0.05 mV. The bottom plates are sampled through
 equal switches in both paths now, driven by equal gates.
+
+Output switch coupled the SAR plates in layout
+----------------------------------------------
+The drawn out_switch passed on to the SAR only 0.847 of the held result, against
+0.929 on the schematic. The joining devices' sarp and sarn columns alternate, and
+their straps ran side by side on one layer up to two plate tracks 0.22 um apart,
+which put 10.25 fF between the plates and 5 fF on vcmo. A coupling between the plates
+counts twice in the differential load, so this cost more than the 250 fF capacitors
+could carry. The plate tracks are now a free track apart and a free track from each
+shield, and in each joining device the columns of one plate go up on the other metal
+layer. Which plate changes layer is mirrored between the two halves. When the change
+was made on the same plate in both halves, the gate straps (Metal4 for the nMOS,
+Metal2 for the pMOS) saw more of one plate, and the held error went from -0.03 to
++0.95 mV. The extraction now gives 5.0 fF between the plates and 2.5 to 2.7 fF to
+vcmo. The share on the clipped-output testbench (out_switch and SAR capacitors only)
+went from 0.850 to 0.886 at tt and from 0.837 to 0.876 at ff_hot, still short of 0.90.
+
+Clipped pixel's plates leak through the open switch at 85 C
+-----------------------------------------------------------
+A clipped pixel leaves the outputs at the rails, and when ph_z returns them to vcmi
+the plates land at or past the opposite rails. At ff_hot sarp goes to about -0.07 V.
+Each joining nMOS then has its gate at vss and its source at the plate, so Vgs is
+slightly positive with 1.2 V across it. An operating point with the plates pinned
+there gave 51 nA in each joining nMOS and 7.4 nA in the hold nMOS. At ff 85 C and
+1.08 V sarn goes 78 mV above vdd, and the joining and hold pMOS carry 32.6 nA each
+and 19.5 nA. The budget for 5 mV over the SAR's 570 ns hold is about 2 nA. Junctions
+and gate-induced leakage are small beside this. We cannot cut it in the switch while
+its gates stop at the rails, because every device on a plate is near a gate margin
+of zero at one of the two clipped levels. The cure is to keep the clipped outputs
+about 0.15 V inside the rails, or to drive the off gates beyond them.

@@ -23,16 +23,23 @@ SECTION_GAP = 1.5
 # takes the pMOS straps) that run their full length. The gate nets sit outside the shields, the
 # nMOS gates below and the pMOS gates above, so their straps end before those of sarp and sarn
 # and couple to both alike. Tracks that share a height never overlap in x.
+# sarp and sarn are a free track apart, and a free track from each shield, because a coupling
+# between the plates counts twice in the SAR's differential load.
 TRACK_Y = {
-    "join": 1.2, "main": 1.62, "vcmo": 2.04, "sarp": 2.46, "sarn": 2.88, "vcmo_upper": 3.3,
-    "main_b": 3.72, "join_b": 4.14,
+    "join": 1.2, "main": 1.62, "vcmo": 2.04, "sarp": 2.88, "sarn": 3.72, "vcmo_upper": 4.56,
+    "main_b": 4.98, "join_b": 5.4,
     "slow": 2.04, "keep": 2.46, "keep_late": 2.88, "ph_p": -0.48, "trip": -0.9,
 }
 P_TRACK = {"vcmo": "vcmo_upper"}
 SHIELDS = ["vcmo", "vcmo_upper"]
 P_BASE = max(TRACK_Y.values()) + 0.8
+P_SHIFT = 0.1
 
 PORTS = ["sarp", "sarn", "vcmo", "ph_p", "trip"]
+
+# The plate whose straps take the other layer, mirrored between the halves so that each gate
+# strap sees the same layers of sarp and sarn.
+FAR_PLATE = {"join_n1": "sarn", "join_n2": "sarp", "join_p1": "sarp", "join_p2": "sarn"}
 
 
 def device(name, w, l, nets, gate, pad="right"):
@@ -160,9 +167,9 @@ class Row:
         self.right = None
         self.outer = 0.0
 
-    def draw(self, specs, base):
+    def draw(self, specs, base, start=0.0):
         layout = self.top.layout()
-        cursor = 0.0
+        cursor = start
         placed = []
         for spec in specs:
             fingers = 1 if spec["dummy"] else len(spec["nets"]) - 1
@@ -191,7 +198,7 @@ class Row:
                 edge = y + 0.1 if nmos else y + finger - 0.1
                 kit.rect(self.top, "Metal1", x - 0.08, edge, x + 0.08, self.outer)
             else:
-                self.terminal(x, base - 0.145 if nmos else base + 0.145, net)
+                self.terminal(x, base - 0.145 if nmos else base + 0.145, net, spec["name"])
 
         # gate bar on the channel side, or on the rail side for a dummy
         toward_rail = spec["dummy"]
@@ -213,17 +220,26 @@ class Row:
             kit.via(self.top, "Via1", gate_x, gate_y)
             self.wiring.strap("Metal2", gate_x, gate_y + 0.145, spec["gate"])
 
-    def terminal(self, x, y, net):
+    def terminal(self, x, y, net, owner):
         """S/D column to its track: Metal4 up for nMOS, Metal2 down for pMOS."""
+        # The far plate of each row changes layer. In the joining devices sarp and sarn columns
+        # alternate, and straps on one layer side by side coupled the plates by about 8 fF.
+        nmos = self.kind == "nmos"
+        high = nmos != (FAR_PLATE.get(owner) == net)
         # long enough for the Metal1 area on a narrow device
-        if self.kind == "nmos":
+        if nmos:
             kit.rect(self.top, "Metal1", x - 0.105, y - 0.305, x + 0.105, y + 0.145)
-            self.stack(x, y, y - 0.62, y + 0.145)
-            self.wiring.strap("Metal4", x, y - 0.145, net)
         else:
             kit.rect(self.top, "Metal1", x - 0.105, y - 0.145, x + 0.105, y + 0.305)
+        if high:
+            low, top = (y - 0.62, y + 0.145) if nmos else (y - 0.145, y + 0.62)
+            self.stack(x, y, low, top)
+            self.wiring.strap("Metal4", x, y - 0.145 if nmos else y + 0.145, net)
+        else:
             kit.via(self.top, "Via1", x, y)
-            self.wiring.strap("Metal2", x, y + 0.145, P_TRACK.get(net, net))
+            if nmos:
+                kit.rect(self.top, "Metal2", x - STRAP_WIDTH / 2, y - 0.62, x + STRAP_WIDTH / 2, y + 0.145)
+            self.wiring.strap("Metal2", x, y - 0.145 if nmos else y + 0.145, P_TRACK.get(net, net))
 
     def stack(self, x, y, low, high):
         for cut, metal in (("Via1", "Metal2"), ("Via2", "Metal3"), ("Via3", None)):
@@ -350,7 +366,8 @@ def draw(layout):
     nrow = Row(top, "nmos", wiring)
     nrow.draw(N_ROW, N_TOP)
     prow = Row(top, "pmos", wiring)
-    prow.draw(P_ROW, P_BASE)
+    # shifted so that no Metal4 strap of one row runs beside one of the other
+    prow.draw(P_ROW, P_BASE, P_SHIFT)
     left = min(nrow.left, prow.left) - 1.0
     switch_right = max(nrow.right, prow.right) + 1.0
 
