@@ -286,8 +286,31 @@ ends the sampler's joining phase, its bootstrap recharges while its gate is stil
 pulled down through the off cascode, and at ss_cold that contention draws about
 75 uA from 906 to 916 ns (probe with the sampler's supply split by device group). The
 window sat inside it, so a tail left burning after a forced trip would have hidden
-under it too. The window is now 930 to 950 ns. The contention itself costs about
-0.7 pC a conversion at ss_cold and is not mended yet.
+under it too. The window is now 930 to 950 ns. The contention itself cost about
+0.7 pC a conversion at ss_cold, and it is now mended (next entry).
+
+Bootstrap recharged into its own pull-down
+------------------------------------------
+A probe with a sense source in every bootstrap device showed the path. When join fell
+at ph_z, boot_off pulled the joining switch's gate down while boot_top was still
+connected to it, because boot_ctl could only be raised by boot_ctlu, whose gate is
+boot_gate itself. Once boot_gate was a threshold below vdd, boot_chg turned on and fed
+boot_off through boot_top until boot_ctlu had lifted boot_ctl, 72 uA for about 5 ns at
+ss_cold. A pMOS from vdd to boot_ctl, gated by join, now raises boot_ctl as join falls,
+so that boot_top is cut off the gate before it is pulled down. The sampler's block
+bench now prints the sampler's own supply around each fall of join:
+
+======== ================================ ===============================
+corner   largest current 1 to 29 ns after  charge from 895 to 935 ns
+         the edge, before / after (uA)     before / after (fC)
+======== ================================ ===============================
+ss_cold  75.9 / 9.1                        699 / 73
+tt       97.9 / 3.0                        203 / 87
+ff_hot   8.1 / 0.11                        176 / 108
+======== ================================ ===============================
+
+What is left after the change is the recharge of boot_top and the phase buffers. The
+joining switch's drive (boot_gate - bp) is unchanged, 0.942 V at ss_cold.
 
 StrongARM's latch mismatch moved the calibration's null
 -------------------------------------------------------

@@ -81,6 +81,11 @@ XMboot_ctl boot_ctl vdd boot_ctl_m vss sg13_lv_nmos w=1u l=0.13u ng=1
 XMboot_ctld boot_ctl_m join vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 * weak, so that the pull-down wins at the start of join
 XMboot_ctlu boot_ctl boot_gate boot_top boot_top sg13_lv_pmos w=0.3u l=0.13u ng=1
+* boot_ctl rises with the fall of join, so that boot_top is cut off the gate before
+* boot_off pulls it down. Raised by boot_ctlu alone, it waited for boot_gate to fall, and
+* boot_chg fed boot_off through boot_top for about 5 ns (75 uA at ss_cold). The well is
+* on vdd to add no load to boot_top, and the channel keeps boot_ctl near vdd while it is on.
+XMboot_ctlp boot_ctl join vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 
 * output reset to vcmi
 * outp - outn under 10 uV by the strobe at ss_cold, with the 250 fF SAR load

@@ -49,7 +49,9 @@ Xbuf_sd ph_sd sd_src vdd vss sg13g2_buf_1
 Xbuf_t ph_t t_src vdd vss sg13g2_buf_1
 Xbuf_cal cal cal_src vdd vss sg13g2_buf_1
 
-Xdut col vcmi xp xn outp outn cal ph_z ph_r ph_rd ph_s ph_sd ph_t vdd vss cds_sampler
+* sampler supply, sensed apart from the phase buffers
+Vsupply vdd vdd_sampler 0
+Xdut col vcmi xp xn outp outn cal ph_z ph_r ph_rd ph_s ph_sd ph_t vdd_sampler vss cds_sampler
 
 * SAR capacitors
 Vsar sar_cm 0 0.6
@@ -73,7 +75,7 @@ Rramp_p outp_sw outp 1k
 Rramp_n outn_sw outn 1k
 .model ramp_switch sw vt=0.5 vh=0.1 ron=1 roff=1e12
 
-.save v(xp) v(xn) v(outp) v(outn) v(vcmi) v(xdut.bp) v(xdut.bn) v(xdut.boot_gate)
+.save i(vsupply) v(xp) v(xn) v(outp) v(outn) v(vcmi) v(xdut.bp) v(xdut.bn) v(xdut.boot_gate)
 
 .control
 set num_threads=1
@@ -93,6 +95,9 @@ let out_error = vector(5)
 let x_error = vector(5)
 let sample_error = vector(5)
 let reset_error = vector(5)
+let edge_charge = vector(5)
+let edge_late = vector(5)
+let supply = i(vsupply)
 let k = 0
 while k < 5
   let t_ramp = k*1u + 520n
@@ -126,9 +131,20 @@ while k < 5
   let lock_errors[5] = abs(outn_lock)
   let sample_error[k] = vecmax(lock_errors)*1000
   let reset_error[k] = z_strobe*1000
+
+  * supply around join's fall at ph_z
+  * The late window starts 1 ns after the edge, past the buffers' own spike, and
+  * holds what the bootstrap draws while it turns off and recharges.
+  let t_edge = k*1u + 895n
+  let t_late = k*1u + 907n
+  let t_settled = k*1u + 935n
+  meas tran z_charge integ supply from=$&t_edge to=$&t_settled
+  meas tran z_late max supply from=$&t_late to=$&t_settled
+  let edge_charge[k] = z_charge*1e15
+  let edge_late[k] = z_late*1e6
   let k = k + 1
 end
-print out_error x_error sample_error reset_error
+print out_error x_error sample_error reset_error edge_charge edge_late
 
 * summary
 let x_error_mv = x_error[0]
@@ -141,6 +157,8 @@ let cal_error_mv = x_error[3]
 meas tran join_vgs min join_drive from=530n to=890n
 let settle_mv = vecmax(sample_error)
 let reset_mv = vecmax(abs(reset_error))
+let edge_charge_fc = vecmax(edge_charge)
+let edge_late_ua = vecmax(edge_late)
 echo "x_error_mv = $&x_error_mv"
 echo "x_error_neg_mv = $&x_error_neg_mv"
 echo "out_error_mv = $&out_error_mv"
@@ -151,6 +169,8 @@ echo "cal_error_mv = $&cal_error_mv"
 echo "settle_mv = $&settle_mv"
 echo "reset_mv = $&reset_mv"
 echo "join_vgs = $&join_vgs"
+echo "edge_charge_fc = $&edge_charge_fc"
+echo "edge_late_ua = $&edge_late_ua"
 .endc
 
 .end
