@@ -356,3 +356,18 @@ then cal and column conversions in turn, code 0, ff_hot, sample 4) put the cal p
 cal switches (1 and 2 um, a quarter of the col switches) made the same devices as the
 col switches, the difference fell to -0.05 mV. The bottom plates are sampled through
 equal switches in both paths now, driven by equal gates.
+
+Threshold stage's nMOS mirror drawn side by side
+------------------------------------------------
+The detector's threshold stage compares the preamp output against the mirror gate
+through a pMOS pair and an nMOS mirror (ref_diode, ref_mirror). The pMOS pair was
+drawn ABBA, but the two nMOS of 2 by 2 um were drawn as one device each beside the
+other, so a gradient along the row fell straight between them. Each is now two
+fingers of 1 um, drawn ABBA between dummies as the pair and the pMOS are, and the
+schematic gives both ng=2 to match. The row grew by 6.2 um, which moved the logic
+beside it and re-routed the channels above. Couplings onto xp and xn did not change,
+but some onto the stage's own nodes grew: latch_b to refd from 0.01 to 0.46 fF,
+latch_b to sense from 0.00 to 0.29 fF, armed to mirror from 0.61 to 1.31 fF and
+preamp to mirror from 6.17 to 6.77 fF. latch_b only moves after the trip and armed at
+the start of ph_t, and the trim steps moved by about 0.02 mV at most (trim_step_a 0.93,
+0.77 and 1.11 mV, trim_step_b 0.91, 0.73 and 1.15 mV at tt, ss_cold and ff_hot).

@@ -240,12 +240,16 @@ def stage_rows():
         else:
             pmos.append(mos("pmos", 1.0, 0.5, 1, "refd", "mirror", "vdd", flip))
     pmos.append(dummy("pmos", 1.0, 0.5))
-    nmos = [
-        dummy("nmos", 2.0, 2.0),
-        mos("nmos", 2.0, 2.0, 1, "refd", "refd", "vss"),
-        mos("nmos", 2.0, 2.0, 1, "sense", "refd", "vss", flip=True),
-        dummy("nmos", 2.0, 2.0),
-    ]
+
+    # nMOS mirror, two fingers each
+    nmos = [dummy("nmos", 1.0, 2.0)]
+    for index, side in enumerate("ABBA"):
+        flip = index >= 2
+        if side == "A":
+            nmos.append(mos("nmos", 1.0, 2.0, 1, "refd", "refd", "vss", flip))
+        else:
+            nmos.append(mos("nmos", 1.0, 2.0, 1, "sense", "refd", "vss", flip))
+    nmos.append(dummy("nmos", 1.0, 2.0))
     pmos += [
         small("pmos", "latch_b", "ph_pb", "vdd"),
         small("pmos", "latch_b", "detect", "lat_top1", 1.5),

@@ -107,8 +107,8 @@ Xsel_bh_p select_bh half_b vdd vdd sg13_lv_pmos w=1u l=0.13u
 Xdetect sense preamp vdd vdd sg13_lv_pmos w=2u l=0.5u ng=2
 Xreference refd mirror vdd vdd sg13_lv_pmos w=2u l=0.5u ng=2
 * 4 um^2, under 0.3 mV on the input
-Xref_diode refd refd vss vss sg13_lv_nmos w=2u l=2u
-Xref_mirror sense refd vss vss sg13_lv_nmos w=2u l=2u
+Xref_diode refd refd vss vss sg13_lv_nmos w=2u l=2u ng=2
+Xref_mirror sense refd vss vss sg13_lv_nmos w=2u l=2u ng=2
 
 * detect buffer
 Xdetb_n detect_b sense vss vss sg13_lv_nmos w=0.5u l=0.13u
