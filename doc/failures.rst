@@ -286,8 +286,31 @@ ends the sampler's joining phase, its bootstrap recharges while its gate is stil
 pulled down through the off cascode, and at ss_cold that contention draws about
 75 uA from 906 to 916 ns (probe with the sampler's supply split by device group). The
 window sat inside it, so a tail left burning after a forced trip would have hidden
-under it too. The window is now 930 to 950 ns. The contention itself costs about
-0.7 pC a conversion at ss_cold and is not mended yet.
+under it too. The window is now 930 to 950 ns. The contention itself cost about
+0.7 pC a conversion at ss_cold, and it is now mended (next entry).
+
+Bootstrap recharged into its own pull-down
+------------------------------------------
+A probe with a sense source in every bootstrap device showed the path. When join fell
+at ph_z, boot_off pulled the joining switch's gate down while boot_top was still
+connected to it, because boot_ctl could only be raised by boot_ctlu, whose gate is
+boot_gate itself. Once boot_gate was a threshold below vdd, boot_chg turned on and fed
+boot_off through boot_top until boot_ctlu had lifted boot_ctl, 72 uA for about 5 ns at
+ss_cold. A pMOS from vdd to boot_ctl, gated by join, now raises boot_ctl as join falls,
+so that boot_top is cut off the gate before it is pulled down. The sampler's block
+bench now prints the sampler's own supply around each fall of join:
+
+======== ================================ ===============================
+corner   largest current 1 to 29 ns after  charge from 895 to 935 ns
+         the edge, before / after (uA)     before / after (fC)
+======== ================================ ===============================
+ss_cold  75.9 / 9.1                        699 / 73
+tt       97.9 / 3.0                        203 / 87
+ff_hot   8.1 / 0.11                        176 / 108
+======== ================================ ===============================
+
+What is left after the change is the recharge of boot_top and the phase buffers. The
+joining switch's drive (boot_gate - bp) is unchanged, 0.942 V at ss_cold.
 
 StrongARM's latch mismatch moved the calibration's null
 -------------------------------------------------------
@@ -363,3 +386,18 @@ and gate-induced leakage are small beside this. We cannot cut it in the switch w
 its gates stop at the rails, because every device on a plate is near a gate margin
 of zero at one of the two clipped levels. The cure is to keep the clipped outputs
 about 0.15 V inside the rails, or to drive the off gates beyond them.
+
+Threshold stage's nMOS mirror drawn side by side
+------------------------------------------------
+The detector's threshold stage compares the preamp output against the mirror gate
+through a pMOS pair and an nMOS mirror (ref_diode, ref_mirror). The pMOS pair was
+drawn ABBA, but the two nMOS of 2 by 2 um were drawn as one device each beside the
+other, so a gradient along the row fell straight between them. Each is now two
+fingers of 1 um, drawn ABBA between dummies as the pair and the pMOS are, and the
+schematic gives both ng=2 to match. The row grew by 6.2 um, which moved the logic
+beside it and re-routed the channels above. Couplings onto xp and xn did not change,
+but some onto the stage's own nodes grew: latch_b to refd from 0.01 to 0.46 fF,
+latch_b to sense from 0.00 to 0.29 fF, armed to mirror from 0.61 to 1.31 fF and
+preamp to mirror from 6.17 to 6.77 fF. latch_b only moves after the trip and armed at
+the start of ph_t, and the trim steps moved by about 0.02 mV at most (trim_step_a 0.93,
+0.77 and 1.11 mV, trim_step_b 0.91, 0.73 and 1.15 mV at tt, ss_cold and ff_hot).
