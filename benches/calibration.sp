@@ -5,7 +5,6 @@ Hilt-Ramp calibration: searches from code -15 and from code +15, each followed b
 .include $ROOT/benches/harness/cosim.inc
 .csparam period={period}
 .csparam discard={discard}
-.option method=gear reltol=1e-4
 
 * Input shorted, then +100 mV in the last conversion. The trimmed offsets are read on
 * the SAR plates at the end of the SAR's hold, which is what the search nulls, and the

@@ -4,6 +4,5 @@ Hilt-Ramp at 2 MS/s: linearity over eleven levels in a jumping order, phases hal
 .include $ROOT/benches/harness/powerup.inc
 .include $ROOT/benches/harness/tied.inc
 .csparam period={period}
-.option method=gear reltol=1e-4
 .include $ROOT/benches/harness/levels.inc
 .end

@@ -6,7 +6,6 @@ Hilt-Ramp frame: calibration, then pixels at -125, 0, +125 mV and two beyond the
 .csparam period={period}
 .csparam half_supply={vdd/2}
 .csparam discard={discard}
-.option method=gear reltol=1e-4
 
 * input: shorted through the discarded conversions and the calibration, then the five
 * samples

@@ -4,7 +4,6 @@ Hilt-Ramp gain: conversions at +100 mV and -100 mV input after the discarded con
 .include $ROOT/benches/harness/powerup.inc
 .include $ROOT/benches/harness/tied.inc
 .csparam period={period}
-.option method=gear reltol=1e-4
 
 * The last discarded conversion at 0 V is read as well, for the plates' share.
 .csparam discard={discard}

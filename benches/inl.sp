@@ -4,6 +4,5 @@ Hilt-Ramp linearity: eleven levels over -0.5 to +0.5 V output in a jumping order
 .include $ROOT/benches/harness/powerup.inc
 .include $ROOT/benches/harness/tied.inc
 .csparam period={period}
-.option method=gear reltol=1e-4
 .include $ROOT/benches/harness/levels.inc
 .end

@@ -1,6 +1,5 @@
 Hilt-Ramp noise estimate from .noise and kT/C
 .param vrst=0.65
-.option method=gear reltol=1e-4
 
 Vdd vdd 0 {vdd}
 Vcm cm 0 0.6

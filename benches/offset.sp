@@ -4,7 +4,6 @@ Hilt-Ramp offset: one conversion at code 0 after the discarded ones, calibration
 .include $ROOT/benches/harness/powerup.inc
 .include $ROOT/benches/harness/cosim.inc
 .csparam period={period}
-.option method=gear reltol=1e-4
 
 * Input shorted at the pixel, then +100 mV in the last conversion. The offset is read
 * on the SAR plates at the end of the SAR's hold, which is what the calibration nulls,

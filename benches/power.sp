@@ -5,7 +5,6 @@ Hilt-Ramp power: three conversions at 1 MS/s with calibration idle, the last bey
 .include $ROOT/benches/harness/tied.inc
 .csparam period={period}
 .csparam supply={vdd}
-.option method=gear reltol=1e-4
 
 * a row with highlights keeps the tail on until the end of ph_t in every conversion
 Vvin vin 0 pwl(0 0 {period-1n} 0 {period} 0.1 {2*period-1n} 0.1 {2*period} 0.3

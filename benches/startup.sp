@@ -3,7 +3,6 @@ Hilt-Ramp start-up: supply ramped from 0 V with no forced reset, conversions unt
 .include $ROOT/benches/harness/stage.inc
 .include $ROOT/benches/harness/tied.inc
 .csparam period={period}
-.option method=gear reltol=1e-4
 
 * supply ramped over the first 500 ns; the latches start wherever the ramp leaves them
 Vdd vdd 0 pwl(0 0 500n {vdd})
