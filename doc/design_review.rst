@@ -20,10 +20,11 @@ bring the check.
        trim step (3.2 mV against 2.5 mV at ss_cold).
      - serious
      - A half-step device is on during every trial, so the search rounds to the
-       nearest code. The search takes five conversions after start.
+       nearest code. done rises six conversions after start (calibration row).
      - Icarus test of cal_search (every tenth of a step, both signs, every carry);
-       offset and calibration benches. Offset at every corner with mismatch: not yet
-       (corner and mismatch sweeps).
+       offset and calibration benches; the offset row over five mismatch samples a
+       corner in CI, and the recorded offset sweeps in records/ (twenty samples at
+       ff_hot, ten at tt and at ss_cold).
    * - R2
      - A pixel beyond the range never trips, burns the tail all cycle and reads as
        dark.
@@ -50,7 +51,8 @@ bring the check.
      - The CPU budget never counted conversions.
      - serious
      - Conversion count per bench, start codes chained in one deck, offset samples cut
-       to five, the fault aimed at the two-conversion gain bench.
+       to five, the fault aimed at the gain bench (its two measured conversions after
+       the discarded ones).
      - Every bench prints its conversion count and CPU seconds; CI prints its wall
        time.
    * - R6
@@ -65,7 +67,8 @@ bring the check.
      - Capacitor ratio mismatch under-counted with 39.7 um2 units.
      - minor
      - Units of 50 um2 (7.07 um square).
-     - gain row. Gain over mismatch at every corner: not yet (recorded sweep).
+     - gain row; records/gain_mismatch_tt_ss_cold_ff_hot.md, twenty samples at every
+       corner on the extracted core of de008bb, 3.986 to 4.018.
    * - C1
      - One half-step device shifts the threshold the same way for both signs, so a
        search of negative sign ends one code short (-5.4 steps ends at -4).
@@ -173,9 +176,10 @@ bring the check.
      - minor
      - Measured on the drawn core: Cx grows from 571 to 598 fF at 85 C, but the drawn
        detector is slower (t_d 15.5 ns against 8.9 ns), which halves the bandwidth the
-       preamplifier's noise is integrated over. The estimate is 392 uV at 85 C and
-       345 uV at 27 C (extracted zcd and ramp_source), against 434 and 377 uV on the
-       schematic. No design change was needed.
+       preamplifier's noise is integrated over. In the clean-clone CI run of 660713c
+       (zcd, ramp_source and out_switch extracted) the estimate was 332 uV at 85 C and
+       283 uV at 27 C, against 434 and 377 uV on the schematic of the first cut. No
+       design change was needed.
      - noise row, which simulates the extracted netlists.
    * - D7
      - The crossed corner slow, hot and 1.08 V makes D1 and D3 worst, and no locked

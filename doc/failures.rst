@@ -126,8 +126,12 @@ With a 1 ns maximum step, three of fourteen mismatch samples of a calibration pr
 ff_hot, and one run at tt, stopped near the trip of a conversion with the input shorted,
 where both outputs pass vcmi just as the detector fires ("timestep too small", trouble
 with node vcmi). Raising the Newton iteration limit did not help, and tighter absolute
-tolerances moved the failure to another run. Every bench now steps at 0.5 ns at most,
-with which the failing runs complete.
+tolerances moved the failure to another run. Every stage bench now steps at 0.5 ns at
+most, with which the failing runs complete. The short benches of the drawn core (zcd and
+ramp_source) keep 1 ns, because a convergence run of both at 0.5 ns on the extracted
+core of 5eeb435 moved no figure by more than 0.01 mV or 0.01 % at tt, ss_cold and
+ff_hot (trim steps 0.763 against 0.765 mV and slope change 0.937 against 0.930 % at the
+worst), and their inputs never short the detector.
 
 Calibration nulled another offset than the conversion's
 -------------------------------------------------------

@@ -75,15 +75,11 @@ while k < count
   if k eq 16
     let memory[3] = s
   end
-  if level lt 11
-    if k lt 2
-      let held[level] = h
-      let kept[level] = s
-    end
-    if k gt 4
-      let held[level] = h
-      let kept[level] = s
-    end
+  * the line takes level 5 from the first conversion, not the memory readings
+  let line_point = (k lt 13) * (k ne 2) * (k ne 4)
+  if line_point > 0.5
+    let held[level] = h
+    let kept[level] = s
   end
   echo "held_$&k = $&h"
   echo "sar_$&k = $&s"
