@@ -37,9 +37,8 @@ P_SHIFT = 0.1
 
 PORTS = ["sarp", "sarn", "vcmo", "ph_p", "trip"]
 
-# The plate whose straps take the other layer, mirrored between the halves so that each gate
-# strap sees the same layers of sarp and sarn.
-FAR_PLATE = {"join_n1": "sarn", "join_n2": "sarp", "join_p1": "sarp", "join_p2": "sarn"}
+# joining halves, wired as one comb
+JOINING = {"join_n1", "join_n2", "join_p1", "join_p2"}
 
 
 def device(name, w, l, nets, gate, pad="right"):
@@ -50,28 +49,33 @@ def dummy(finger, l, pad):
     return {"name": "dummy", "w": finger, "l": l, "nets": None, "gate": None, "pad": pad, "dummy": True}
 
 
-# switch nMOS row, left to right
+# Switch rows, left to right. The sarp hold switches sit left of the joining pair and the sarn ones
+# right of it, and each plate leaves the pair from its own end, so the sarp and sarn tracks never
+# run side by side.
 N_ROW = [
     dummy(1.0, 0.13, "left"),
     device("hold_pn", 1.0, 0.13, ["sarp", "vcmo"], "main", "left"),
-    device("hold_nn", 1.0, 0.13, ["vcmo", "sarn"], "main", "right"),
     dummy(1.0, 0.13, "right"),
     dummy(2.0, 0.13, "left"),
-    device("join_n1", 4.0, 0.13, ["sarn", "sarp", "sarn"], "join", "left"),
-    device("join_n2", 4.0, 0.13, ["sarp", "sarn", "sarp"], "join", "right"),
+    device("join_n1", 4.0, 0.13, ["sarp", "sarn", "sarp"], "join", "left"),
+    device("join_n2", 4.0, 0.13, ["sarn", "sarp", "sarn"], "join", "right"),
     dummy(2.0, 0.13, "right"),
+    dummy(1.0, 0.13, "left"),
+    device("hold_nn", 1.0, 0.13, ["vcmo", "sarn"], "main", "right"),
+    dummy(1.0, 0.13, "right"),
 ]
 
-# switch pMOS row, left to right
 P_ROW = [
     dummy(2.0, 0.26, "left"),
     device("hold_pp", 4.0, 0.26, ["vcmo", "sarp", "vcmo"], "main_b", "left"),
-    device("hold_np", 4.0, 0.26, ["vcmo", "sarn", "vcmo"], "main_b", "right"),
     dummy(2.0, 0.26, "right"),
     dummy(1.5, 0.26, "left"),
-    device("join_p1", 6.0, 0.26, ["sarn", "sarp", "sarn", "sarp", "sarn"], "join_b", "left"),
-    device("join_p2", 6.0, 0.26, ["sarp", "sarn", "sarp", "sarn", "sarp"], "join_b", "right"),
+    device("join_p1", 6.0, 0.26, ["sarp", "sarn", "sarp", "sarn", "sarp"], "join_b", "left"),
+    device("join_p2", 6.0, 0.26, ["sarn", "sarp", "sarn", "sarp", "sarn"], "join_b", "right"),
     dummy(1.5, 0.26, "right"),
+    dummy(2.0, 0.26, "left"),
+    device("hold_np", 4.0, 0.26, ["vcmo", "sarn", "vcmo"], "main_b", "right"),
+    dummy(2.0, 0.26, "right"),
 ]
 
 
@@ -187,18 +191,24 @@ class Row:
             self.right = x2
         far = max(finger for _, _, _, _, finger, _ in placed)
         self.outer = base - far - RAIL_OFFSET if self.kind == "nmos" else base + far + RAIL_OFFSET
+        joined = []
         for spec, x1, x2, y, finger, columns in placed:
             self.wire(spec, x1, x2, y, finger, columns, base)
+            if spec["name"] in JOINING:
+                joined += [(x, net, finger) for x, net in zip(columns, spec["nets"])]
+        self.join(joined, base)
 
     def wire(self, spec, x1, x2, y, finger, columns, base):
         nmos = self.kind == "nmos"
         nets = [self.rail] * len(columns) if spec["dummy"] else spec["nets"]
+        if spec["name"] in JOINING:
+            nets = []
         for x, net in zip(columns, nets):
             if net == self.rail:
                 edge = y + 0.1 if nmos else y + finger - 0.1
                 kit.rect(self.top, "Metal1", x - 0.08, edge, x + 0.08, self.outer)
             else:
-                self.terminal(x, base - 0.145 if nmos else base + 0.145, net, spec["name"])
+                self.terminal(x, base - 0.145 if nmos else base + 0.145, net)
 
         # gate bar on the channel side, or on the rail side for a dummy
         toward_rail = spec["dummy"]
@@ -220,26 +230,34 @@ class Row:
             kit.via(self.top, "Via1", gate_x, gate_y)
             self.wiring.strap("Metal2", gate_x, gate_y + 0.145, spec["gate"])
 
-    def terminal(self, x, y, net, owner):
+    def terminal(self, x, y, net):
         """S/D column to its track: Metal4 up for nMOS, Metal2 down for pMOS."""
-        # The far plate of each row changes layer. In the joining devices sarp and sarn columns
-        # alternate, and straps on one layer side by side coupled the plates by about 8 fF.
-        nmos = self.kind == "nmos"
-        high = nmos != (FAR_PLATE.get(owner) == net)
         # long enough for the Metal1 area on a narrow device
-        if nmos:
+        if self.kind == "nmos":
             kit.rect(self.top, "Metal1", x - 0.105, y - 0.305, x + 0.105, y + 0.145)
+            self.stack(x, y, y - 0.62, y + 0.145)
+            self.wiring.strap("Metal4", x, y - 0.145, net)
         else:
             kit.rect(self.top, "Metal1", x - 0.105, y - 0.145, x + 0.105, y + 0.305)
-        if high:
-            low, top = (y - 0.62, y + 0.145) if nmos else (y - 0.145, y + 0.62)
-            self.stack(x, y, low, top)
-            self.wiring.strap("Metal4", x, y - 0.145 if nmos else y + 0.145, net)
-        else:
             kit.via(self.top, "Via1", x, y)
-            if nmos:
-                kit.rect(self.top, "Metal2", x - STRAP_WIDTH / 2, y - 0.62, x + STRAP_WIDTH / 2, y + 0.145)
-            self.wiring.strap("Metal2", x, y - 0.145 if nmos else y + 0.145, P_TRACK.get(net, net))
+            self.wiring.strap("Metal2", x, y + 0.145, P_TRACK.get(net, net))
+
+    def join(self, columns, base):
+        """Both joining halves as one comb. The plate of the leftmost column is barred at the
+        channel edge and leaves from the left end, the other is barred at the rail edge and
+        leaves from the right end.
+        """
+        sign = -1 if self.kind == "nmos" else 1
+        finger = columns[0][2]
+        first, last = columns[0][1], columns[-1][1]
+        bars = ((first, base + sign * 0.145, 0), (last, base + sign * (finger - 0.145), -1))
+        for net, y, end in bars:
+            xs = [x for x, other, _ in columns if other == net]
+            for x in xs:
+                kit.rect(self.top, "Metal1", x - 0.105, y - 0.145, x + 0.105, y + 0.145)
+                kit.via(self.top, "Via1", x, y)
+            kit.rect(self.top, "Metal2", xs[0] - 0.145, y - STRAP_WIDTH / 2, xs[-1] + 0.145, y + STRAP_WIDTH / 2)
+            self.wiring.strap("Metal2", xs[end], y, net)
 
     def stack(self, x, y, low, high):
         for cut, metal in (("Via1", "Metal2"), ("Via2", "Metal3"), ("Via3", None)):
