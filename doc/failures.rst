@@ -350,6 +350,25 @@ Metal2 for the pMOS) saw more of one plate, and the held error went from -0.03 t
 vcmo. The share on the clipped-output testbench (out_switch and SAR capacitors only)
 went from 0.850 to 0.886 at tt and from 0.837 to 0.876 at ff_hot, still short of 0.90.
 
+Most of the 5.0 fF left came from the joining devices' straps, one a column, which still
+ran side by side up to the tracks, and from the two plate tracks running the whole row.
+The two joining halves of each row are now wired as one comb. The columns of the plate at
+the left end sit on a Metal2 bar just inside the channel edge and those of the other
+plate on a Metal2 bar just inside the rail edge, and each plate leaves the pair on one
+strap from its own end. The sarn hold switches moved left of the pair and the sarp ones
+right of it, so the sarn track runs only to the left and the sarp track only to the
+right, and no plate strap crosses the other plate's track. The extraction now gives
+2.56 fF between the plates and 2.2 to 2.5 fF to vcmo, and the equivalent load of each
+plate fell from about 15.7 to 10.2 fF. The share on the clipped-output testbench is
+0.903 at tt, 0.910 at ss_cold and 0.895 at ff_hot. What is left between the plates is
+almost all in the devices themselves, where the Metal1 columns of sarp and sarn face
+each other across every finger, about 20 um of them. A Metal1 bar outside the rail edge
+instead of the Metal2 bar over the fingers saved only 0.12 fF and put more on the rails,
+and a vcmo shield between the old plate tracks took 0.85 fF off the plates' coupling but
+added 3.3 fF to vcmo. Reaching 0.90 at ff_hot needs about 2 fF less on each plate, which
+only less diffusion on the plates can give, such as odd finger counts in the joining
+devices or a narrower joining pMOS.
+
 Clipped pixel's plates leak through the open switch at 85 C
 -----------------------------------------------------------
 A clipped pixel leaves the outputs at the rails, and when ph_z returns them to vcmi

@@ -49,32 +49,32 @@ def dummy(finger, l, pad):
     return {"name": "dummy", "w": finger, "l": l, "nets": None, "gate": None, "pad": pad, "dummy": True}
 
 
-# Switch rows, left to right. The sarp hold switches sit left of the joining pair and the sarn ones
+# Switch rows, left to right. The sarn hold switches sit left of the joining pair and the sarp ones
 # right of it, and each plate leaves the pair from its own end, so the sarp and sarn tracks never
 # run side by side.
 N_ROW = [
     dummy(1.0, 0.13, "left"),
-    device("hold_pn", 1.0, 0.13, ["sarp", "vcmo"], "main", "left"),
+    device("hold_nn", 1.0, 0.13, ["sarn", "vcmo"], "main", "left"),
     dummy(1.0, 0.13, "right"),
     dummy(2.0, 0.13, "left"),
-    device("join_n1", 4.0, 0.13, ["sarp", "sarn", "sarp"], "join", "left"),
-    device("join_n2", 4.0, 0.13, ["sarn", "sarp", "sarn"], "join", "right"),
+    device("join_n1", 4.0, 0.13, ["sarn", "sarp", "sarn"], "join", "left"),
+    device("join_n2", 4.0, 0.13, ["sarp", "sarn", "sarp"], "join", "right"),
     dummy(2.0, 0.13, "right"),
     dummy(1.0, 0.13, "left"),
-    device("hold_nn", 1.0, 0.13, ["vcmo", "sarn"], "main", "right"),
+    device("hold_pn", 1.0, 0.13, ["vcmo", "sarp"], "main", "right"),
     dummy(1.0, 0.13, "right"),
 ]
 
 P_ROW = [
     dummy(2.0, 0.26, "left"),
-    device("hold_pp", 4.0, 0.26, ["vcmo", "sarp", "vcmo"], "main_b", "left"),
+    device("hold_np", 4.0, 0.26, ["vcmo", "sarn", "vcmo"], "main_b", "left"),
     dummy(2.0, 0.26, "right"),
     dummy(1.5, 0.26, "left"),
-    device("join_p1", 6.0, 0.26, ["sarp", "sarn", "sarp", "sarn", "sarp"], "join_b", "left"),
-    device("join_p2", 6.0, 0.26, ["sarn", "sarp", "sarn", "sarp", "sarn"], "join_b", "right"),
+    device("join_p1", 6.0, 0.26, ["sarn", "sarp", "sarn", "sarp", "sarn"], "join_b", "left"),
+    device("join_p2", 6.0, 0.26, ["sarp", "sarn", "sarp", "sarn", "sarp"], "join_b", "right"),
     dummy(1.5, 0.26, "right"),
     dummy(2.0, 0.26, "left"),
-    device("hold_np", 4.0, 0.26, ["vcmo", "sarn", "vcmo"], "main_b", "right"),
+    device("hold_pp", 4.0, 0.26, ["vcmo", "sarp", "vcmo"], "main_b", "right"),
     dummy(2.0, 0.26, "right"),
 ]
 
