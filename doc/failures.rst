@@ -360,7 +360,8 @@ right of it, so the sarn track runs only to the left and the sarp track only to 
 right, and no plate strap crosses the other plate's track. The extraction now gives
 2.56 fF between the plates and 2.2 to 2.5 fF to vcmo, and the equivalent load of each
 plate fell from about 15.7 to 10.2 fF. The share on the clipped-output testbench is
-0.903 at tt, 0.910 at ss_cold and 0.895 at ff_hot. What is left between the plates is
+0.903 at tt, 0.910 at ss_cold and 0.895 at ff_hot, and the frame testbench on the
+stage with the core extracted gives 0.898 at tt. What is left between the plates is
 almost all in the devices themselves, where the Metal1 columns of sarp and sarn face
 each other across every finger, about 20 um of them. A Metal1 bar outside the rail edge
 instead of the Metal2 bar over the fingers saved only 0.12 fF and put more on the rails,
