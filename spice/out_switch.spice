@@ -15,15 +15,17 @@ XMhold_np sarn main_b vcmo vdd sg13_lv_pmos w=4u l=0.26u ng=2
 * It opens last, so whatever the hold switches inject is shared before sarp and sarn float.
 * Two mirrored halves give sarp and sarn the same diffusion, because one even-finger
 * device puts more of it on its source side.
-* PMOS carries it at ss_cold: 1.4 mV drop, 0.36 ns into 250 fF
+* PMOS carries it at ss_cold: 2.5 mV drop, 0.63 ns into 250 fF, 5.6 of them before it opens.
+* Halved from 6 and 4 um, because every plate diffusion comes off the share the SAR keeps
+* (0.903 to 0.925 at tt with the layout extracted).
 * 0.26 um pMOS as in the hold switches. Longer ones leak still less for the same
 * conductance, but their channel charge lifts the plates' common mode at the opening,
 * which brings the high plate nearer vdd and gives the gain back.
 * The nMOS stay at 0.13 um, where their halo makes them leak least.
-XMjoin_n1 sarp join sarn vss sg13_lv_nmos w=4u l=0.13u ng=2
-XMjoin_n2 sarn join sarp vss sg13_lv_nmos w=4u l=0.13u ng=2
-XMjoin_p1 sarp join_b sarn vdd sg13_lv_pmos w=6u l=0.26u ng=4
-XMjoin_p2 sarn join_b sarp vdd sg13_lv_pmos w=6u l=0.26u ng=4
+XMjoin_n1 sarp join sarn vss sg13_lv_nmos w=2u l=0.13u ng=2
+XMjoin_n2 sarn join sarp vss sg13_lv_nmos w=2u l=0.13u ng=2
+XMjoin_p1 sarp join_b sarn vdd sg13_lv_pmos w=3u l=0.26u ng=4
+XMjoin_p2 sarn join_b sarp vdd sg13_lv_pmos w=3u l=0.26u ng=4
 
 * trip delay
 * Only the rising trip is slowed, by the long pull-down into 25 fF, for at least five
