@@ -397,6 +397,14 @@ added 3.3 fF to vcmo. Reaching 0.90 at ff_hot needs about 2 fF less on each plat
 only less diffusion on the plates can give, such as odd finger counts in the joining
 devices or a narrower joining pMOS.
 
+The joining devices were then halved, the nMOS from 4 to 2 um and the pMOS from 6 to
+3 um a half. The joining switch only has to carry the ramp's differential current
+through the SAR capacitors, and at ss_cold the halved pMOS still settles it in 0.63 ns,
+5.6 time constants before the switch opens, with a 2.5 mV drop while the ramps run
+(out_switch block bench). The share on the clipped-output testbench rose to 0.925 at
+tt, 0.931 at ss_cold and 0.919 at ff_hot, more than the plates' wiring alone had given,
+because each plate lost about half of its junction capacitance.
+
 Clipped pixel's plates leak through the open switch at 85 C
 -----------------------------------------------------------
 A clipped pixel leaves the outputs at the rails, and when ph_z returns them to vcmi
