@@ -2,9 +2,10 @@ Design review findings
 ======================
 
 The plan was reviewed before design work started, and a second review of the plan
-added two cases (C1 and C2). The first cut was then reviewed as built (D1 to D8). This table keeps each finding that held, what was done
-about it and the run that covers it. "not yet" names the part of the work that will
-bring the check.
+added two cases (C1 and C2). The first cut was then reviewed as built (D1 to D8), and
+so was the stage with its core drawn and extracted (E1 to E9). This table keeps each
+finding that held, what was done about it and the run that covers it. "not yet" names
+the part of the work that will bring the check.
 
 .. list-table::
    :header-rows: 1
@@ -226,3 +227,123 @@ bring the check.
        had three of twenty above 2.5 mV; ten samples at tt and at ss_cold
        (records/, fc21577) within -0.77 and +1.02 mV. Samples 11 to 20 there are on
        the pending list.
+   * - E1
+     - The drawn ramp source made a start-up creep that the schematic did not have:
+       conversions at 0 V at tt rose 21.9, 25.9 ... 29.6 mV, keeping 0.70 of what was
+       left each conversion, because the extraction coupled refresh_b to hold_n by
+       0.55 fF against 0.06 fF from refresh (and refresh to hold_p by 0.57 fF).
+     - serious
+     - Confirmed on the extraction. Each hold switch had its gate bar beside the
+       mirror's side while its dummy has the held node on both sides; each switch now has
+       the held node on its gate bar's side (0.33 and 0.35 fF from refresh and refresh_b
+       onto hold_n, 0.49 and 0.46 fF onto hold_p), and dump_n and ibias couple under
+       0.01 fF. The rest of the creep came from the 10 GOhm convergence shunt on every
+       finger of the drawn bottoms (doc/failures.rst). The sources now dump and the held
+       gates follow the mirror for all the time ph_t is low, 630 ns a conversion, for
+       about 1.8 uW: from the operating point the stage is within 0.1 mV of its settled
+       result from the second conversion (probe at tt, core extracted). From a supply
+       ramped up with no forced reset it still needs 7, more than 7 and 6 conversions at
+       tt, ss_cold and ff_hot (startup bench run alone on the circuit of this change),
+       against the row's 4, so the row stays on the pending list.
+     - startup row (at most 4 conversions) at every locked corner; every stage bench
+       discards that count (the discard parameter of the stage's harness) and starts
+       its searches after it.
+   * - E2
+     - Memory through the bias lines: the output cascodes' gates sat on ibias and
+       vcasp, so the output steps reached the reference branches and ph_p copied them
+       onto the held gates (a 0 V pixel read +0.61 and -0.89 mV after clipped ones).
+     - serious
+     - The output cascodes now have lines of their own, vcasn_out and vcasp_out,
+       each a copy of its reference diode fed from the other side at 62.5 nA, with four
+       and one 150 fF capacitors. On the ramp source alone vgn now sits within 0.14 mV
+       after clipped conversions, against 1.5 mV (block bench, extracted). The stage's
+       memory did not fall: the sampled input xp - xn carries about +1.4 and -1.8 mV
+       (output-referred) after clipped pixels, which the ramp source's memory of the
+       other sign had hidden, so the memory row stays on the pending list with its
+       figures; the cause in the sampler or the detector's inputs is not found yet.
+     - inl bench, which now puts a clipped pixel at each end before a 0 V one and
+       prints memory_mv as the spread of the 0 V conversion after each end of the
+       range and after each clipped pixel; the project's memory row (at most 0.5 mV,
+       output-referred) at every locked corner.
+   * - E3
+     - Benches read the SAR plates 10 ns after ph_z, while the SAR holds them until
+       ph_z falls at 475 ns of the next period, and 445ff26 had eased the frame's 5 mV
+       gate beyond the range after it failed.
+     - serious
+     - Every stage bench now reads the plates at 470 ns of the next period (0.47 of a
+       period at 2 MS/s), the frame takes its error there, referred to the output
+       through the in-range share (the held result before ph_z is printed as
+       held_error_mv), and the 5 mV gate holds for every sample again. The plates of
+       a clipped pixel still leak at 85 C: the outputs end at the rails, so ph_z pushes
+       a plate to or past the opposite rail, where every off device of the output
+       switch sits at a gate margin near zero (51 nA in each joining nMOS at ff_hot,
+       against about 2 nA that 5 mV over the hold allows). Not mended; it needs the
+       clipped outputs about 0.15 V inside the rails or gates driven beyond them
+       (doc/failures.rst, pending list).
+     - frame bench (error_mv, kept_off_mv, held_ok) at every locked corner; gain and
+       inl benches (sar_off_mv, clip_off_mv).
+   * - E4
+     - The drawn output switch coupled the SAR plates (10.25 fF between them), so they
+       kept 0.847 of the held result against 0.929 on the schematic.
+     - serious
+     - The plates' tracks no longer run side by side, each joining device is one
+       comb with each plate on its own bar and end, and the joining devices were halved
+       (nMOS 2 um, pMOS 3 um a half; at ss_cold the pMOS still settles 5.6 time
+       constants before the switch opens). Extracted, the plates couple 2.56 fF to each
+       other, and the frame bench reads a share of 0.926 at ss_cold and 0.913 at ff_hot
+       (runs alone on b39c7b4 with the halved devices).
+     - the project's sar_share row (frame bench, sar_ratio at least 0.90) at every
+       locked corner.
+   * - E5
+     - CI headed for its limit: about 404 conversions, 81 minutes loaded.
+     - serious
+     - Each bench discards the startup row's count (4) instead of ten, and its searches
+       start after it; the reads at the end of the SAR's hold add half a period to each
+       deck, and the inl bench adds four conversions for its clipped pixels. reltol
+       was checked by a convergence run at tt on f6a88e8: 1e-3 saved 25% on the gain and
+       inl benches and kept the gain bench's held results within 0.06 mV, but moved the
+       inl bench's conversions by up to 0.87 mV (inl 0.87 against 0.47 mV), so reltol
+       stays at 1e-4.
+     - every bench prints its conversion count and CPU seconds; the README gives the
+       clean-clone run's wall time; the CI time stays on the pending list against the
+       30-minute aim.
+   * - E6
+     - At 2 MS/s the phases scaled, so ph_t ended 7.5 ns before ph_z, and the fast
+       bench had no clipped sample.
+     - minor
+     - ph_t now falls 15 ns before ph_z at any rate (it ends at 437.5 ns of a 500 ns
+       period), and the fast bench runs the inl bench's levels, clipped pixels
+       included.
+     - fast bench (gain_2ms, inl_2ms, its memory_mv and clip_off_mv).
+   * - E7
+     - Power of a row of clipped pixels, and the sampler's bootstrap drawing about
+       75 uA for 10 ns after ph_z at ss_cold.
+     - minor
+     - The bootstrap's charge pMOS fed the off cascode through the boot_top pMOS while
+       boot_gate was pulled down; a pMOS now lifts boot_ctl with the fall of join, so
+       boot_top is cut off first. On the sampler's block bench the current after the
+       edge fell from 75.9 to 9.1 uA at ss_cold and from 97.9 to 3.0 uA at tt
+       (schematic). The power bench adds three clipped conversions and prints
+       power_saturated_uw.
+     - the project's power_saturated row (at most 15 uW at tt).
+   * - E8
+     - Matching in layout: pref and nfeed half a pitch either side of the P bottoms'
+       centroid, the vgp feed off the ibias diode's centroid, the threshold stage's
+       nMOS mirror side by side.
+     - minor
+     - pref is now two units drawn on either side of the P bottoms' centroid, with
+       nfeed at the centroid, and the vgp feed two units common-centroid with the ibias
+       diode's two. The threshold stage's nMOS mirror is two fingers a device, drawn ABBA
+       between dummies (trim steps moved by 0.02 mV at most).
+     - LVS of the drawn core; the core's trim step and slope rows.
+   * - E9
+     - rshunt of 10 GOhm on every node leaked about 0.2 mV a microsecond from a held
+       node at 0.6 V.
+     - minor
+     - We ran the offset bench's operating point over its five mismatch samples at each
+       locked corner (commit 1025bd2 with the kit path of 56ba5a5). With no shunt,
+       ff_hot sample 1 had no operating point, and with 1e12 Ohm ss_cold sample 3 had
+       none; with 1e11 and 3e11 Ohm all fifteen converged. The
+       stage now runs with 3e11 Ohm, which leaks about 2 pA from a node at 0.6 V, about
+       0.008 mV a microsecond on a SAR plate (0.005 mV over the SAR's hold).
+     - every stage bench.
