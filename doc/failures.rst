@@ -333,3 +333,76 @@ then cal and column conversions in turn, code 0, ff_hot, sample 4) put the cal p
 cal switches (1 and 2 um, a quarter of the col switches) made the same devices as the
 col switches, the difference fell to -0.05 mV. The bottom plates are sampled through
 equal switches in both paths now, driven by equal gates.
+
+Drawn hold switches kicked the held gates
+-----------------------------------------
+With the core extracted, conversions at 0 V from the operating point read 21.9, 25.9,
+27.5, 28.3, 28.9, 29.3 and 29.6 mV at tt, keeping 0.70 of what was left each conversion,
+and the held gates settled 3.6 mV (hold_n) and 5.4 mV (hold_p) away from the mirror. Each
+hold switch was drawn with its gate bar beside its source comb, the mirror's side, while its
+half-size dummy has the held node on both sides of its gate, so refresh_b reached hold_n by
+0.55 fF against 0.06 fF from refresh, and refresh reached hold_p by 0.57 fF against 0.04 fF,
+about 0.7 mV at every opening. The hold_n plate's stub had found its free place beside the
+dump cascode's source strap (dump_n 0.33 fF), and the hold_n track ran on past the dump
+cascode's gate (ibias 0.13 fF). Each switch now has the held node on its gate bar's side, as
+its dummy has (0.33 and 0.35 fF from refresh and refresh_b onto hold_n, 0.49 and 0.46 fF onto
+hold_p), and a held plate's stub runs down a strap of its own net, which ends the track at
+the switches (dump_n and ibias under 0.01 fF). The same conversions then read 19.5, 22.6,
+23.5, 23.9, 24.2, 24.3 and 24.5 mV, still creeping (next entry).
+
+Convergence shunt drained the drawn held gates
+----------------------------------------------
+With the couplings balanced, the held gates still fell between refreshes, by 1.2 mV
+(hold_p) and 0.5 mV (hold_n) a conversion with the core extracted, against 0.3 and 0.15 mV
+on the schematic, and not at all with the shunt taken out. The stage's configuration puts
+10 GOhm on every node (operating-point entry above), and ngspice puts it on each device's
+internal nodes too. The drawn bottoms are ten devices of one finger where the schematic has
+one device of ten, so the held gates carry ten times the shunts: in a probe, a 500 fF node on
+ten single-finger devices fell 0.97 mV/us, on one ten-finger device 0.15 mV/us. The shunt is
+the bench's, not the circuit's, but 30 ns of ph_p closed only a third of any error a
+conversion, so any such leak held the stage off its settled result for many conversions.
+The sources now dump and the held gates follow the mirror for all the time ph_t is low,
+630 ns from its fall to its next rise. Conversions at 0 V from the operating point read
+20.16, 23.95, 24.00, 24.04, 24.04 and 24.04 mV, within 0.1 mV of the settled result from the
+second conversion on, and the startup bench, with the supply ramped and no forced reset,
+discards 7 conversions at tt instead of 15. The dumping costs 1.8 uW; the power bench reads
+14.49 uW at tt (12.6 before), with the cascode lines of the next entry and the second pref
+unit.
+
+Output cascodes' gates carried the last conversion into the next
+----------------------------------------------------------------
+A 0 V pixel read +0.61 mV after a clipped +0.3 V pixel and -0.89 mV after a clipped -0.3 V
+one (extracted, tt), and on the ramp source alone vgn sat +1.50 and -1.52 mV off at 489 ns
+after clipped conversions (+0.43 and -0.51 mV after +0.5 and -0.5 V,
+``benches/blocks/ramp_source_memory.sp``). The output cascodes' gates were on ibias and
+vcasp, so the outputs' steps at the stop and at ph_z reached those lines through the
+cascodes' gate-drain capacitance (and 1.14 fF of wiring from outn to ibias, 0.82 fF from outp
+to vcasp), and from them the reference branches, which ph_p copied onto the held gates. The
+output cascodes now have lines of their own, vcasn_out and vcasp_out, each a copy of its
+reference diode fed by one unit from the other side, every device a pair of units in series
+at 62.5 nA (0.15 uW for both lines). Their kicks reach the references only through the
+overlap of the feeds' drains. vgn now sits -0.14 and +0.04 mV off after the clipped
+conversions and -0.04 and +0.02 mV after +0.5 and -0.5 V (extracted; under 0.02 mV on the
+schematic).
+
+One capacitor on the N cascode line bent the N ramp
+---------------------------------------------------
+With one 150 fF capacitor on vcasn_out the N ramp's slope at the bottom of the range moved
+by 1.07 % at ss_cold (schematic; 0.90 % with the gates on ibias). The fall of outn pulls the
+line down through the cascodes' gate-drain capacitance, and at 62.5 nA the line settles over
+about the length of the ramp, so the cascode's source was still moving through the windows
+where the slope is read. Four capacitors (600 fF) slow the droop: 0.82 % at ss_cold on the
+schematic, and the ramp_slope row reads 0.88, 0.93 and 0.91 % extracted (0.93, 1.00 and
+0.94 % before). Three read 0.98 % at ss_cold extracted.
+
+Memory left in the sampled inputs
+---------------------------------
+With the cascode lines apart, the stage's memory grew instead of shrinking: a 0 V pixel
+reads +1.14 mV after a clipped +0.3 V pixel and -1.69 mV after a clipped -0.3 V one on the
+held result (+1.13 and -1.68 mV on the SAR plates, output-referred), against +0.67 and
+-1.08 mV before in the same probe (extracted, tt). The sampled input carries it: at 489 ns of
+the 0 V conversion xp - xn sits -0.19 and +0.24 mV off its value after a 0 V pixel, the same
+within 0.01 mV before and after the change, which through Cx / (4 C2) of about 1.85 and the
+gain of 4 is about +1.4 and -1.8 mV at the output. The ramp source's memory, of the other
+sign, had hidden most of it; its share is now about -0.3 and +0.1 mV. Not mended: it lies in
+the sampler or the detector's inputs.

@@ -17,9 +17,20 @@ DEVICES = {
     "Mnref_cas": ("nmos", "vgn", "ibias", "nref", 2, 1, 1),
     "Mvbn": ("nmos", "vbn", "vbn", "vss", 2, 1, 1),
     "Mcasp_diode": ("pmos", "vcasp", "vcasp", "vdd", 0.3, 6, 1),
-    "Mpref_cas": ("pmos", "vgp", "vcasp", "pref", 1, 1, 1),
+    "Mpref_cas": ("pmos", "vgp", "vcasp", "pref", 2, 1, 1),
     "Mnfeed_cas": ("pmos", "vgn", "vcasp", "nfeed", 1, 1, 1),
     "Mvbn_feed_cas": ("pmos", "vbn", "vcasp", "vbn_feed", 2, 1, 2),
+
+    # the output cascodes' own lines, each device a pair of units in series
+    "Mcasn_out_feed_a": ("pmos", "casn_out_feed_mid", "vgp", "vdd", 1, 4, 1),
+    "Mcasn_out_feed_b": ("pmos", "casn_out_feed", "vgp", "casn_out_feed_mid", 1, 4, 1),
+    "Mcasn_out_feed_cas": ("pmos", "vcasn_out", "vcasp", "casn_out_feed", 1, 2, 1),
+    "Mcasn_out_diode_a": ("nmos", "casn_out_mid", "vcasn_out", "vss", 0.3, 24, 1),
+    "Mcasn_out_diode_b": ("nmos", "vcasn_out", "vcasn_out", "casn_out_mid", 0.3, 24, 1),
+    "Mcasp_out_feed_a": ("nmos", "casp_out_feed_mid", "ibias", "vss", 0.3, 24, 1),
+    "Mcasp_out_feed_b": ("nmos", "vcasp_out", "ibias", "casp_out_feed_mid", 0.3, 24, 1),
+    "Mcasp_out_diode_a": ("pmos", "casp_out_mid", "vcasp_out", "vdd", 0.3, 6, 1),
+    "Mcasp_out_diode_b": ("pmos", "vcasp_out", "vcasp_out", "casp_out_mid", 0.3, 6, 1),
 
     # run and refresh decode
     "Mtrip_n": ("nmos", "trip_b", "trip", "vss", 0.3, 0.13, 1),
@@ -31,9 +42,7 @@ DEVICES = {
     "Mrun_n": ("nmos", "run", "run_b", "vss", 0.3, 0.13, 1),
     "Mrun_p": ("pmos", "run", "run_b", "vdd", 0.6, 0.13, 1),
     "Midle_n1": ("nmos", "idle", "ph_t", "vss", 0.3, 0.13, 1),
-    "Midle_n2": ("nmos", "idle", "trip", "vss", 0.3, 0.13, 1),
-    "Midle_p1": ("pmos", "idle_mid", "ph_t", "vdd", 1.2, 0.13, 1),
-    "Midle_p2": ("pmos", "idle", "trip", "idle_mid", 1.2, 0.13, 1),
+    "Midle_p1": ("pmos", "idle", "ph_t", "vdd", 0.6, 0.13, 1),
     "Mrefresh_n1": ("nmos", "refresh_b", "ph_p", "vss", 0.3, 0.13, 1),
     "Mrefresh_n2": ("nmos", "refresh_b", "idle", "vss", 0.3, 0.13, 1),
     "Mrefresh_p1": ("pmos", "refresh_mid", "ph_p", "vdd", 1.2, 0.13, 1),
@@ -45,24 +54,27 @@ DEVICES = {
     "Mpre_n": ("nmos", "pre", "pre_b", "vss", 0.3, 0.13, 1),
     "Mpre_p": ("pmos", "pre", "pre_b", "vdd", 0.6, 0.13, 1),
 
-    # held bottom gates
-    "Mhold_n": ("nmos", "hold_n", "refresh", "vgn", 0.3, 0.13, 1),
+    # Held bottom gates. A device's gate bar lies under its source comb, so each switch has its held
+    # node as source, as its dummy has on both sides: refresh and refresh_b then reach the held node
+    # about equally (with the mirror side there, refresh_b reached hold_n by 0.55 fF and refresh by
+    # 0.06 fF).
+    "Mhold_n": ("nmos", "vgn", "refresh", "hold_n", 0.3, 0.13, 1),
     "Mhold_n_dummy": ("nmos", "hold_n", "refresh_b", "hold_n", 0.15, 0.13, 1),
-    "Mhold_p": ("pmos", "hold_p", "refresh_b", "vgp", 0.6, 0.13, 1),
+    "Mhold_p": ("pmos", "vgp", "refresh_b", "hold_p", 0.6, 0.13, 1),
     "Mhold_p_dummy": ("pmos", "hold_p", "refresh", "hold_p", 0.3, 0.13, 1),
 
     # N source path
     "Mn_switch_out": ("nmos", "cas_n", "run", "steer_n", 1, 0.13, 1),
     "Mn_switch_dump": ("nmos", "dump_n", "refresh", "steer_n", 1, 0.13, 1),
-    "Mn_cas_out": ("nmos", "outn", "ibias", "cas_n", 20, 1, 10),
-    "Mn_cas_dump": ("nmos", "vdd", "ibias", "dump_n", 20, 1, 10),
+    "Mn_cas_out": ("nmos", "outn", "vcasn_out", "cas_n", 20, 1, 10),
+    "Mn_cas_dump": ("nmos", "vdd", "vcasn_out", "dump_n", 20, 1, 10),
     "Mn_park_dump": ("pmos", "dump_n", "refresh", "vdd", 0.6, 0.13, 1),
 
     # P source path
     "Mp_switch_out": ("pmos", "cas_p", "run_b", "steer_p", 2, 0.13, 1),
     "Mp_switch_dump": ("pmos", "dump_p", "refresh_b", "steer_p", 2, 0.13, 1),
-    "Mp_cas_out": ("pmos", "outp", "vcasp", "cas_p", 10, 1, 10),
-    "Mp_cas_dump": ("pmos", "vss", "vcasp", "dump_p", 10, 1, 10),
+    "Mp_cas_out": ("pmos", "outp", "vcasp_out", "cas_p", 10, 1, 10),
+    "Mp_cas_dump": ("pmos", "vss", "vcasp_out", "dump_p", 10, 1, 10),
     "Mp_park_dump": ("nmos", "dump_p", "refresh_b", "vss", 0.3, 0.13, 1),
 
     # drain dummies and precharge
@@ -76,13 +88,18 @@ DEVICES = {
     "Mpre_dummy_n": ("nmos", "outn", "vss", "vdd", 1, 0.3, 1),
 }
 
-# Mirror units, one finger each: (drain, gate) per unit, None for a dummy tied to the rail.
-IBIAS_UNITS = [None, ("vcasp", "ibias"), ("ibias", "ibias"), ("ibias", "ibias"), ("vgp", "ibias"), None]
+# Mirror units, one finger each: (drain, gate) per unit, None for a dummy tied to the rail. Each
+# reference is common-centroid with what it mirrors: the two vgp feed units between the two ibias
+# diode units, nref at the middle of the N bottoms, and in the P array nfeed at the middle, the two
+# pref units and the two vbn units each a pair about it.
+IBIAS_UNITS = [None, ("vcasp", "ibias"), ("ibias", "ibias"), ("vgp", "ibias"), ("vgp", "ibias"), ("ibias", "ibias"),
+               None]
 N_UNITS = [None] + [("steer_n", "hold_n")] * 5 + [("nref", "vgn")] + [("steer_n", "hold_n")] * 5 + [None]
 P_UNIT = ("steer_p", "hold_p")
 P_VBN = ("vbn_feed", "vgp")
-P_UNITS = ([None] + [P_UNIT] * 3 + [P_VBN] + [P_UNIT] * 2 + [("pref", "vgp"), ("nfeed", "vgp")]
-           + [P_UNIT] * 2 + [P_VBN] + [P_UNIT] * 3 + [None])
+P_REF = ("pref", "vgp")
+P_HALF = [P_UNIT, P_UNIT, P_VBN, P_UNIT, P_UNIT, P_REF, P_UNIT]
+P_UNITS = [None] + P_HALF + [("nfeed", "vgp")] + P_HALF[::-1] + [None]
 
 # MIM capacitors, each 10 um square, in a row over the source row of their bottom plate's well,
 # from the left: name, top plate, bottom plate
@@ -91,11 +108,18 @@ CAPACITORS = [
     ("Cvbn", "vbn", "vss"),
     ("Cvgn", "vgn", "vss"),
     ("Chold_n", "hold_n", "vss"),
+    ("Ccasn_out", "vcasn_out", "vss"),
+    ("Ccasn_out2", "vcasn_out", "vss"),
+    ("Ccasn_out3", "vcasn_out", "vss"),
+    ("Ccasn_out4", "vcasn_out", "vss"),
     ("Ccasp", "vcasp", "vdd"),
     ("Cvgp", "vgp", "vdd"),
     ("Chold_p", "hold_p", "vdd"),
+    ("Ccasp_out", "vcasp_out", "vdd"),
 ]
 CAP_PITCH = 11.8
+# plates whose stubs run down a strap of their own net where one lies under the capacitor
+PLATES_ON_STRAPS = ["hold_n", "hold_p"]
 
 # Rows from the bottom. Each item is a device (with a placement), a mirror array or a tap.
 # Straps run up or down to the named channel. The logic rows share one channel and the source
@@ -103,23 +127,27 @@ CAP_PITCH = 11.8
 ROWS = [
     ("n", "up", "logic", [
         ("tap",), ("Mtrip_n", "R0"), ("Mrun_n1", "R0"), ("Mrun_n2", "R0"), ("Mrun_n", "R0"),
-        ("Midle_n1", "R0"), ("Midle_n2", "R0"), ("tap",), ("Mrefresh_n1", "R0"), ("Mrefresh_n2", "R0"),
+        ("Midle_n1", "R0"), ("tap",), ("Mrefresh_n1", "R0"), ("Mrefresh_n2", "R0"),
         ("Mrefresh_n", "R0"), ("Mpre_bn", "R0"), ("Mpre_n", "R0"), ("tap",),
     ]),
     ("p", "down", "logic", [
         ("tap",), ("Mtrip_p", "R0"), ("Mrun_p1", "R0"), ("Mrun_p2", "R0"), ("Mrun_p", "R0"),
-        ("Midle_p1", "R0"), ("Midle_p2", "R0"), ("tap",), ("Mrefresh_p1", "R0"), ("Mrefresh_p2", "R0"),
+        ("Midle_p1", "R0"), ("tap",), ("Mrefresh_p1", "R0"), ("Mrefresh_p2", "R0"),
         ("Mrefresh_p", "R0"), ("Mpre_bp", "R0"), ("Mpre_p", "R0"), ("tap",),
     ]),
     ("p", "up", "sources", [
-        ("tap",), ("Mcasp_diode", "R90"), ("Mpref_cas", "R0"), ("Mnfeed_cas", "R0"), ("Mvbn_feed_cas", "R0"),
-        ("tap",), ("array", "p"), ("tap",), ("Mhold_p", "R0"), ("Mhold_p_dummy", "R0"), ("tap",),
+        ("tap",), ("Mcasp_diode", "R90"), ("Mcasp_out_diode_a", "R90"), ("Mcasp_out_diode_b", "R90"),
+        ("Mpref_cas", "R0"), ("Mnfeed_cas", "R0"), ("Mvbn_feed_cas", "R0"), ("Mcasn_out_feed_a", "R90"),
+        ("Mcasn_out_feed_b", "R90"), ("Mcasn_out_feed_cas", "R90"), ("tap",), ("array", "p"), ("tap",),
+        ("Mhold_p", "R0"), ("Mhold_p_dummy", "R0"), ("tap",),
         ("Mn_park_dump", "R0"), ("Mp_switch_dump", "R0"), ("Mp_switch_out", "MY"), ("tap",),
         ("Mp_cas_dump", "MR90"), ("Mp_cas_out", "R90"), ("Mp_dummy", "MR90"), ("tap",),
         ("Mpre_dummy_p", "MY"), ("Mpre_outn", "R0"), ("Mpre_outn2", "R0"), ("tap",),
     ]),
     ("n", "down", "sources", [
-        ("tap",), ("array", "ibias"), ("tap",), ("Mnref_cas", "R0"), ("Mvbn", "R0"), ("tap",), ("array", "n"),
+        ("tap",), ("array", "ibias"), ("tap",), ("Mcasp_out_feed_a", "R90"), ("Mcasp_out_feed_b", "R90"),
+        ("Mcasn_out_diode_a", "R90"), ("Mcasn_out_diode_b", "R90"), ("tap",), ("Mnref_cas", "R0"), ("Mvbn", "R0"),
+        ("tap",), ("array", "n"),
         ("tap",), ("Mhold_n", "R0"), ("Mhold_n_dummy", "R0"), ("tap",),
         ("Mp_park_dump", "R0"), ("Mn_switch_dump", "R0"), ("Mn_switch_out", "MY"), ("tap",),
         ("Mn_cas_dump", "MR90"), ("Mn_cas_out", "R90"), ("Mn_dummy", "MR90"), ("tap",),
@@ -378,23 +406,25 @@ def draw(layout):
     spine_x = {net: snap(right + 1.0 + PITCH * index) for index, net in enumerate(spine_nets)}
 
     # Capacitors lie over the source rows, and each plate drops to its track on a Metal4 stub. The
-    # stubs keep clear of the Metal4 straps that come down into the same channel.
-    blocked = [x for row in rows if row["layer"] == "Metal4" and row["channel"] == "sources"
-               for _, trans, access in row["items"] for _, ax, ay in access
+    # stubs keep clear of the Metal4 straps that come down into the same channel, or run down one
+    # of their own net's straps, which a held gate's plate must: a stub of its own beside the busy
+    # straps coupled hold_n to dump_n by 0.33 fF.
+    blocked = [(x, net) for row in rows if row["layer"] == "Metal4" and row["channel"] == "sources"
+               for _, trans, access in row["items"] for net, ax, ay in access
                for x in [snap((trans * pya.DPoint(ax, ay)).x)]]
     capacitors = []
     for well, rail in (("n", "vss"), ("p", "vdd")):
         x_cap = 0.6
         for plate in [entry[1] for entry in CAPACITORS if entry[2] == rail]:
             while True:
-                x_plate = free_x(blocked, x_cap + 0.82, x_cap + 10 - 0.82)
-                x_rail = free_x(blocked + [x_plate], x_cap + 0.82, x_cap + 10 - 0.82)
+                x_plate = free_x(blocked, x_cap + 0.82, x_cap + 10 - 0.82, plate)
+                x_rail = free_x(blocked + [(x_plate, plate)], x_cap + 0.82, x_cap + 10 - 0.82, rail)
                 if x_plate is not None and x_rail is not None:
                     break
                 x_cap = snap(x_cap + PITCH)
                 if x_cap + 10 > right:
                     raise ValueError(f"no room for the capacitor on {plate}")
-            blocked += [x_plate, x_rail]
+            blocked += [(x_plate, plate), (x_rail, rail)]
             capacitors.append((well, x_cap, plate, rail, (x_plate, x_rail)))
             xs_of[("sources", plate)].append(x_plate)
             xs_of[("sources", rail)].append(x_rail)
@@ -434,6 +464,7 @@ def draw(layout):
 
     # devices, straps and tracks
     track_span = {}
+    strap_ys = {}
     for row in rows:
         channel, layer = row["channel"], row["layer"]
         for cell, trans, access in row["items"]:
@@ -451,6 +482,7 @@ def draw(layout):
                 else:
                     kit.via_stack(top, x, y, "Metal2", "Metal4")
                     kit.via_stack(top, x, yt, "Metal3", "Metal4")
+                    strap_ys.setdefault((channel, x), []).append(y)
                 track_span.setdefault((channel, net), []).append(x)
 
     for _, _, plate, rail, (x_plate, x_rail) in capacitors:
@@ -506,6 +538,10 @@ def draw(layout):
             y_track = track_y["sources"][net]
             kit.wire(top, "Metal4", [(x, y), (x, y_track)], WIRE)
             kit.via_stack(top, x, y_track, "Metal3", "Metal4")
+            # a stub that runs down a strap of its own: no notch between the two vias' pads
+            for y_strap in strap_ys.get(("sources", x), []):
+                if abs(y_strap - y) < 1.0:
+                    kit.rect(top, "Metal4", x - 0.19, min(y, y_strap), x + 0.19, max(y, y_strap))
 
     for net, ys in spine_span.items():
         ys = sorted(ys)
@@ -527,11 +563,19 @@ def draw(layout):
     return top
 
 
-def free_x(blocked, low, high):
-    """The first x from low to high at least a pitch away from every blocked x, or None."""
+def free_x(blocked, low, high, net=None):
+    """An x from low to high for a stub of net: for a held plate, a strap of its own net if one lies
+    there (the stub then runs down that strap); else the first x at least a pitch away from every
+    blocked x; None if there is neither."""
+    def clear(x):
+        return all(abs(x - other) >= PITCH or (owner == net in PLATES_ON_STRAPS and abs(x - other) < 0.001)
+                   for other, owner in blocked if other is not None)
+    for other, owner in sorted((item for item in blocked if item[0] is not None), key=lambda item: item[0]):
+        if owner == net and net in PLATES_ON_STRAPS and low <= other <= high and clear(other):
+            return other
     x = snap(low)
     while x <= high:
-        if all(abs(x - other) >= PITCH for other in blocked if other is not None):
+        if clear(x):
             return x
         x = snap(x + 0.05)
     return None

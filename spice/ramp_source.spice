@@ -5,17 +5,20 @@
 * long and narrow so the N bottoms sit near 0.2 V
 XMcasn_diode ibias ibias vss vss sg13_lv_nmos w=0.6u l=24u ng=2
 XMcasp_feed vcasp ibias vss vss sg13_lv_nmos w=0.3u l=24u ng=1
-XMpref_feed vgp ibias vss vss sg13_lv_nmos w=0.3u l=24u ng=1
+* two units, drawn common-centroid with the two diode units
+XMpref_feed vgp ibias vss vss sg13_lv_nmos w=0.6u l=24u ng=2
 
 * P cascode bias
 * P bottoms near 0.15 V below vdd
 XMcasp_diode vcasp vcasp vdd vdd sg13_lv_pmos w=0.3u l=6u ng=1
 
-* P reference, 125 nA
-XMpref pref vgp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
-XMpref_cas vgp vcasp pref vdd sg13_lv_pmos w=1u l=1u ng=1
+* P reference, 250 nA in two units drawn on either side of the P bottoms' centroid. Two single
+* units, pref and nfeed, cannot both sit at the centroid; nfeed does, and pref's two units pair
+* about it, for 125 nA more than one unit.
+XMpref pref vgp vdd vdd sg13_lv_pmos w=2u l=4u ng=2
+XMpref_cas vgp vcasp pref vdd sg13_lv_pmos w=2u l=1u ng=1
 
-* N reference, fed by one P unit
+* N reference, fed by the P unit drawn at the P bottoms' centroid
 XMnfeed nfeed vgp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
 XMnfeed_cas vgn vcasp nfeed vdd sg13_lv_pmos w=1u l=1u ng=1
 XMnref_cas vgn ibias nref vss sg13_lv_nmos w=2u l=1u ng=1
@@ -27,6 +30,24 @@ XMvbn_feed vbn_feed vgp vdd vdd sg13_lv_pmos w=2u l=4u ng=2
 XMvbn_feed_cas vbn vcasp vbn_feed vdd sg13_lv_pmos w=2u l=1u ng=2
 XMvbn vbn vbn vss vss sg13_lv_nmos w=2u l=1u ng=1
 
+* Output cascode gates on lines of their own. The outputs' steps reach the cascodes' gates
+* through their gate-drain capacitance; on ibias and vcasp they reached the reference branches,
+* and ph_p copied what was left onto the held gates, so each conversion moved the next. Each line
+* is a copy of its reference diode, fed from the other side, and reaches the references only
+* through the overlap capacitance of its feed's drain. Every device is a pair of the reference's
+* units in series, which carries half the unit's current (62.5 nA) at the unit's own voltage
+* (within 0.6 mV at tt), for 0.075 uW a line. The P feed has a cascode like the P reference's, which
+* gives it the reference's drain voltage.
+XMcasn_out_feed_a casn_out_feed_mid vgp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
+XMcasn_out_feed_b casn_out_feed vgp casn_out_feed_mid vdd sg13_lv_pmos w=1u l=4u ng=1
+XMcasn_out_feed_cas vcasn_out vcasp casn_out_feed vdd sg13_lv_pmos w=1u l=2u ng=1
+XMcasn_out_diode_a casn_out_mid vcasn_out vss vss sg13_lv_nmos w=0.3u l=24u ng=1
+XMcasn_out_diode_b vcasn_out vcasn_out casn_out_mid vss sg13_lv_nmos w=0.3u l=24u ng=1
+XMcasp_out_feed_a casp_out_feed_mid ibias vss vss sg13_lv_nmos w=0.3u l=24u ng=1
+XMcasp_out_feed_b vcasp_out ibias casp_out_feed_mid vss sg13_lv_nmos w=0.3u l=24u ng=1
+XMcasp_out_diode_a casp_out_mid vcasp_out vdd vdd sg13_lv_pmos w=0.3u l=6u ng=1
+XMcasp_out_diode_b vcasp_out vcasp_out casp_out_mid vdd sg13_lv_pmos w=0.3u l=6u ng=1
+
 * bias decoupling
 XCvgn vgn vss cap_cmim w=10u l=10u
 XCvgp vgp vdd cap_cmim w=10u l=10u
@@ -34,6 +55,15 @@ XCcasn ibias vss cap_cmim w=10u l=10u
 XCcasp vcasp vdd cap_cmim w=10u l=10u
 * the zcd tail switches on vbn
 XCvbn vbn vss cap_cmim w=10u l=10u
+* The output cascodes' lines. The fall of outn pulls vcasn_out down through the N cascodes'
+* gate-drain capacitance while it ramps, and the line settles over about the ramp's length; with
+* 150 fF the N slope at the bottom of the range moved by 1.07 % at ss_cold, with 600 fF 0.82 %
+* (0.90 % with the gates on ibias). The P cascodes are half as wide and one capacitor does.
+XCcasn_out vcasn_out vss cap_cmim w=10u l=10u
+XCcasn_out2 vcasn_out vss cap_cmim w=10u l=10u
+XCcasn_out3 vcasn_out vss cap_cmim w=10u l=10u
+XCcasn_out4 vcasn_out vss cap_cmim w=10u l=10u
+XCcasp_out vcasp_out vdd cap_cmim w=10u l=10u
 
 * run while ph_t is high and trip is low
 XMtrip_n trip_b trip vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
@@ -45,12 +75,12 @@ XMrun_p2 run_b trip_b vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 XMrun_n run run_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMrun_p run run_b vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 
-* Refresh and dump during ph_p, and also while ph_t and trip are both low.
-* The second term covers power-up, where it gives the held gates a DC path so the operating point converges.
+* Refresh and dump while ph_t is low, from its fall to its next rise (ph_p lies inside). The held
+* gates follow the mirror for 630 ns a conversion, where 30 ns of ph_p closed only a third of their
+* error, and the stage is within 0.1 mV of its settled result after the first conversion, for
+* 1.8 uW of dumped current. At power-up the same term gives the held gates a DC path.
 XMidle_n1 idle ph_t vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMidle_n2 idle trip vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMidle_p1 idle_mid ph_t vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
-XMidle_p2 idle trip idle_mid vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
+XMidle_p1 idle ph_t vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 XMrefresh_n1 refresh_b ph_p vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMrefresh_n2 refresh_b idle vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMrefresh_p1 refresh_mid ph_p vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
@@ -85,16 +115,16 @@ XMn_switch_dump dump_n refresh steer_n vss sg13_lv_nmos w=1u l=0.13u ng=1
 * cascode cuts itself off in the forward direction. Parked at the opposite rail, a
 * cascode conducted backwards into an output near its own rail until the hold, which
 * compressed the top of the range at slow corners.
-XMn_cas_out outn ibias cas_n vss sg13_lv_nmos w=20u l=1u ng=10
-XMn_cas_dump vdd ibias dump_n vss sg13_lv_nmos w=20u l=1u ng=10
+XMn_cas_out outn vcasn_out cas_n vss sg13_lv_nmos w=20u l=1u ng=10
+XMn_cas_dump vdd vcasn_out dump_n vss sg13_lv_nmos w=20u l=1u ng=10
 XMn_park_dump dump_n refresh vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 
 * P source, 10 units steered to outp or to vss
 XMp_bottom steer_p hold_p vdd vdd sg13_lv_pmos w=10u l=4u ng=10
 XMp_switch_out cas_p run_b steer_p vdd sg13_lv_pmos w=2u l=0.13u ng=1
 XMp_switch_dump dump_p refresh_b steer_p vdd sg13_lv_pmos w=2u l=0.13u ng=1
-XMp_cas_out outp vcasp cas_p vdd sg13_lv_pmos w=10u l=1u ng=10
-XMp_cas_dump vss vcasp dump_p vdd sg13_lv_pmos w=10u l=1u ng=10
+XMp_cas_out outp vcasp_out cas_p vdd sg13_lv_pmos w=10u l=1u ng=10
+XMp_cas_dump vss vcasp_out dump_p vdd sg13_lv_pmos w=10u l=1u ng=10
 XMp_park_dump dump_p refresh_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 * Drain dummies. Their far terminal goes to the opposite rail so they stay hard off at ff_hot.

@@ -36,22 +36,24 @@ times scale with the period at 2 MS/s).
 | ph_r, ph_rd | 10, 230 and 10, 240 | xp to vcmi, C1+ bottom plate to col (reset level) |
 | ph_s, ph_sd | 250, 470 and 250, 480 | xn to vcmi, C1- bottom plate to col (signal level) |
 | ph_p | 490, 520 | precharge, detector reset, tail on, output switch closed |
-| ph_t | 520, 890 | bottom plates joined, ramps run until the trip; its fall forces a trip |
+| ph_t | 520, 890 | bottom plates joined, ramps run until the trip; its fall forces a trip; while it is low the ramp sources dump their current and their held gates follow the mirror |
 | ph_z | 905, 475 of the next period | outputs to vcmi; the SAR keeps its sample |
 | ph_c | 920, 950 | StrongARM strobe, only while cal is high |
 
 ph_t must end at least 15 ns before ph_z rises, so that a trip forced at its fall has
 opened the output switch (3.5 ns later at ss_cold) well before ph_z moves the outputs.
-After power-up the first 17 conversions must be discarded: the sources' sampled bottom
-gates are refreshed only during ph_p, and the held result takes up to 16 conversions
-to settle within 0.5 mV (startup bench).
+After power-up the first 17 conversions must be discarded (startup row). The sources'
+sampled bottom gates follow the mirror while ph_t is low; from the operating point the
+held result is within 0.1 mV of its settled value after the first conversion, and from a
+supply ramped with no forced reset within 0.5 mV after 7 conversions at tt (startup
+bench, core extracted), while the output cascodes' lines charge.
 
 ## Blocks
 
 | cell | file | contents |
 |---|---|---|
 | cds_sampler | spice/cds_sampler.spice | 10 unit MIMs (7.07 um square), bottom-plate sampling, cal short through switches equal to the col switches, bootstrapped joining switch, output reset |
-| ramp_source | spice/ramp_source.spice | cascoded P and N sources of 1.28 uA steered by trip, held bottom gates, output cascodes that cut themselves off at the stop, precharge, drain dummies, vbn |
+| ramp_source | spice/ramp_source.spice | cascoded P and N sources of 1.28 uA steered by trip, held bottom gates refreshed while ph_t is low, output cascodes on bias lines of their own that cut themselves off at the stop, precharge, drain dummies, vbn |
 | zcd | spice/zcd.spice | nMOS pair with mixed mirror load, 4-bit banks and a half step on each side, threshold stage, edge-armed trip latch |
 | out_switch | spice/out_switch.spice | SAR plates held at vcmo from ph_p until 2.3 to 3.5 ns after the trip |
 | strongarm | spice/strongarm.spice | calibration-only comparator that reads sarp and sarn from ph_z to ph_c, gates held through the strobe and parked at vcmo otherwise; latch devices of 9.6 um2 for about 1 mV of offset on the plates |
