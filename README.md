@@ -28,8 +28,9 @@ StrongARM reading the SAR plates after ph_z. The review findings and how they ar
 covered are in `doc/design_review.rst`, and the design failures met on the way are in
 `doc/failures.rst`.
 
-The phases come from the chip's clock. The stage needs them as below at 1 MS/s (all
-times scale with the period at 2 MS/s).
+The phases come from the chip's clock. The stage needs them as below at 1 MS/s. At
+2 MS/s every time scales with the period except the end of ph_t, which stays 15 ns
+before ph_z rises (437.5 ns).
 
 | phase | on, off (ns) | action |
 |---|---|---|
@@ -42,20 +43,27 @@ times scale with the period at 2 MS/s).
 
 ph_t must end at least 15 ns before ph_z rises, so that a trip forced at its fall has
 opened the output switch (3.5 ns later at ss_cold) well before ph_z moves the outputs.
-After power-up the first 17 conversions must be discarded (startup row). The sources'
-sampled bottom gates follow the mirror while ph_t is low; from the operating point the
-held result is within 0.1 mV of its settled value after the first conversion, and from a
-supply ramped with no forced reset within 0.5 mV after 7 conversions at tt (startup
-bench, core extracted), while the output cascodes' lines charge.
+The sources' sampled bottom gates follow the mirror while ph_t is low. From the
+benches' operating point the held result is within 0.1 mV of its settled value from the
+second conversion, and every stage bench discards four. From a supply ramped up with no
+forced reset it takes 7, more than 7 and 6 conversions at tt, ss_cold and ff_hot
+(startup bench, core extracted, run on 3a9b73f), against the startup row's 4. The
+count to discard after power-up is therefore still open at ss_cold, where ten
+conversions did not bound it (pending list).
+
+The SAR keeps its sample on sarp and sarn until ph_z falls at 475 ns of the next
+period, and every stage bench reads the plates there (at 470 ns). They keep about 0.91
+to 0.93 of the held result (the rest goes to their own parasitics) plus a small
+pedestal.
 
 ## Blocks
 
 | cell | file | contents |
 |---|---|---|
 | cds_sampler | spice/cds_sampler.spice | 10 unit MIMs (7.07 um square), bottom-plate sampling, cal short through switches equal to the col switches, bootstrapped joining switch, output reset |
-| ramp_source | spice/ramp_source.spice | cascoded P and N sources of 1.28 uA steered by trip, held bottom gates refreshed while ph_t is low, output cascodes on bias lines of their own that cut themselves off at the stop, precharge, drain dummies, vbn |
+| ramp_source | spice/ramp_source.spice | cascoded P and N sources of about 1.15 uA (tt, core bench) steered by trip, held bottom gates refreshed while ph_t is low, output cascodes on bias lines of their own that cut themselves off at the stop, precharge, drain dummies, vbn |
 | zcd | spice/zcd.spice | nMOS pair with mixed mirror load, 4-bit banks and a half step on each side, threshold stage, edge-armed trip latch |
-| out_switch | spice/out_switch.spice | SAR plates held at vcmo from ph_p until 2.3 to 3.5 ns after the trip |
+| out_switch | spice/out_switch.spice | SAR plates held at vcmo from ph_p until 2.3 to 3.6 ns after the trip, joining devices of 2 and 3 um a half |
 | strongarm | spice/strongarm.spice | calibration-only comparator that reads sarp and sarn from ph_z to ph_c, gates held through the strobe and parked at vcmo otherwise; latch devices of 9.6 um2 for about 1 mV of offset on the plates |
 | hilt_ramp | spice/hilt_ramp.spice | the stage |
 | cal_search | rtl/cal_search.sv | signed -15..+15 offset search, five conversions after start |
