@@ -21,9 +21,10 @@ ph_p (or while ph_t and trip are both low), and the detector's trip latch came o
 the operating point set, which left those gates floating. The testbenches now start
 with ph_p high and ph_z low for 2 ns, the state after the first ph_p of a running
 chip, so the operating point is a reset one. This mends the benches, not the circuit:
-a stage that powers up with its trip latch set still refreshes those gates for only
-30 ns per conversion, and how many conversions it needs before its ramp current is
-right has not been measured yet.
+a stage that powered up with its trip latch set still refreshed those gates for only
+30 ns per conversion. The startup bench now measures it with the supply ramped and no
+forced reset, and the gates follow the mirror whenever ph_t is low (entries on the
+held gates below).
 
 Each conversion remembered the last one
 ---------------------------------------
@@ -202,7 +203,8 @@ samples converge directly. It draws 0.1 nA at 1 V. On the floating top plates it
 droops xp for 240 ns longer than xn before the crossing, about 0.05 mV input-referred,
 a constant that the calibration removes. The shunt is set in the stage's configuration
 only: the drawn blocks' own benches converge without it, and on the ramp source's bench it
-raised the slope change at the ends of the range by 0.1 to 0.15 points.
+raised the slope change at the ends of the range by 0.1 to 0.15 points. The stage now
+uses 300 GOhm, with which the same fifteen operating points converge (Design review, E9).
 
 SAR plates leaked through the open output switch at 85 C
 --------------------------------------------------------
@@ -467,6 +469,9 @@ second conversion on, and the startup bench, with the supply ramped and no force
 discards 7 conversions at tt instead of 15. The dumping costs 1.8 uW; the power bench reads
 14.49 uW at tt (12.6 before), with the cascode lines of the next entry and the second pref
 unit.
+The shunt itself is now 300 GOhm, which leaks thirty times less: of 100 GOhm, 300 GOhm
+and 1 TOhm it is the largest with which the operating points of all fifteen offset
+samples converge (Design review, E9).
 
 Output cascodes' gates carried the last conversion into the next
 ----------------------------------------------------------------

@@ -231,25 +231,20 @@ SELECTS = [(f"select_{side}{bit}", f"off_{side}{bit}" if bit != "h" else f"half_
            for side in "ab" for bit in "3210h"]
 
 
-def stage_rows():
-    pmos = [dummy("pmos", 1.0, 0.5)]
+def abba(kind, w, l, a_nets, b_nets, source):
+    """Two devices of two fingers each, drawn A B B A between dummies."""
+    row = [dummy(kind, w, l)]
     for index, side in enumerate("ABBA"):
-        flip = index >= 2
-        if side == "A":
-            pmos.append(mos("pmos", 1.0, 0.5, 1, "sense", "preamp", "vdd", flip))
-        else:
-            pmos.append(mos("pmos", 1.0, 0.5, 1, "refd", "mirror", "vdd", flip))
-    pmos.append(dummy("pmos", 1.0, 0.5))
+        drain, gate = a_nets if side == "A" else b_nets
+        row.append(mos(kind, w, l, 1, drain, gate, source, index >= 2))
+    return row + [dummy(kind, w, l)]
+
+
+def stage_rows():
+    pmos = abba("pmos", 1.0, 0.5, ("sense", "preamp"), ("refd", "mirror"), "vdd")
 
     # nMOS mirror, two fingers each
-    nmos = [dummy("nmos", 1.0, 2.0)]
-    for index, side in enumerate("ABBA"):
-        flip = index >= 2
-        if side == "A":
-            nmos.append(mos("nmos", 1.0, 2.0, 1, "refd", "refd", "vss", flip))
-        else:
-            nmos.append(mos("nmos", 1.0, 2.0, 1, "sense", "refd", "vss", flip))
-    nmos.append(dummy("nmos", 1.0, 2.0))
+    nmos = abba("nmos", 1.0, 2.0, ("refd", "refd"), ("sense", "refd"), "vss")
     pmos += [
         small("pmos", "latch_b", "ph_pb", "vdd"),
         small("pmos", "latch_b", "detect", "lat_top1", 1.5),
