@@ -246,8 +246,8 @@ the part of the work that will bring the check.
        tt, ss_cold and ff_hot (startup bench run alone on the circuit of this change),
        against the row's 4, so the row stays on the pending list.
      - startup row (at most 4 conversions) at every locked corner; every stage bench
-       discards that count (the discard parameter of the stage's harness) and starts
-       its searches after it.
+       discards two conversions after its reset operating point (the discard parameter
+       of the stage's harness), within that limit, and starts its searches after them.
    * - E2
      - Memory through the bias lines: the output cascodes' gates sat on ibias and
        vcasp, so the output steps reached the reference branches and ph_p copied them
@@ -297,8 +297,8 @@ the part of the work that will bring the check.
    * - E5
      - CI headed for its limit: about 404 conversions, 81 minutes loaded.
      - serious
-     - Each bench discards the startup row's count (4) instead of ten, and its searches
-       start after it; the reads at the end of the SAR's hold add half a period to each
+     - Each bench discards two conversions after its reset operating point instead of
+       ten, within the startup row's 4, and its searches start after them; the reads at the end of the SAR's hold add half a period to each
        deck, and the inl bench adds four conversions for its clipped pixels. reltol
        was checked by a convergence run at tt on f6a88e8: 1e-3 saved 25% on the gain and
        inl benches and kept the gain bench's held results within 0.06 mV, but moved the

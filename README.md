@@ -45,7 +45,7 @@ ph_t must end at least 15 ns before ph_z rises, so that a trip forced at its fal
 opened the output switch (3.5 ns later at ss_cold) well before ph_z moves the outputs.
 The sources' sampled bottom gates follow the mirror while ph_t is low. From the
 benches' operating point the held result is within 0.1 mV of its settled value from the
-second conversion, and every stage bench discards four. From a supply ramped up with no
+second conversion, and every stage bench discards two. From a supply ramped up with no
 forced reset it takes 7, more than 7 and 6 conversions at tt, ss_cold and ff_hot
 (startup bench, core extracted, run on 3a9b73f), against the startup row's 4. The
 count to discard after power-up is therefore still open at ss_cold, where ten
@@ -70,86 +70,39 @@ pedestal.
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 660713c
-on 2026-12-20 (`signoff run` on signoff/hilt_ramp_core.toml and then
-signoff/hilt_ramp.toml, signoff 1.6c). zcd, ramp_source and out_switch are simulated
-from their extracted layouts (capacitance only); cds_sampler and strongarm are still
-schematics with estimated wire and plate loads, so every stage figure is from the stage
-with its core extracted. The model is not built, so no figure comes from the model.
-Offset rows take five fixed-seed mismatch samples at each corner, the StrongARM's row
-ten. Corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C) and ff_hot (1.32 V, 85 C).
+Every figure in the two tables below comes from one run of `.ci/run` on a clean clone
+of commit b5a10a9 on 2026-12-21 (`signoff run` on signoff/hilt_ramp_core.toml and then
+signoff/hilt_ramp.toml), except where a row says otherwise. zcd, ramp_source and
+out_switch are simulated from their extracted layouts (capacitance only); cds_sampler and
+strongarm are still schematics with estimated wire and plate loads, so every stage
+figure is from the stage with its core extracted. The model is not built, so no figure
+comes from the model. Offset rows take five fixed-seed mismatch samples at each corner,
+the StrongARM's row ten. Corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C) and
+ff_hot (1.32 V, 85 C). Every stage bench reads what the SAR keeps at the end of its
+hold (470 ns of the next period).
 
-| row | limit | tt | ss_cold | ff_hot | status |
-|---|---|---|---|---|---|
-| gain | 3.96 to 4.04 V/V | 4.0084 | 4.0016 | 4.0065 | met |
-| inl (what the SAR keeps after ph_z) | at most 2 mV | 0.47 | 1.02 | 0.43 | met |
-| inl on the held result before ph_z (reported) | none | 1.04 | 1.78 | 0.91 | reported |
-| memory (inl bench, reported) | none | +0.94 | +0.95 | +0.91 | reported |
-| offset, trimmed (on the SAR plates) | -2.5 to 2.5 mV | -0.49 to +0.11 | -0.75 to +0.85 | -1.09 to +0.44 | met |
-| offset, untrimmed (reported, first conversion after power-up) | none | 1.5 to 6.7 | 6.1 to 11.7 | -2.2 to 2.9 | reported |
-| noise (estimate from .noise and kT/C) | at most 450 uVrms | 283 (27 C), 332 (85 C) | | | met |
-| power, 1.2 V, 27 C, 1 MS/s | at most 15 uW | 12.6 | | | met |
-| calibration (code reached from -15 and +15) | at most 12 cycles | 6 (-4, -4) | 6 (-9, -10) | 6 (-1, -1) | met |
-| function_tt, function (frame error) | at most 17 mV | 5.85 | 6.12 | 9.94 | met |
-| handoff (common mode at the hold and on the SAR plates) | at most 120 mV | 42.5 | 56.4 | 76.4 | met |
-| hold_margin (output switch open before ph_z) | at least 2 ns | 29.3 | 10.5 | 63.1 | met |
-| startup (conversions to discard) | at most 17 | 15 | | | met |
-| strongarm_offset (on the SAR plates, ten samples) | -3.3 to 3.3 mV | -2.13 to +1.13 | -2.13 to +1.63 | -2.38 to +1.63 | met |
-| logic_reset (Icarus) | 0 unknown outputs | 0 | | | met |
-| model, logic_bench, flow_violations, flow_setup, flow_hold | | not built | | | pending |
-| gain_2ms (stretch) | 3.96 to 4.04 V/V | 3.991 | | | met |
-| inl_2ms (stretch) | at most 2 mV | 1.28 | | | met |
-| power_8uw (stretch) | at most 8 uW | 12.6 | | | missed |
-
-The calibration bench's trimmed offsets on the plates were -0.25 and -0.15 mV at tt,
-+0.55 and -0.45 mV at ss_cold and +0.31 and +0.35 mV at ff_hot. Against the run of
-6fbe4ac the trimmed offsets moved toward zero (ff_hot from -2.10 to -0.79 mV then, -1.09
-to +0.44 mV now) after two changes: the StrongARM's latch devices at eight times the
-area, and cal switches equal to the col switches (doc/failures.rst).
-
-The gain, inl and 2 MS/s benches discard ten conversions at 0 V before they measure,
-because the ramp sources' sampled gates take about ten conversions to settle from the
-operating point (doc/failures.rst). The offset is read on the SAR plates after ph_z,
-what the calibration nulls, and referred to the input through the gain to the plates;
-on the held result before ph_z it reads 1 to 2 mV higher. The untrimmed offset is
-taken in the first conversion after the operating point, before that settling, which
-moves it by about +2 mV input-referred over the next ten conversions (probes at tt
-and ff_hot, doc/failures.rst). The start-up bench runs at tt only, to keep CI within its
-time, and `make startup CORNER=ss_cold` gives the others (14 and 15 conversions at
-ss_cold and ff_hot in the run of afc04b9).
+@STAGE_TABLE@
 
 The drawn core (signoff/hilt_ramp_core.toml), each block alone on its own bench,
-extracted, SIGNOFF PASS:
+extracted, SIGNOFF PASS in the same run:
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| trim_step_a (zcd, on xp - xn) | 0.68 to 1.24 mV | 0.92 | 0.76 | 1.12 | met |
-| trim_step_b (zcd, on xp - xn) | 0.68 to 1.24 mV | 0.92 | 0.73 | 1.13 | met |
-| ramp_slope (ramp_source) | at most 1 % | 0.93 | 1.00 | 0.94 | met |
-| switch_delay (out_switch) | 2 to 4 ns | 2.63 | 3.55 | 2.35 | met |
-| hold_injection (out_switch) | -1.2 to 1.2 mV | -0.03 | -0.02 | -0.06 | met |
+| trim_step_a (zcd, on xp - xn) | 0.68 to 1.24 mV | 0.93 | 0.77 | 1.11 | met |
+| trim_step_b (zcd, on xp - xn) | 0.68 to 1.24 mV | 0.91 | 0.73 | 1.15 | met |
+| ramp_slope (ramp_source) | at most 1 % | 0.88 | 0.93 | 0.91 | met |
+| switch_delay (out_switch) | 2 to 4 ns | 2.65 | 3.57 | 2.36 | met |
+| hold_injection (out_switch) | -1.2 to 1.2 mV | 0.13 | 0.09 | 0.13 | met |
 
 The trim step is read on xp - xn; the stage's Cx / (4 C2) of about 1.85 turns it into
 an input-referred step. DRC found no violation in the three blocks, LVS matched all
-three (zcd 102, ramp_source 66 and out_switch 31 devices), and the extracted wiring is
-596, 467 and 64 fF for areas of 5386, 5617 and 566 um2 (doc/core.png).
+three (zcd 102, ramp_source 78 and out_switch 31 devices), and the extracted wiring is
+606, 589 and 57 fF for areas of 5466, 6878 and 625 um2 (doc/core.png).
 
-Both planted faults were caught: C2 drawn as two units (tests/faults/c2_two_units.patch)
-by the gain row, and the join gate track moved beside sarp
-(tests/faults/out_switch_join_beside_sarp.patch) by the hold_injection row
-(6.5 to 8.4 mV).
+@FAULTS_AND_TIME@
 
-With the core extracted, a conversion of the whole stage cost 45 to 51 s of one core
-in that run (gain and inl benches) and 61 to 78 s in the offset, calibration and frame
-benches, with the machine loaded; alone at tt it costs 54 s (design review, D5), against
-an aim of 10 s that three recorded attempts did not reach (pending list). The whole CI
-run took 81 minutes (4,879 s) of wall time and 447 minutes of CPU, with two to eight
-mismatch-sweep simulations sharing the machine through it; the run of 6fbe4ac took
-53 minutes. Its verdicts were SIGNOFF PASS for the core and
-SIGNOFF OPEN for the stage, where only the rows of the model, the logic bench and the
-flow fail, all on the pending list.
-
-Recorded runs outside CI, each with its commit:
+Recorded runs outside CI, each with its commit. None of them is on the circuit of this
+commit, whose benches also read the SAR plates later than the records' did:
 
 | record | what | result |
 |---|---|---|
