@@ -502,11 +502,20 @@ schematic, and the ramp_slope row reads 0.88, 0.93 and 0.91 % extracted (0.93, 1
 Memory left in the sampled inputs
 ---------------------------------
 With the cascode lines apart, the stage's memory grew instead of shrinking: a 0 V pixel
-reads +1.14 mV after a clipped +0.3 V pixel and -1.69 mV after a clipped -0.3 V one on the
+read +1.14 mV after a clipped +0.3 V pixel and -1.69 mV after a clipped -0.3 V one on the
 held result (+1.13 and -1.68 mV on the SAR plates, output-referred), against +0.67 and
--1.08 mV before in the same probe (extracted, tt). The sampled input carries it: at 489 ns of
-the 0 V conversion xp - xn sits -0.19 and +0.24 mV off its value after a 0 V pixel, the same
-within 0.01 mV before and after the change, which through Cx / (4 C2) of about 1.85 and the
-gain of 4 is about +1.4 and -1.8 mV at the output. The ramp source's memory, of the other
-sign, had hidden most of it; its share is now about -0.3 and +0.1 mV. Not mended: it lies in
-the sampler or the detector's inputs.
+-1.08 mV before in the same probe (extracted, tt). The sampled input carried it: at 489 ns
+of the 0 V conversion xp - xn sat -0.20 and +0.23 mV off its value after a 0 V pixel, which
+through Cx / (4 C2) of about 1.85 and the gain of 4 is about +1.5 and -1.7 mV at the output.
+The ramp source's memory, of the other sign, had hidden most of it.
+
+The schematic has none of it (xp - xn within 0.01 mV of each other after the three
+histories), and on the extracted core xp itself moved after it was locked at 230 ns: by
+469 ns it had drifted -0.54, +0.98 and +0.17 mV after the +0.3 V, -0.3 V and 0 V pixels.
+xn floats from the rise of ph_z until ph_s, wherever the last conversion's ph_z step left
+it (0.73, 0.29 and 0.52 V in the three cases), and steps back to vcmi when ph_s closes its
+switch at 250 ns. In the drawn detector about 0.35 % of that step landed on the locked xp,
+as much as 1.5 fF between them would carry (the extraction has 0.51 fF directly between xn
+and xp). xn is now held at vcmi from the start of ph_r to the end of ph_s, so it does not move
+while xp is locked. In the same probe xp - xn at 489 ns then agrees within 0.003 mV after
+the three histories (memory probe, tt, core extracted).

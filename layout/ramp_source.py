@@ -27,6 +27,14 @@ DEVICES = {
     "Mcasn_out_feed_cas": ("pmos", "vcasn_out", "vcasp", "casn_out_feed", 1, 2, 1),
     "Mcasn_out_diode_a": ("nmos", "casn_out_mid", "vcasn_out", "vss", 0.3, 24, 1),
     "Mcasn_out_diode_b": ("nmos", "vcasn_out", "vcasn_out", "casn_out_mid", 0.3, 24, 1),
+    # start-up comparator and follower on vcasn_out
+    "Mkick_tail_a": ("nmos", "kick_tail_mid", "ibias", "vss", 0.3, 24, 1),
+    "Mkick_tail_b": ("nmos", "kick_tail", "ibias", "kick_tail_mid", 0.3, 24, 1),
+    "Mkick_ref": ("nmos", "kick_ref", "ibias", "kick_tail", 0.3, 4, 1),
+    "Mkick_sense": ("nmos", "kick_n", "vcasn_out", "kick_tail", 1.2, 4, 4),
+    "Mkick_mirror": ("pmos", "kick_ref", "kick_ref", "vdd", 0.3, 2, 1),
+    "Mkick_load": ("pmos", "kick_n", "kick_ref", "vdd", 0.3, 2, 1),
+    "Mkick": ("nmos", "vdd", "kick_n", "vcasn_out", 0.3, 8, 1),
     "Mcasp_out_feed_a": ("nmos", "casp_out_feed_mid", "ibias", "vss", 0.3, 24, 1),
     "Mcasp_out_feed_b": ("nmos", "vcasp_out", "ibias", "casp_out_feed_mid", 0.3, 24, 1),
     "Mcasp_out_diode_a": ("pmos", "casp_out_mid", "vcasp_out", "vdd", 0.3, 6, 1),
@@ -106,7 +114,6 @@ P_UNITS = [None] + P_HALF + [("nfeed", "vgp")] + P_HALF[::-1] + [None]
 CAPACITORS = [
     ("Ccasn", "ibias", "vss"),
     ("Cvbn", "vbn", "vss"),
-    ("Cvgn", "vgn", "vss"),
     ("Chold_n", "hold_n", "vss"),
     ("Ccasn_out", "vcasn_out", "vss"),
     ("Ccasn_out2", "vcasn_out", "vss"),
@@ -138,7 +145,8 @@ ROWS = [
     ("p", "up", "sources", [
         ("tap",), ("Mcasp_diode", "R90"), ("Mcasp_out_diode_a", "R90"), ("Mcasp_out_diode_b", "R90"),
         ("Mpref_cas", "R0"), ("Mnfeed_cas", "R0"), ("Mvbn_feed_cas", "R0"), ("Mcasn_out_feed_a", "R90"),
-        ("Mcasn_out_feed_b", "R90"), ("Mcasn_out_feed_cas", "R90"), ("tap",), ("array", "p"), ("tap",),
+        ("Mcasn_out_feed_b", "R90"), ("Mcasn_out_feed_cas", "R90"), ("Mkick_mirror", "R0"), ("Mkick_load", "R0"),
+        ("tap",), ("array", "p"), ("tap",),
         ("Mhold_p", "R0"), ("Mhold_p_dummy", "R0"), ("tap",),
         ("Mn_park_dump", "R0"), ("Mp_switch_dump", "R0"), ("Mp_switch_out", "MY"), ("tap",),
         ("Mp_cas_dump", "MR90"), ("Mp_cas_out", "R90"), ("Mp_dummy", "MR90"), ("tap",),
@@ -146,7 +154,9 @@ ROWS = [
     ]),
     ("n", "down", "sources", [
         ("tap",), ("array", "ibias"), ("tap",), ("Mcasp_out_feed_a", "R90"), ("Mcasp_out_feed_b", "R90"),
-        ("Mcasn_out_diode_a", "R90"), ("Mcasn_out_diode_b", "R90"), ("tap",), ("Mnref_cas", "R0"), ("Mvbn", "R0"),
+        ("Mcasn_out_diode_a", "R90"), ("Mcasn_out_diode_b", "R90"), ("tap",), ("Mkick_tail_a", "R90"),
+        ("Mkick_tail_b", "R90"), ("Mkick_ref", "R0"), ("Mkick_sense", "R0"), ("Mkick", "R0"), ("tap",),
+        ("Mnref_cas", "R0"), ("Mvbn", "R0"),
         ("tap",), ("array", "n"),
         ("tap",), ("Mhold_n", "R0"), ("Mhold_n_dummy", "R0"), ("tap",),
         ("Mp_park_dump", "R0"), ("Mn_switch_dump", "R0"), ("Mn_switch_out", "MY"), ("tap",),

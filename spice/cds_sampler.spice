@@ -99,8 +99,13 @@ XMr1n r_b ph_r vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMr1p r_b ph_r vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XMr2n r r_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMr2p r r_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+* xn is held at vcmi from ph_r on, not only in ph_s. Left floating where the last conversion's
+* ph_z put it, xn stepped back to vcmi at the start of ph_s with xp already locked, and about
+* 1.5 fF between them in the drawn detector carried 0.2 mV of that step into xp - xn.
 XMs1n s_b ph_s vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMs1p s_b ph_s vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XMs1r s_b ph_r vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMs1p s_m ph_r vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+XMs1q s_b ph_s s_m vdd sg13_lv_pmos w=2u l=0.13u ng=1
 XMs2n s s_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMs2p s s_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XMz1n z_b ph_z vss vss sg13_lv_nmos w=1u l=0.13u ng=1
