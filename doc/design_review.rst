@@ -242,9 +242,12 @@ the part of the work that will bring the check.
        gates follow the mirror for all the time ph_t is low, 630 ns a conversion, for
        about 1.8 uW: from the operating point the stage is within 0.1 mV of its settled
        result from the second conversion (probe at tt, core extracted). From a supply
-       ramped up with no forced reset it still needs 7, more than 7 and 6 conversions at
-       tt, ss_cold and ff_hot (startup bench run alone on the circuit of this change),
-       against the row's 4, so the row stays on the pending list.
+       ramped up with no forced reset it still needed 7 conversions at tt, because the N
+       output cascodes' line rose at 62.5 nA into 600 fF for about 4 us. A comparator
+       against ibias now lifts the line through a weak follower while it is more than
+       about 50 mV low, and vgn lost its capacitor (Design failures, N cascode line rose
+       for four microseconds after power-up): 4, 4 and 3 conversions at tt, ss_cold and
+       ff_hot (startup bench, core extracted, each run alone on 60b2db2).
      - startup row (at most 4 conversions) at every locked corner; every stage bench
        discards two conversions after its reset operating point (the discard parameter
        of the stage's harness), within that limit, and starts its searches after them.

@@ -499,6 +499,35 @@ where the slope is read. Four capacitors (600 fF) slow the droop: 0.82 % at ss_c
 schematic, and the ramp_slope row reads 0.88, 0.93 and 0.91 % extracted (0.93, 1.00 and
 0.94 % before). Three read 0.98 % at ss_cold extracted.
 
+N cascode line rose for four microseconds after power-up
+--------------------------------------------------------
+From a supply ramped up with no forced reset the stage still needed 7 conversions at tt
+before its held result stayed within 0.5 mV (startup bench, core extracted). On the ramp
+source alone vcasn_out read 0.04, 0.09, 0.17, 0.25, 0.31, 0.35, 0.38, 0.40, 0.41 and
+0.42 V at 489 ns of the first ten conversions: the line's 62.5 nA lifts its 600 fF at
+about 0.1 V/us, and while it is low the N cascodes starve the N bottoms.
+
+Three fixes were tried on the schematic block before one was drawn for good.
+A follower that lifts the line when a sense copy of the line's diode (two 24 um devices in
+series) lets its gate rise overshot by 150 mV, because a 48 um channel answers far too
+slowly.
+A follower from a shifted copy of the diode, driving the line all the time, brought the
+startup bench to 4 and 5 conversions at tt and ss_cold (extracted), but the stiffer line
+no longer drooped with outn, and the N slope at the bottom of the range moved by 1.01 to
+1.15 % against the ramp_slope row's 1 % (core benches, extracted). The fix that stays is
+a comparator of 4 um devices on a 62.5 nA tail that compares the line with ibias, the
+level it copies, and switches on a weak follower while the line is more than about 50 mV
+low. In steady state the follower's gate sits near the tail and the line settles as
+before (ramp_slope 0.86, 0.91 and 0.89 % at tt, ss_cold and ff_hot, extracted).
+
+With the line up early, the held N gates set the pace. They join vgn for 630 ns a
+conversion, and on the schematic block about a tenth of their error was left after each
+refresh (hold_n 89, 10.6, 1.1 and 0.13 mV low at the first conversions). The 150 fF on vgn
+only slowed that, so vgn has no capacitor now. With the comparator and this change the
+startup bench reads 4, 4 and 3 conversions at tt, ss_cold and ff_hot (core extracted, each
+run alone on the circuit of this change), for 0.075 uW more. The effect of the capacitor
+alone was not run.
+
 Memory left in the sampled inputs
 ---------------------------------
 With the cascode lines apart, the stage's memory grew instead of shrinking: a 0 V pixel

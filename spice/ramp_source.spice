@@ -46,11 +46,12 @@ XMcasn_out_diode_b vcasn_out vcasn_out casn_out_mid vss sg13_lv_nmos w=0.3u l=24
 
 * vcasn_out start-up
 * At 62.5 nA the line's 600 fF takes about 4 us to rise after power-up, and the startup bench
-* needed seven conversions. The pair compares the line with ibias, its own level, and the
-* follower lifts the line while it is more than about 50 mV low (sense four times the
-* reference). In steady state kick_n sits near kick_tail and the follower is off, so the
-* line settles as before. Pair devices are 4 um long: a 24 um channel answers in about 100 ns,
-* and a first cut with one let the follower lift the line 150 mV past its level.
+* needed seven conversions. The pair compares the line with ibias, the level it copies, and
+* the follower lifts the line while it is more than about 50 mV low (sense four times the
+* reference, in weak inversion). In steady state kick_n sits near kick_tail, the follower is
+* off and the line settles as before. The pair is 4 um long because a first cut with 48 um
+* of channel answered so slowly that its follower lifted the line 150 mV past its level.
+* The pair is drawn side by side, since its mismatch is a few mV against the 50 mV threshold.
 XMkick_tail_a kick_tail_mid ibias vss vss sg13_lv_nmos w=0.3u l=24u ng=1
 XMkick_tail_b kick_tail ibias kick_tail_mid vss sg13_lv_nmos w=0.3u l=24u ng=1
 XMkick_ref kick_ref ibias kick_tail vss sg13_lv_nmos w=0.3u l=4u ng=1
@@ -58,14 +59,14 @@ XMkick_sense kick_n vcasn_out kick_tail vss sg13_lv_nmos w=1.2u l=4u ng=4
 XMkick_mirror kick_ref kick_ref vdd vdd sg13_lv_pmos w=0.3u l=2u ng=1
 XMkick_load kick_n kick_ref vdd vdd sg13_lv_pmos w=0.3u l=2u ng=1
 XMkick vdd kick_n vcasn_out vss sg13_lv_nmos w=0.3u l=8u ng=1
+
 XMcasp_out_feed_a casp_out_feed_mid ibias vss vss sg13_lv_nmos w=0.3u l=24u ng=1
 XMcasp_out_feed_b vcasp_out ibias casp_out_feed_mid vss sg13_lv_nmos w=0.3u l=24u ng=1
 XMcasp_out_diode_a casp_out_mid vcasp_out vdd vdd sg13_lv_pmos w=0.3u l=6u ng=1
 XMcasp_out_diode_b vcasp_out vcasp_out casp_out_mid vdd sg13_lv_pmos w=0.3u l=6u ng=1
 
-* Bias decoupling. vgn has none: the held N gates join it for 630 ns a conversion, and their
-* 430 fF with 150 fF more on vgn left 0.16 of an error after each refresh, which held the
-* startup bench at five conversions at ss_cold.
+* Bias decoupling. None on vgn: the held N gates join it for 630 ns a conversion and carry
+* enough of their own, and more only slowed their settling after power-up.
 XCvgp vgp vdd cap_cmim w=10u l=10u
 XCcasn ibias vss cap_cmim w=10u l=10u
 XCcasp vcasp vdd cap_cmim w=10u l=10u
