@@ -25,7 +25,7 @@ Vtrim0 trim0_src 0 0
 
 .control
 set num_threads=1
-save outp outn sarp sarn vcmo ph_z done xstage.trip xstage.xout.main vdd#branch
+save outp outn sarp sarn vcmo ph_z done xstage.trip xstage.xout.main_b vdd#branch
 let last = discard + 11
 let tstop = (last + 0.48) * period
 tran 0.2n $&tstop 0 0.5n
@@ -54,7 +54,7 @@ while k < 5
 
   * trip, opening of the output switch, and ph_z
   meas tran trip_at when v(xstage.trip)=$&half_supply rise=1 td=$&from
-  meas tran open_at when v(xstage.xout.main)=$&half_supply fall=1 td=$&trip_at
+  meas tran open_at when v(xstage.xout.main_b)=$&half_supply rise=1 td=$&trip_at
   meas tran z_at when v(ph_z)=$&half_supply rise=1 td=$&from
   let trip_ns = 1e9 * (trip_at - start)
   let open_ns = 1e9 * (open_at - start)

@@ -19,26 +19,28 @@ LOGIC_PIN = 0.45
 LOGIC_GAP = 0.4
 SECTION_GAP = 1.5
 
-# Track heights. Between the switch rows sarp and sarn lie between two vcmo shields (vcmo_upper
-# takes the pMOS straps) that run their full length. The gate nets sit outside the shields, the
-# nMOS gates below and the pMOS gates above, so their straps end before those of sarp and sarn
-# and couple to both alike. Tracks that share a height never overlap in x.
+# Track heights. Below the switch row sarp and sarn lie between two vcmo shields (vcmo_upper
+# takes the pMOS straps) that run their full length. The gate nets sit above the shields, so
+# their straps end before those of sarp and sarn and couple to both alike. Tracks that share a
+# height never overlap in x.
 # sarp and sarn are a free track apart, and a free track from each shield, because a coupling
 # between the plates counts twice in the SAR's differential load.
 TRACK_Y = {
-    "join": 1.2, "main": 1.62, "vcmo": 2.04, "sarp": 2.88, "sarn": 3.72, "vcmo_upper": 4.56,
+    "vcmo": 2.04, "sarp": 2.88, "sarn": 3.72, "vcmo_upper": 4.56,
     "main_b": 4.98, "join_b": 5.4,
     "slow": 2.04, "keep": 2.46, "keep_late": 2.88, "ph_p": -0.48, "trip": -0.9,
 }
 P_TRACK = {"vcmo": "vcmo_upper"}
 SHIELDS = ["vcmo", "vcmo_upper"]
 P_BASE = max(TRACK_Y.values()) + 0.8
-P_SHIFT = 0.1
+
+# vss rail of the logic and the delay capacitor
+VSS_RAIL = N_TOP - 1.0 - RAIL_OFFSET
 
 PORTS = ["sarp", "sarn", "vcmo", "ph_p", "trip"]
 
 # joining halves, wired as one comb
-JOINING = {"join_n1", "join_n2", "join_p1", "join_p2"}
+JOINING = {"join_p1", "join_p2"}
 
 
 def device(name, w, l, nets, gate, pad="right"):
@@ -49,22 +51,10 @@ def dummy(finger, l, pad):
     return {"name": "dummy", "w": finger, "l": l, "nets": None, "gate": None, "pad": pad, "dummy": True}
 
 
-# Switch rows, left to right. The sarn hold switches sit left of the joining pair and the sarp ones
+# Switch row, left to right. The sarn hold switch sits left of the joining pair and the sarp one
 # right of it, and each plate leaves the pair from its own end, so the sarp and sarn tracks never
-# run side by side.
-N_ROW = [
-    dummy(1.0, 0.13, "left"),
-    device("hold_nn", 1.0, 0.13, ["sarn", "vcmo"], "main", "left"),
-    dummy(1.0, 0.13, "right"),
-    dummy(1.0, 0.13, "left"),
-    device("join_n1", 2.0, 0.13, ["sarn", "sarp", "sarn"], "join", "left"),
-    device("join_n2", 2.0, 0.13, ["sarp", "sarn", "sarp"], "join", "right"),
-    dummy(1.0, 0.13, "right"),
-    dummy(1.0, 0.13, "left"),
-    device("hold_pn", 1.0, 0.13, ["vcmo", "sarp"], "main", "right"),
-    dummy(1.0, 0.13, "right"),
-]
-
+# run side by side. There are no nMOS on the plates: after a clipped pixel a plate can sit at
+# ground, where an off nMOS leaks tens of nA at ff_hot.
 P_ROW = [
     dummy(2.0, 0.26, "left"),
     device("hold_np", 4.0, 0.26, ["vcmo", "sarn", "vcmo"], "main_b", "left"),
@@ -89,10 +79,8 @@ def gate(name, p, n, net, contact):
 LOGIC = [
     gate("m1", (2.0, 0.13, ["vdd", "main_m"]), (0.5, 0.13, ["main_b", "vss"]), "ph_p", "right"),
     gate("m2", (2.0, 0.13, ["main_m", "main_b"]), (0.5, 0.13, ["vss", "main_b"]), "keep", "left"),
-    gate("m3", (1.0, 0.13, ["vdd", "main"]), (0.5, 0.13, ["vss", "main"]), "main_b", "left"),
     gate("j1", (2.0, 0.13, ["vdd", "join_m"]), (0.5, 0.13, ["join_b", "vss"]), "ph_p", "right"),
     gate("j2", (2.0, 0.13, ["join_m", "join_b"]), (0.5, 0.13, ["vss", "join_b"]), "keep_late", "left"),
-    gate("j3", (1.0, 0.13, ["vdd", "join"]), (0.5, 0.13, ["vss", "join"]), "join_b", "left"),
     gate("k2", (0.6, 1.0, ["keep_late", "vdd"]), (0.3, 1.0, ["keep_late", "vss"]), "keep_b", "right"),
     gate("k1", (0.6, 1.0, ["keep_b", "vdd"]), (0.3, 1.0, ["keep_b", "vss"]), "keep", "right"),
     gate("d3", (1.0, 0.13, ["keep", "vdd"]), (0.5, 0.13, ["keep", "vss"]), "trip_d", "right"),
@@ -102,7 +90,7 @@ LOGIC = [
 BAR_NETS = {"main_m", "join_m"}
 
 # nets that leave the logic on a track even where Metal1 could join them
-TRACKED = {"main", "main_b", "join", "join_b", "ph_p", "trip", "slow"}
+TRACKED = {"main_b", "join_b", "ph_p", "trip", "slow"}
 
 
 def activ_box(cell):
@@ -156,17 +144,13 @@ class Wiring:
 
 
 class Row:
-    """One row of switch devices, nMOS or pMOS.
+    """One row of pMOS switch devices, their terminals down to the tracks on Metal2."""
 
-    pMOS terminals come down to the tracks on Metal2 and nMOS terminals come up on Metal4, so
-    the two rows never contend for a strap position.
-    """
-
-    def __init__(self, top, kind, wiring):
+    def __init__(self, top, wiring):
         self.top = top
-        self.kind = kind
+        self.kind = "pmos"
         self.wiring = wiring
-        self.rail = "vss" if kind == "nmos" else "vdd"
+        self.rail = "vdd"
         self.left = None
         self.right = None
         self.outer = 0.0
@@ -182,7 +166,7 @@ class Row:
             activ = activ_box(cell)
             if spec["pad"] == "left":
                 cursor += PAD_ROOM
-            y = base - finger if self.kind == "nmos" else base
+            y = base
             kit.place(self.top, cell, cursor - activ.left, y)
             x1, x2 = cursor, cursor + activ.width()
             placed.append((spec, x1, x2, y, finger, [cursor - activ.left + c for c in column_centres(cell)]))
@@ -190,7 +174,7 @@ class Row:
             self.left = x1 if self.left is None else min(self.left, x1)
             self.right = x2
         far = max(finger for _, _, _, _, finger, _ in placed)
-        self.outer = base - far - RAIL_OFFSET if self.kind == "nmos" else base + far + RAIL_OFFSET
+        self.outer = base + far + RAIL_OFFSET
         joined = []
         for spec, x1, x2, y, finger, columns in placed:
             self.wire(spec, x1, x2, y, finger, columns, base)
@@ -199,21 +183,18 @@ class Row:
         self.join(joined, base)
 
     def wire(self, spec, x1, x2, y, finger, columns, base):
-        nmos = self.kind == "nmos"
         nets = [self.rail] * len(columns) if spec["dummy"] else spec["nets"]
         if spec["name"] in JOINING:
             nets = []
         for x, net in zip(columns, nets):
             if net == self.rail:
-                edge = y + 0.1 if nmos else y + finger - 0.1
-                kit.rect(self.top, "Metal1", x - 0.08, edge, x + 0.08, self.outer)
+                kit.rect(self.top, "Metal1", x - 0.08, y + finger - 0.1, x + 0.08, self.outer)
             else:
-                self.terminal(x, base - 0.145 if nmos else base + 0.145, net)
+                self.terminal(x, base + 0.145, net)
 
         # gate bar on the channel side, or on the rail side for a dummy
-        toward_rail = spec["dummy"]
-        inside = y + finger if nmos != toward_rail else y
-        sign = 1 if nmos != toward_rail else -1
+        inside = y + finger if spec["dummy"] else y
+        sign = 1 if spec["dummy"] else -1
         gate_x = x1 - GATE_OFFSET if spec["pad"] == "left" else x2 + GATE_OFFSET
         gate_y = inside + sign * 0.25
         poly_left = min(x1 + 0.34, gate_x - 0.15)
@@ -223,31 +204,23 @@ class Row:
         kit.rect(self.top, "Metal1", gate_x - 0.155, gate_y - 0.155, gate_x + 0.155, gate_y + 0.155)
         if spec["dummy"]:
             kit.rect(self.top, "Metal1", gate_x - 0.08, gate_y, gate_x + 0.08, self.outer)
-        elif nmos:
-            self.stack(gate_x, gate_y, gate_y - 0.145, gate_y + 0.625)
-            self.wiring.strap("Metal4", gate_x, gate_y - 0.145, spec["gate"])
         else:
             kit.via(self.top, "Via1", gate_x, gate_y)
             self.wiring.strap("Metal2", gate_x, gate_y + 0.145, spec["gate"])
 
     def terminal(self, x, y, net):
-        """S/D column to its track: Metal4 up for nMOS, Metal2 down for pMOS."""
+        """S/D column down to its track on Metal2."""
         # long enough for the Metal1 area on a narrow device
-        if self.kind == "nmos":
-            kit.rect(self.top, "Metal1", x - 0.105, y - 0.305, x + 0.105, y + 0.145)
-            self.stack(x, y, y - 0.62, y + 0.145)
-            self.wiring.strap("Metal4", x, y - 0.145, net)
-        else:
-            kit.rect(self.top, "Metal1", x - 0.105, y - 0.145, x + 0.105, y + 0.305)
-            kit.via(self.top, "Via1", x, y)
-            self.wiring.strap("Metal2", x, y + 0.145, P_TRACK.get(net, net))
+        kit.rect(self.top, "Metal1", x - 0.105, y - 0.145, x + 0.105, y + 0.305)
+        kit.via(self.top, "Via1", x, y)
+        self.wiring.strap("Metal2", x, y + 0.145, P_TRACK.get(net, net))
 
     def join(self, columns, base):
         """Both joining halves as one comb. The plate of the leftmost column is barred at the
         channel edge and leaves from the left end, the other is barred at the rail edge and
         leaves from the right end.
         """
-        sign = -1 if self.kind == "nmos" else 1
+        sign = 1
         finger = columns[0][2]
         first, last = columns[0][1], columns[-1][1]
         bars = ((first, base + sign * 0.145, 0), (last, base + sign * (finger - 0.145), -1))
@@ -258,13 +231,6 @@ class Row:
                 kit.via(self.top, "Via1", x, y)
             kit.rect(self.top, "Metal2", xs[0] - 0.145, y - STRAP_WIDTH / 2, xs[-1] + 0.145, y + STRAP_WIDTH / 2)
             self.wiring.strap("Metal2", xs[end], y, net)
-
-    def stack(self, x, y, low, high):
-        for cut, metal in (("Via1", "Metal2"), ("Via2", "Metal3"), ("Via3", None)):
-            kit.via(self.top, cut, x, y)
-            if metal:
-                kit.rect(self.top, metal, x - STRAP_WIDTH / 2, low, x + STRAP_WIDTH / 2, high)
-
 
 def draw_logic(top, wiring, x0, vss_rail):
     """Gates left to right from x0, each a pMOS over an nMOS on one poly line.
@@ -380,14 +346,11 @@ def draw(layout):
     top = layout.create_cell("out_switch")
     wiring = Wiring(top)
 
-    # switch rows
-    nrow = Row(top, "nmos", wiring)
-    nrow.draw(N_ROW, N_TOP)
-    prow = Row(top, "pmos", wiring)
-    # shifted so that no Metal4 strap of one row runs beside one of the other
-    prow.draw(P_ROW, P_BASE, P_SHIFT)
-    left = min(nrow.left, prow.left) - 1.0
-    switch_right = max(nrow.right, prow.right) + 1.0
+    # switch row
+    prow = Row(top, wiring)
+    prow.draw(P_ROW, P_BASE)
+    left = prow.left - 1.0
+    switch_right = prow.right + 1.0
 
     # vcmo shield tracks joined left of the devices
     link_x = left + 0.4
@@ -400,7 +363,7 @@ def draw(layout):
 
     # logic, with its vdd rail tied up to the switch row's
     logic_left = switch_right + SECTION_GAP
-    logic_right, logic_rail = draw_logic(top, wiring, logic_left, nrow.outer)
+    logic_right, logic_rail = draw_logic(top, wiring, logic_left, VSS_RAIL)
     right = logic_right + 1.0
     kit.rect(top, "Metal1", switch_right - 0.25, logic_rail, switch_right + 0.25, prow.outer)
 
@@ -416,11 +379,11 @@ def draw(layout):
 
     # bottom plate down to the vss rail
     plate_x = cap_x + 2.0
-    kit.rect(top, "Metal5", plate_x - 0.3, nrow.outer - 0.25, plate_x + 0.3, cap_y - 0.5)
-    kit.via_stack(top, plate_x, nrow.outer, "Metal1", "Metal5")
+    kit.rect(top, "Metal5", plate_x - 0.3, VSS_RAIL - 0.25, plate_x + 0.3, cap_y - 0.5)
+    kit.via_stack(top, plate_x, VSS_RAIL, "Metal1", "Metal5")
 
     # taps, wells and implants
-    taps(top, nrow.outer, "ptap", left, cap_x + 4.05)
+    taps(top, VSS_RAIL, "ptap", left, cap_x + 4.05)
     taps(top, prow.outer, "ntap", left, switch_right + 0.25)
     kit.rect(top, "Metal1", switch_right - 0.25, logic_rail - RAIL_HEIGHT / 2, logic_left, logic_rail + RAIL_HEIGHT / 2)
     taps(top, logic_rail, "ntap", logic_left - 0.4, right)
@@ -436,5 +399,5 @@ def draw(layout):
 
     wiring.tracks()
     kit.label(top, "Metal1", left + 0.3, prow.outer, "vdd")
-    kit.label(top, "Metal1", left + 0.3, nrow.outer, "vss")
+    kit.label(top, "Metal1", left + 0.3, VSS_RAIL, "vss")
     return top

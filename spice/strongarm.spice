@@ -35,9 +35,9 @@ XMtrack_p3 track zb track_mid2 vdd sg13_lv_pmos w=1.5u l=0.13u
 XMtrackb_n trackb track vss vss sg13_lv_nmos w=0.5u l=0.13u
 XMtrackb_p trackb track vdd vdd sg13_lv_pmos w=1u l=0.13u
 
-XMsw_pn gp track sarp vss sg13_lv_nmos w=1u l=0.13u
+* pMOS only, for the same reason as the output switch: after a clipped pixel an off nMOS
+* here leaked about 6 nA at ff_hot into a plate left at ground.
 XMsw_pp gp trackb sarp vdd sg13_lv_pmos w=1u l=0.13u
-XMsw_nn gn track sarn vss sg13_lv_nmos w=1u l=0.13u
 XMsw_np gn trackb sarn vdd sg13_lv_pmos w=1u l=0.13u
 
 * gates parked at vcmo outside the read and the decision

@@ -41,7 +41,7 @@ Vdrive_n outn_src 0 PWL(0 0.6 489n 0.6 491n {vdd} 520n {vdd} {stop1} {vdd-rise1}
 Rdrive_p outp_src outp 100
 Rdrive_n outn_src outn 100
 
-.save v(vdd) v(sarp) v(sarn) v(outp) v(outn) v(vcmo) v(trip) v(outp_src) v(xdut.main) v(xdut.join)
+.save v(vdd) v(sarp) v(sarn) v(outp) v(outn) v(vcmo) v(trip) v(outp_src) v(xdut.main_b) v(xdut.join_b)
 
 .control
 set num_threads=1
@@ -55,8 +55,8 @@ let ramp_current = (outp_src - outp)/100
 let half = vdd[0]/2
 
 * period 1
-meas tran delay_1 trig v(trip) val=$&half rise=1 td=500n targ v(xdut.main) val=$&half fall=1 td=500n
-meas tran delay_join_1 trig v(trip) val=$&half rise=1 td=500n targ v(xdut.join) val=$&half fall=1 td=500n
+meas tran delay_1 trig v(trip) val=$&half rise=1 td=500n targ v(xdut.main_b) val=$&half rise=1 td=500n
+meas tran delay_join_1 trig v(trip) val=$&half rise=1 td=500n targ v(xdut.join_b) val=$&half rise=1 td=500n
 meas tran error_1 find held_error at=890n
 meas tran cm_1 find cm_offset at=890n
 meas tran drop_p_1 max drop_p from=540n to=755n
@@ -64,8 +64,8 @@ meas tran drop_n_1 min drop_n from=540n to=755n
 meas tran current_1 find ramp_current at=755n
 
 * period 2
-meas tran delay_2 trig v(trip) val=$&half rise=1 td=1500n targ v(xdut.main) val=$&half fall=1 td=1500n
-meas tran delay_join_2 trig v(trip) val=$&half rise=1 td=1500n targ v(xdut.join) val=$&half fall=1 td=1500n
+meas tran delay_2 trig v(trip) val=$&half rise=1 td=1500n targ v(xdut.main_b) val=$&half rise=1 td=1500n
+meas tran delay_join_2 trig v(trip) val=$&half rise=1 td=1500n targ v(xdut.join_b) val=$&half rise=1 td=1500n
 meas tran error_2 find held_error at=1890n
 meas tran cm_2 find cm_offset at=1890n
 

@@ -33,15 +33,15 @@ Vdrive_n outn_src 0 PWL(0 0.6 489n 0.6 491n {vdd} 520n {vdd} {trip_at+0.5n} {vdd
 Rdrive_p outp_src outp 100
 Rdrive_n outn_src outn 100
 
-.save v(vdd) v(sarp) v(sarn) v(trip) v(xdut.main) v(xdut.join)
+.save v(vdd) v(sarp) v(sarn) v(trip) v(xdut.main_b) v(xdut.join_b)
 
 .control
 set num_threads=1
 tran 0.1n 1000n 0 0.5n
 
 let half = vdd[0]/2
-meas tran open_delay trig v(trip) val=$&half rise=1 td=500n targ v(xdut.main) val=$&half fall=1 td=500n
-meas tran join_delay trig v(trip) val=$&half rise=1 td=500n targ v(xdut.join) val=$&half fall=1 td=500n
+meas tran open_delay trig v(trip) val=$&half rise=1 td=500n targ v(xdut.main_b) val=$&half rise=1 td=500n
+meas tran join_delay trig v(trip) val=$&half rise=1 td=500n targ v(xdut.join_b) val=$&half rise=1 td=500n
 let held_error = sarn - sarp
 meas tran error find held_error at=890n
 

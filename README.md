@@ -63,8 +63,8 @@ pedestal.
 | cds_sampler | spice/cds_sampler.spice | 10 unit MIMs (7.07 um square), bottom-plate sampling, cal short through switches equal to the col switches, bootstrapped joining switch, output reset |
 | ramp_source | spice/ramp_source.spice | cascoded P and N sources of about 1.15 uA (tt, core bench) steered by trip, held bottom gates refreshed while ph_t is low, output cascodes on bias lines of their own that cut themselves off at the stop, precharge, drain dummies, vbn |
 | zcd | spice/zcd.spice | nMOS pair with mixed mirror load, 4-bit banks and a half step on each side, threshold stage, edge-armed trip latch |
-| out_switch | spice/out_switch.spice | SAR plates held at vcmo from ph_p until 2.3 to 3.6 ns after the trip, joining devices of 2 and 3 um a half |
-| strongarm | spice/strongarm.spice | calibration-only comparator that reads sarp and sarn from ph_z to ph_c, gates held through the strobe and parked at vcmo otherwise; latch devices of 9.6 um2 for about 1 mV of offset on the plates |
+| out_switch | spice/out_switch.spice | SAR plates held at vcmo from ph_p until 2.3 to 3.6 ns after the trip, joining devices of 3 um a half, every device on the plates a pMOS |
+| strongarm | spice/strongarm.spice | calibration-only comparator that reads sarp and sarn through pMOS switches from ph_z to ph_c, gates held through the strobe and parked at vcmo otherwise; latch devices of 9.6 um2 for about 1 mV of offset on the plates |
 | hilt_ramp | spice/hilt_ramp.spice | the stage |
 | cal_search | rtl/cal_search.sv | signed -15..+15 offset search, five conversions after start |
 
