@@ -274,12 +274,12 @@ the part of the work that will bring the check.
        period at 2 MS/s), the frame takes its error there, referred to the output
        through the in-range share (the held result before ph_z is printed as
        held_error_mv), and the 5 mV gate holds for every sample again. The plates of
-       a clipped pixel still leak at 85 C: the outputs end at the rails, so ph_z pushes
-       a plate to or past the opposite rail, where every off device of the output
-       switch sits at a gate margin near zero (51 nA in each joining nMOS at ff_hot,
-       against about 2 nA that 5 mV over the hold allows). Not mended; it needs the
-       clipped outputs about 0.15 V inside the rails or gates driven beyond them
-       (doc/failures.rst, pending list).
+       a clipped pixel leaked at ff_hot through the off nMOS on the plate that ph_z
+       pushes to ground (18 nA in each joining nMOS, against about 2 nA that 5 mV over
+       the hold allows). Every device on the plates is now a pMOS, and the -300 mV
+       pixel's plates move 1.24 mV over the hold instead of 109 mV. kept_off_mv still
+       reads 5.21 at ff_hot, from the outputs' move after the switch opened, which the
+       held result read at 904 ns carries (doc/failures.rst, pending list).
      - frame bench (error_mv, kept_off_mv, held_ok) at every locked corner; gain and
        inl benches (sar_off_mv, clip_off_mv).
    * - E4

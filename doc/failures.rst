@@ -410,16 +410,59 @@ because each plate lost about half of its junction capacitance.
 Clipped pixel's plates leak through the open switch at 85 C
 -----------------------------------------------------------
 A clipped pixel leaves the outputs at the rails, and when ph_z returns them to vcmi
-the plates land at or past the opposite rails. At ff_hot sarp goes to about -0.07 V.
-Each joining nMOS then has its gate at vss and its source at the plate, so Vgs is
-slightly positive with 1.2 V across it. An operating point with the plates pinned
-there gave 51 nA in each joining nMOS and 7.4 nA in the hold nMOS. At ff 85 C and
-1.08 V sarn goes 78 mV above vdd, and the joining and hold pMOS carry 32.6 nA each
-and 19.5 nA. The budget for 5 mV over the SAR's 570 ns hold is about 2 nA. Junctions
-and gate-induced leakage are small beside this. We cannot cut it in the switch while
-its gates stop at the rails, because every device on a plate is near a gate margin
-of zero at one of the two clipped levels. The cure is to keep the clipped outputs
-about 0.15 V inside the rails, or to drive the off gates beyond them.
+the plates land at or past the opposite rails. At ff_hot the low plate goes to about
+-0.06 to -0.12 V, while the high plate stays about 0.13 V below vdd, because vcmo
+(0.6 V) sits under the middle of a 1.32 V supply. Each nMOS on the low plate then has
+its gate at vss and its source at the plate, so its Vgs is slightly positive. With the
+plates pinned at 1.26 and -0.06 V an operating point gave 18 nA in each joining nMOS,
+5.7 nA in the hold nMOS and about as much in the StrongARM's input nMOS, against 0.4 nA
+or less in any pMOS (schematic). The budget for 5 mV over the SAR's 570 ns hold is
+about 2 nA. In the frame at ff_hot the -300 mV pixel's plates lost 109 mV by 470 ns of
+the next period and the +300 mV one's 22 mV.
+
+Every device on the plates is now a pMOS. The output switch's hold and joining
+switches and the StrongARM's input switches lost their nMOS, and the drawn switch its
+nMOS row. Those nMOS carried under 1% of the switch current at vcmo at ss_cold, so the
+drop and time constant there stay at 2.55 mV and 0.65 ns (out_switch block bench).
+At tt and ff_hot the switches are slower than before but still faster than at ss_cold.
+With no nMOS to cancel it, the pMOS channel charge lifts the plates' common mode at the
+opening by 18 to 32 mV.
+
+The frame at ff_hot with the core extracted (commit 650cc44) now gives the figures below.
+The figures before come from the clean-clone run of b5a10a9 in the README, the drift and
+kept_off_mv from the frame run alone on b39c7b4 with the halved joining devices.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - before
+     - now
+   * - plates' drift of the -300 mV pixel, 915 ns to 470 ns of the next period
+     - 109 mV
+     - 1.24 mV
+   * - kept_off_mv
+     - 112.9
+     - 5.21
+   * - sar_ratio
+     - 0.913
+     - 0.946
+   * - cm_error_mv
+     - 67.2
+     - 50.4
+   * - switch_margin_ns
+     - 29.4
+     - 29.6
+
+kept_off_mv is still 0.21 mV over the 5 mV gate, so error_mv reads 999 at ff_hot. That
+error is no longer on the plates. The -300 mV pixel's outputs move after the switch has
+opened (outp from 0.028 to 0.116 V, outn from 1.384 to 1.272 V by 904 ns), and the
+held result that the bench reads at 904 ns carries about 1 - 0.946 of that move.
+Against the held result at the opening, both clipped samples are within 0.93 mV of the
+line through the in-range samples (waveforms of the same run). At ff, 85 C, 1.08 V the
+high plate still goes above vdd, where the off pMOS leak (the entry on the pMOS
+above), so that corner still needs the off gates driven beyond the rails or the
+outputs kept inside them.
 
 Threshold stage's nMOS mirror drawn side by side
 ------------------------------------------------
