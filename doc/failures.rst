@@ -454,12 +454,16 @@ kept_off_mv from the frame run alone on b39c7b4 with the halved joining devices.
      - 29.4
      - 29.6
 
+At ss_cold the same commit gives error_mv 5.16, kept_off_mv 2.22, sar_ratio 0.953 and
+switch_margin_ns 10.67.
+
 kept_off_mv is still 0.21 mV over the 5 mV gate, so error_mv reads 999 at ff_hot. That
 error is no longer on the plates. The -300 mV pixel's outputs move after the switch has
 opened (outp from 0.028 to 0.116 V, outn from 1.384 to 1.272 V by 904 ns), and the
 held result that the bench reads at 904 ns carries about 1 - 0.946 of that move.
 Against the held result at the opening, both clipped samples are within 0.93 mV of the
-line through the in-range samples (waveforms of the same run). At ff, 85 C, 1.08 V the
+line through the in-range samples (the same deck run again with its waveforms saved,
+identical figures). At ff, 85 C, 1.08 V the
 high plate still goes above vdd, where the off pMOS leak (the entry on the pMOS
 above), so that corner still needs the off gates driven beyond the rails or the
 outputs kept inside them.
