@@ -454,8 +454,8 @@ kept_off_mv from the frame run alone on b39c7b4 with the halved joining devices.
      - 29.4
      - 29.6
 
-At ss_cold the same commit gives error_mv 5.16, kept_off_mv 2.22, sar_ratio 0.953 and
-switch_margin_ns 10.67.
+At tt and ss_cold the same commit gives error_mv 3.58 and 5.16, kept_off_mv 1.73 and
+2.22, sar_ratio 0.950 and 0.953, and switch_margin_ns 11.9 and 10.67.
 
 kept_off_mv is still 0.21 mV over the 5 mV gate, so error_mv reads 999 at ff_hot. That
 error is no longer on the plates. The -300 mV pixel's outputs move after the switch has
