@@ -86,8 +86,8 @@ DEVICES = {
     "Mp_park_dump": ("nmos", "dump_p", "refresh_b", "vss", 0.3, 0.13, 1),
 
     # drain dummies and precharge
-    "Mn_dummy": ("nmos", "outp", "vss", "vdd", 20, 1, 10),
-    "Mp_dummy": ("pmos", "outn", "vdd", "vss", 10, 1, 10),
+    "Mn_dummy": ("nmos", "outp", "vss", "outp", 10, 1, 5),
+    "Mp_dummy": ("pmos", "outn", "vdd", "outn", 5, 1, 5),
     "Mpre_outp": ("nmos", "outp", "pre", "pre_mid_n", 1, 0.3, 1),
     "Mpre_outp2": ("nmos", "pre_mid_n", "pre", "vss", 1, 0.3, 1),
     "Mpre_outn": ("pmos", "outn", "pre_b", "pre_mid_p", 2, 0.3, 1),

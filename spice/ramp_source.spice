@@ -144,9 +144,13 @@ XMp_cas_out outp vcasp_out cas_p vdd sg13_lv_pmos w=10u l=1u ng=10
 XMp_cas_dump vss vcasp_out dump_p vdd sg13_lv_pmos w=10u l=1u ng=10
 XMp_park_dump dump_p refresh_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 
-* Drain dummies. Their far terminal goes to the opposite rail so they stay hard off at ff_hot.
-XMn_dummy outp vss vdd vss sg13_lv_nmos w=20u l=1u ng=10
-XMp_dummy outn vdd vss vdd sg13_lv_pmos w=10u l=1u ng=10
+* Drain dummies, half as wide with both diffusions on the output, so that each output carries
+* the other source's cascode drain and overlap without a channel. With the far side on the
+* opposite rail, an output left at its precharge rail by a pixel clipped at the start saw
+* zero gate voltage and over 1 V across the dummy: 98 nA into outp at ff_hot, which moved
+* the held clipped result by about 0.1 V before ph_z.
+XMn_dummy outp vss outp vss sg13_lv_nmos w=10u l=1u ng=5
+XMp_dummy outn vdd outn vdd sg13_lv_pmos w=5u l=1u ng=5
 
 * precharge, stacked against leakage, with mirrored dummies
 XMpre_outp outp pre pre_mid_n vss sg13_lv_nmos w=1u l=0.3u ng=1
