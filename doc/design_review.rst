@@ -106,7 +106,7 @@ the part of the work that will bring the check.
      - The gain, inl and fast benches first discarded one conversion; they now discard
        ten at 0 V, because the ramp sources' sampled gates take about ten conversions
        to settle from the operating point and the creep read as a bow on the drawn
-       core (doc/failures.rst). The inl and fast benches visit the eleven levels in a
+       core (Design failures, linearity read while the stage was still settling). The inl and fast benches visit the eleven levels in a
        jumping order and print memory_mv, level 0 V after the +0.5 V end less level
        0 V after the -0.5 V end, as the SAR plates keep it after ph_z.
      - inl and fast benches (memory_mv). The drawn zcd first brought +3.1 mV of
@@ -147,7 +147,7 @@ the part of the work that will bring the check.
        0.05 mV; at 2 ns they were 0.37 mV off). The noise bench's delay transient uses
        0.5 ns (its 85 C figure agreed within 0.01 uV at 0.25 ns). The step later had
        to come down to 0.5 ns everywhere, because runs with the input shorted stopped at
-       1 ns (doc/failures.rst). On the schematic a conversion then cost about 30 s of
+       1 ns (Design failures, transients stopped with a time step too small). On the schematic a conversion then cost about 30 s of
        one core at tt with the machine partly loaded, against 68 s before; with the
        drawn core extracted (about 510 devices where the schematic had 200) it costs 66
        to 117 s in the clean-clone CI run with eight simulations sharing the machine.
@@ -188,7 +188,7 @@ the part of the work that will bring the check.
      - serious
      - The D1 and D3 cases were first confirmed there (see above). Every block's short
        bench was run once at the crossed corners, and the frame bench at the two worst;
-       the record is in benches/crossed/README.rst.
+       the record is in Crossed corners.
      - make crossed (recorded, outside CI).
    * - D8
      - The trimmed offset missed beyond the fifth mismatch sample (+2.90 mV in sample
@@ -205,7 +205,8 @@ the part of the work that will bring the check.
        then end at -0.45 to +1.50 mV.
        The offset bench read the held result before ph_z, which sits about 1.5 mV
        (input-referred) above what the calibration nulls on the SAR plates; it now
-       reads the plates after ph_z (doc/failures.rst), and so does the calibration
+       reads the plates after ph_z (Design failures, offset read on the held result
+       before ph_z), and so does the calibration
        bench's check of its trimmed offsets. Its five samples a corner in the
        clean-clone run of 6fbe4ac still ended at -2.10 mV (ff_hot) and a probe of
        the decisions found the remaining term: the StrongARM's own offset, 2.3 mV
@@ -215,11 +216,12 @@ the part of the work that will bring the check.
        within 3.3 mV on the plates over ten samples at each corner. The cal path's
        difference from the column path (at most 0.4 mV input-referred) and the
        start-up creep after the search (about 0.3 mV) were measured and left as they
-       are (doc/failures.rst).
+       are (Design failures, calibration path narrower than the column path).
        The cal path itself read up to 1.3 mV higher on the plates than the column
        path at the same code (0.4 mV input-referred), because its bottom-plate
        switches were a quarter of the col switches; they are now the same devices, and
-       the difference at ff_hot, sample 4, fell from 1.27 to -0.05 mV (doc/failures.rst).
+       the difference at ff_hot, sample 4, fell from 1.27 to -0.05 mV (Design
+       failures, calibration path narrower than the column path).
      - offset row (five samples in CI) and strongarm_offset row (ten samples a
        corner in CI); make sweep-offset records twenty samples at a corner.
        records/offset_mismatch_ff_hot.md (commit aef04d7, extracted core): all
@@ -238,7 +240,8 @@ the part of the work that will bring the check.
        the held node on its gate bar's side (0.33 and 0.35 fF from refresh and refresh_b
        onto hold_n, 0.49 and 0.46 fF onto hold_p), and dump_n and ibias couple under
        0.01 fF. The rest of the creep came from the 10 GOhm convergence shunt on every
-       finger of the drawn bottoms (doc/failures.rst). The sources now dump and the held
+       finger of the drawn bottoms (Design failures, convergence shunt drained the
+       drawn held gates). The sources now dump and the held
        gates follow the mirror for all the time ph_t is low, 630 ns a conversion, for
        about 1.8 uW: from the operating point the stage is within 0.1 mV of its settled
        result from the second conversion (probe at tt, core extracted). From a supply
@@ -260,10 +263,12 @@ the part of the work that will bring the check.
        each a copy of its reference diode fed from the other side at 62.5 nA, with four
        and one 150 fF capacitors. On the ramp source alone vgn now sits within 0.14 mV
        after clipped conversions, against 1.5 mV (block bench, extracted). The stage's
-       memory did not fall: the sampled input xp - xn carries about +1.4 and -1.8 mV
-       (output-referred) after clipped pixels, which the ramp source's memory of the
-       other sign had hidden, so the memory row stays on the pending list with its
-       figures; the cause in the sampler or the detector's inputs is not found yet.
+       memory then showed in the sampled input: xn floated between conversions where
+       the last ph_z left it and stepped back to vcmi at the start of ph_s, after xp was
+       locked, and the drawn detector carried about 0.35 % of that step into xp. xn is
+       now held at vcmi from the start of ph_r (Design failures, memory left in the
+       sampled inputs). The inl bench at tt then reads memory_mv 0.31 mV and inl
+       0.23 mV, against 2.78 and 0.58 mV (core extracted, run alone on 60b2db2).
      - inl bench, which now puts a clipped pixel at each end before a 0 V one and
        prints memory_mv as the spread of the 0 V conversion after each end of the
        range and after each clipped pixel; the project's memory row (at most 0.5 mV,
@@ -282,7 +287,8 @@ the part of the work that will bring the check.
        the hold allows). Every device on the plates is now a pMOS, and the -300 mV
        pixel's plates move 1.24 mV over the hold instead of 109 mV. kept_off_mv still
        reads 5.21 at ff_hot, from the outputs' move after the switch opened, which the
-       held result read at 904 ns carries (doc/failures.rst, pending list).
+       held result read at 904 ns carries (Design failures, clipped pixel's plates leak through the open switch at 85 C;
+       pending list).
      - frame bench (error_mv, kept_off_mv, held_ok) at every locked corner; gain and
        inl benches (sar_off_mv, clip_off_mv).
    * - E4

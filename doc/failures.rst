@@ -594,4 +594,5 @@ switch at 250 ns. In the drawn detector about 0.35 % of that step landed on the 
 as much as 1.5 fF between them would carry (the extraction has 0.51 fF directly between xn
 and xp). xn is now held at vcmi from the start of ph_r to the end of ph_s, so it does not move
 while xp is locked. In the same probe xp - xn at 489 ns then agrees within 0.003 mV after
-the three histories (memory probe, tt, core extracted).
+the three histories (memory probe, tt, core extracted), and the inl bench at tt reads
+memory_mv 0.31 mV against 2.78 mV (core extracted, run alone on 60b2db2).

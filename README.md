@@ -35,7 +35,7 @@ before ph_z rises (437.5 ns).
 | phase | on, off (ns) | action |
 |---|---|---|
 | ph_r, ph_rd | 10, 230 and 10, 240 | xp to vcmi, C1+ bottom plate to col (reset level) |
-| ph_s, ph_sd | 250, 470 and 250, 480 | xn to vcmi, C1- bottom plate to col (signal level) |
+| ph_s, ph_sd | 250, 470 and 250, 480 | xn to vcmi (held there from the start of ph_r), C1- bottom plate to col (signal level) |
 | ph_p | 490, 520 | precharge, detector reset, tail on, output switch closed |
 | ph_t | 520, 890 | bottom plates joined, ramps run until the trip; its fall forces a trip; while it is low the ramp sources dump their current and their held gates follow the mirror |
 | ph_z | 905, 475 of the next period | outputs to vcmi; the SAR keeps its sample |
@@ -46,10 +46,10 @@ opened the output switch (3.5 ns later at ss_cold) well before ph_z moves the ou
 The sources' sampled bottom gates follow the mirror while ph_t is low. From the
 benches' operating point the held result is within 0.1 mV of its settled value from the
 second conversion, and every stage bench discards two. From a supply ramped up with no
-forced reset it takes 7, more than 7 and 6 conversions at tt, ss_cold and ff_hot
-(startup bench, core extracted, run on 3a9b73f), against the startup row's 4. The
-count to discard after power-up is therefore still open at ss_cold, where ten
-conversions did not bound it (pending list).
+forced reset it takes 4, 4 and 3 conversions at tt, ss_cold and ff_hot (startup bench,
+core extracted, each run alone on 60b2db2), within the startup row's 4. A small
+comparator lifts the N output cascodes' line after power-up, which its own 62.5 nA would
+take about 4 us to charge.
 
 The SAR keeps its sample on sarp and sarn until ph_z falls at 475 ns of the next
 period, and every stage bench reads the plates there (at 470 ns). They keep about 0.91
@@ -61,7 +61,7 @@ pedestal.
 | cell | file | contents |
 |---|---|---|
 | cds_sampler | spice/cds_sampler.spice | 10 unit MIMs (7.07 um square), bottom-plate sampling, cal short through switches equal to the col switches, bootstrapped joining switch, output reset |
-| ramp_source | spice/ramp_source.spice | cascoded P and N sources of about 1.15 uA (tt, core bench) steered by trip, held bottom gates refreshed while ph_t is low, output cascodes on bias lines of their own that cut themselves off at the stop, precharge, drain dummies, vbn |
+| ramp_source | spice/ramp_source.spice | cascoded P and N sources of about 1.15 uA (tt, core bench) steered by trip, held bottom gates refreshed while ph_t is low, output cascodes on bias lines of their own that cut themselves off at the stop, start-up comparator on the N cascode line, precharge, drain dummies with both diffusions on their output, vbn |
 | zcd | spice/zcd.spice | nMOS pair with mixed mirror load, 4-bit banks and a half step on each side, threshold stage, edge-armed trip latch |
 | out_switch | spice/out_switch.spice | SAR plates held at vcmo from ph_p until 2.3 to 3.6 ns after the trip, joining devices of 3 um a half, every device on the plates a pMOS |
 | strongarm | spice/strongarm.spice | calibration-only comparator that reads sarp and sarn through pMOS switches from ph_z to ph_c, gates held through the strobe and parked at vcmo otherwise; latch devices of 9.6 um2 for about 1 mV of offset on the plates |
