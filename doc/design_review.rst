@@ -285,10 +285,12 @@ the part of the work that will bring the check.
        a clipped pixel leaked at ff_hot through the off nMOS on the plate that ph_z
        pushes to ground (18 nA in each joining nMOS, against about 2 nA that 5 mV over
        the hold allows). Every device on the plates is now a pMOS, and the -300 mV
-       pixel's plates move 1.24 mV over the hold instead of 109 mV. kept_off_mv still
-       reads 5.21 at ff_hot, from the outputs' move after the switch opened, which the
-       held result read at 904 ns carries (Design failures, clipped pixel's plates leak through the open switch at 85 C;
-       pending list).
+       pixel's plates move 1.24 mV over the hold instead of 109 mV. The clipped
+       outputs then still moved by about 0.1 V after the switch opened, through the
+       ramp source's drain dummies, which now have both diffusions on their output
+       (Design failures, clipped pixel's plates leak through the open switch at 85 C).
+       The frame at ff_hot reads kept_off_mv 2.45 and error_mv 2.96 (core extracted,
+       bench run on b828b03), where it read 112.9 and 999.
      - frame bench (error_mv, kept_off_mv, held_ok) at every locked corner; gain and
        inl benches (sar_off_mv, clip_off_mv).
    * - E4

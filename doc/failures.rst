@@ -463,10 +463,23 @@ opened (outp from 0.028 to 0.116 V, outn from 1.384 to 1.272 V by 904 ns), and t
 held result that the bench reads at 904 ns carries about 1 - 0.946 of that move.
 Against the held result at the opening, both clipped samples are within 0.93 mV of the
 line through the in-range samples (the same deck run again with its waveforms saved,
-identical figures). At ff, 85 C, 1.08 V the
-high plate still goes above vdd, where the off pMOS leak (the entry on the pMOS
-above), so that corner still needs the off gates driven beyond the rails or the
-outputs kept inside them.
+identical figures).
+
+The outputs' move came from the ramp source's drain dummies. Each had its far
+diffusion on the opposite rail and its gate on its own rail, which keeps it hard off
+while its output ramps but not while the output sits at its precharge rail, as it
+does after a pixel clipped at the start: at ff_hot the nMOS dummy then had zero
+gate voltage and 1.3 V across it, and pushed 98 nA into outp (operating point of the
+ramp source alone, outputs held at 0.03 V and 1.38 V, schematic), against 2.5 nA from
+everything else. The dummies are now half as wide with both diffusions on their output,
+which gives the same diffusion and overlap without a channel; the same operating point
+gives 2.5 and 3.1 nA. The frame at ff_hot then reads kept_off_mv 2.45, error_mv 2.96
+and sar_ratio 0.946 (core extracted, bench run on b828b03), and the ramp_slope row
+reads 0.69, 0.73 and 0.71 % at tt, ss_cold and ff_hot instead of 0.86, 0.91 and 0.89 %,
+because the nMOS dummy had also leaked while outp was low at the start of each ramp.
+At ff, 85 C, 1.08 V the high plate still goes above vdd, where the off pMOS leak (the
+entry on the pMOS above), so that crossed corner still needs the off gates driven
+beyond the rails or the outputs kept inside them.
 
 Threshold stage's nMOS mirror drawn side by side
 ------------------------------------------------
