@@ -302,7 +302,9 @@ the part of the work that will bring the check.
        (nMOS 2 um, pMOS 3 um a half; at ss_cold the pMOS still settles 5.6 time
        constants before the switch opens). Extracted, the plates couple 2.56 fF to each
        other, and the frame bench reads a share of 0.926 at ss_cold and 0.913 at ff_hot
-       (runs alone on b39c7b4 with the halved devices).
+       (runs alone on b39c7b4 with the halved devices). With the plates' nMOS taken
+       out for E3 the share is 0.950, 0.953 and 0.946 at tt, ss_cold and ff_hot (frame
+       bench runs on 650cc44 and, at ff_hot, b828b03).
      - the project's sar_share row (frame bench, sar_ratio at least 0.90) at every
        locked corner.
    * - E5
