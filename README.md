@@ -71,39 +71,40 @@ pedestal.
 ## Results
 
 Every figure in the two tables below comes from one run of `.ci/run` on a clean clone
-of commit b5a10a9 on 2026-12-21 (`signoff run` on signoff/hilt_ramp_core.toml and then
-signoff/hilt_ramp.toml), except where a row says otherwise. zcd, ramp_source and
-out_switch are simulated from their extracted layouts (capacitance only); cds_sampler and
-strongarm are still schematics with estimated wire and plate loads, so every stage
-figure is from the stage with its core extracted. The model is not built, so no figure
-comes from the model. Offset rows take five fixed-seed mismatch samples at each corner,
-the StrongARM's row ten. Corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C) and
-ff_hot (1.32 V, 85 C). Every stage bench reads what the SAR keeps at the end of its
-hold (470 ns of the next period).
+of commit 530768f on 2026-12-21 (`signoff run` on signoff/hilt_ramp_core.toml and then
+signoff/hilt_ramp.toml), except where a row says otherwise. The circuit and benches of
+that commit are those of this one; the commits after it change only documents and the
+pending list. zcd, ramp_source and out_switch are simulated from their extracted layouts
+(capacitance only); cds_sampler and strongarm are still schematics with estimated wire
+and plate loads, so every stage figure is from the stage with its core extracted. The
+model is not built, so no figure comes from the model. Offset rows take five fixed-seed
+mismatch samples at each corner, the StrongARM's row ten. Corners are tt (1.2 V, 27 C),
+ss_cold (1.08 V, -20 C) and ff_hot (1.32 V, 85 C). Every stage bench reads what the SAR
+keeps at the end of its hold (470 ns of the next period).
 
 | row | limit | tt | ss_cold | ff_hot | status |
 | --- | --- | --- | --- | --- | --- |
-| gain | 3.96 to 4.04 V/V | 4.0132 | 4.0143 | 4.0122 | met |
-| inl (what the SAR keeps) | at most 2 mV | 0.58 | 0.52 | 0.59 | met |
-| inl on the held result before ph_z (reported) | none | 0.56 | 0.70 | 0.55 | reported |
-| memory (spread of 0 V after both ends and both clipped pixels) | at most 0.5 mV | 2.78 | 2.82 | 2.90 | missed, pending |
-| offset, trimmed (on the SAR plates, five samples) | -2.5 to 2.5 mV | -0.96 to +0.24 | -1.00 to +0.36 | -0.42 to +1.29 | met |
-| offset, untrimmed (reported, last conversion before the search) | none | +0.0 to +6.6 | +3.7 to +11.0 | -2.8 to +3.5 | reported |
+| gain | 3.96 to 4.04 V/V | 4.0198 | 4.0220 | 4.0192 | met |
+| inl (what the SAR keeps) | at most 2 mV | 0.19 | 0.34 | 0.13 | met |
+| memory (spread of 0 V after both ends and both clipped pixels) | at most 0.5 mV | 0.38 | 0.59 | 0.25 | missed at ss_cold, pending |
+| offset, trimmed (on the SAR plates, five samples) | -2.5 to 2.5 mV | -0.81 to +1.19 | -0.76 to +0.73 | -0.62 to +1.04 | met |
+| offset, untrimmed (reported, last conversion before the search) | none | -0.5 to +3.3 | +3.9 to +7.6 | -3.4 to +0.4 | reported |
 | noise (estimate from .noise and kT/C) | at most 450 uVrms | 299 (27 C), 369 (85 C) |  |  | met |
-| power, 1.2 V, 27 C, 1 MS/s | at most 15 uW | 14.50 |  |  | met |
-| power_saturated (a row of clipped pixels) | at most 15 uW | 10.24 |  |  | met |
-| calibration (codes reached from -15 and +15) | at most 12 cycles | 6 (-3, -3) | 6 (-7, -7) | 6 (0, 0) | met |
-| function_tt, function (frame error on the SAR plates) | at most 17 mV | 5.04 | 4.05 | 999.00 | met at tt and ss_cold; ff_hot missed (clipped plates leak), pending |
-| kept_off (worst sample off the plates' line, reported) | 5 mV gate | 2.8 | 3.0 | 115.3 | over the gate at ff_hot |
-| handoff (common mode at the hold and on the SAR plates) | at most 120 mV | 33.0 | 50.8 | 67.2 | met |
-| hold_margin (output switch open before ph_z) | at least 2 ns | 11.8 | 10.4 | 29.4 | met |
-| sar_share (frame bench) | at least 0.90 | 0.920 | 0.926 | 0.913 | met |
-| startup (conversions to discard after a supply ramp) | at most 4 | 7 | not finished (more than 7 alone on 3a9b73f) | not finished (6 alone on 3a9b73f) | missed, pending |
-| strongarm_offset (on the SAR plates, ten samples) | -3.3 to 3.3 mV | -2.13 to +1.13 | not finished | not finished | met at tt, not finished in this run elsewhere |
-| logic_reset (Icarus) | 0 unknown outputs | not finished | | | not finished in this run |
+| power, 1.2 V, 27 C, 1 MS/s | at most 15 uW | 14.64 |  |  | met |
+| power_saturated (a row of clipped pixels) | at most 15 uW | 10.31 |  |  | met |
+| calibration (codes reached from -15 and +15) | at most 12 cycles | 6 | 6 | 6 | met |
+| function_tt, function (frame error on the SAR plates) | at most 17 mV | 2.56 | 3.36 | 2.96 | met |
+| kept_off (worst sample off the plates' line, reported) | 5 mV gate | 2.45 | 2.11 | 2.45 | within the gate |
+| held_error (frame error on the held result before ph_z, reported) | none | 4.79 | 4.29 | 4.92 | reported |
+| handoff (common mode at the hold and on the SAR plates) | at most 120 mV | 36.3 | 64.8 | 46.2 | met |
+| hold_margin (output switch open before ph_z) | at least 2 ns | 11.9 | 10.7 | 18.3 | met |
+| sar_share (frame bench) | at least 0.90 | 0.950 | 0.953 | 0.946 | met |
+| startup (conversions to discard after a supply ramp) | at most 4 | 4 | 4 | 3 | met |
+| strongarm_offset (on the SAR plates, ten samples) | -3.3 to 3.3 mV | -2.88 to +2.13 | -3.38 to +1.88 | -2.63 to +2.63 | missed at ss_cold sample 8, pending |
+| logic_reset (Icarus) | 0 unknown outputs | 0 | | | met |
 | model, logic_bench, flow_violations, flow_setup, flow_hold | | not built | | | pending |
-| gain_2ms, inl_2ms (stretch) | 3.96 to 4.04 V/V, at most 2 mV | not finished | | | not finished in this run |
-| power_8uw (stretch) | at most 8 uW | 14.50 | | | missed |
+| gain_2ms, inl_2ms (stretch) | 3.96 to 4.04 V/V, at most 2 mV | 4.0050, 1.47 | | | met |
+| power_8uw (stretch) | at most 8 uW | 14.64 | | | missed |
 
 The drawn core (signoff/hilt_ramp_core.toml), each block alone on its own bench,
 extracted, SIGNOFF PASS in the same run:
@@ -112,33 +113,27 @@ extracted, SIGNOFF PASS in the same run:
 |---|---|---|---|---|---|
 | trim_step_a (zcd, on xp - xn) | 0.68 to 1.24 mV | 0.93 | 0.77 | 1.11 | met |
 | trim_step_b (zcd, on xp - xn) | 0.68 to 1.24 mV | 0.91 | 0.73 | 1.15 | met |
-| ramp_slope (ramp_source) | at most 1 % | 0.88 | 0.93 | 0.91 | met |
-| switch_delay (out_switch) | 2 to 4 ns | 2.65 | 3.57 | 2.36 | met |
-| hold_injection (out_switch) | -1.2 to 1.2 mV | 0.13 | 0.09 | 0.13 | met |
+| ramp_slope (ramp_source) | at most 1 % | 0.69 | 0.73 | 0.71 | met |
+| switch_delay (out_switch) | 2 to 4 ns | 2.52 | 3.34 | 2.27 | met |
+| hold_injection (out_switch) | -1.2 to 1.2 mV | 0.07 | 0.05 | 0.08 | met |
 
 The trim step is read on xp - xn; the stage's Cx / (4 C2) of about 1.85 turns it into
 an input-referred step. DRC found no violation in the three blocks, LVS matched all
-three (zcd 102, ramp_source 78 and out_switch 31 devices), and the extracted wiring is
-606, 589 and 57 fF for areas of 5466, 6878 and 625 um2 (doc/core.png).
+three (zcd 102, ramp_source 84 and out_switch 23 devices), and the extracted wiring is
+606, 673 and 37 fF for areas of 5466, 8185 and 596 um2 (doc/core.png). The switch delay
+is timed from the trip to the rise of the hold switches' gate, one inverter earlier
+than before the plates lost their nMOS.
 
-The planted layout fault (the join gate track beside sarp,
-tests/faults/out_switch_join_beside_sarp.patch) was caught by the hold_injection row
-(2.16 to 3.35 mV). The run was stopped at the session's end before the stage's planted
-fault (C2 drawn as two units, caught by the gain row in every earlier run), the
-StrongARM's offset over all thirty samples, the fast bench and the startup bench at
-ss_cold and ff_hot had finished, so those rows have no figure from it; they are marked
-"not finished" above. The startup figures at ss_cold and ff_hot in the text above come
-from the startup bench run alone on 3a9b73f, the same circuit.
+Both planted faults were caught: the join gate track beside sarp
+(tests/faults/out_switch_join_beside_sarp.patch) by the hold_injection row (-5.35 to
+-7.80 mV), and C2 drawn as two units by the gain row (2.01 V/V).
 
-That run discarded four conversions in every stage bench. The commit after it
-(242f435) discards two, after a probe at tt showed the held result within 0.1 mV of its
-settled value from the second conversion after the benches' operating point; the
-figures above are from the run with four. A conversion of the whole stage with the core
-extracted cost 77 s of one core in the gain bench and 110 s in the offset bench (with
-the logic in d_cosim), with eight simulations sharing eight cores. After 92 minutes of
-wall time the run had finished about four fifths of its work, so the whole run would
-take about 115 minutes with four conversions discarded; with two, about 95 minutes
-(estimate from the same figures), against the 30-minute aim (pending list).
+The run took 75 minutes of wall time (07:45 to 09:00 UTC), alone on the eight cores
+except for one six-conversion probe beside it in its first quarter hour. Its stage
+benches ran 364 conversions of the whole stage with the core extracted, at 81 s of one
+core each on average with eight simulations sharing the eight cores (the offset bench,
+with the logic in d_cosim, 95 s; the gain bench 69 s). That is more than twice the
+30-minute aim for CI (pending list).
 
 Recorded runs outside CI, each with its commit. None of them is on the circuit of this
 commit, whose benches also read the SAR plates later than the records' did:
