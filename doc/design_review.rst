@@ -316,7 +316,9 @@ the part of the work that will bring the check.
        was checked by a convergence run at tt on f6a88e8: 1e-3 saved 25% on the gain and
        inl benches and kept the gain bench's held results within 0.06 mV, but moved the
        inl bench's conversions by up to 0.87 mV (inl 0.87 against 0.47 mV), so reltol
-       stays at 1e-4.
+       stays at 1e-4. The clean-clone run of 530768f took 75 minutes for 364
+       conversions (81 s of one core each, loaded), against 92 minutes for the landing
+       run of 5768ea0 and the 30-minute aim.
      - every bench prints its conversion count and CPU seconds; the README gives the
        clean-clone run's wall time; the CI time stays on the pending list against the
        30-minute aim.
