@@ -290,7 +290,10 @@ the part of the work that will bring the check.
        ramp source's drain dummies, which now have both diffusions on their output
        (Design failures, clipped pixel's plates leak through the open switch at 85 C).
        The frame at ff_hot reads kept_off_mv 2.45 and error_mv 2.96 (core extracted,
-       bench run on b828b03), where it read 112.9 and 999.
+       bench run on b828b03), where it read 112.9 and 999. With its input switches
+       pMOS only, the StrongARM's own offset spread wider: -3.38 to +1.88 mV at
+       ss_cold over ten samples, against the project's 3.3 mV row (clean-clone run of
+       530768f, pending list); the trimmed offset and calibration rows still hold.
      - frame bench (error_mv, kept_off_mv, held_ok) at every locked corner; gain and
        inl benches (sar_off_mv, clip_off_mv).
    * - E4

@@ -481,6 +481,11 @@ At ff, 85 C, 1.08 V the high plate still goes above vdd, where the off pMOS leak
 entry on the pMOS above), so that crossed corner still needs the off gates driven
 beyond the rails or the outputs kept inside them.
 
+The StrongARM's own offset on the plates spread wider once its input switches were pMOS
+only: -2.88 to +2.13, -3.38 to +1.88 and -2.63 to +2.63 mV at tt, ss_cold and ff_hot over
+ten samples (clean-clone run of 530768f), against -2.13 to +1.13 mV at tt before, so its
+3.3 mV row is missed at ss_cold sample 8. The cause inside the switch is not traced yet.
+
 Threshold stage's nMOS mirror drawn side by side
 ------------------------------------------------
 The detector's threshold stage compares the preamp output against the mirror gate
