@@ -591,7 +591,10 @@ refresh (hold_n 89, 10.6, 1.1 and 0.13 mV low at the first conversions). The 150
 only slowed that, so vgn has no capacitor now. With the comparator and this change the
 startup bench reads 4, 4 and 3 conversions at tt, ss_cold and ff_hot (core extracted, each
 run alone on the circuit of this change), for 0.075 uW more. The effect of the capacitor
-alone was not run.
+alone was not run. In the drawn block kick_n couples 2.4 fF to vcasn_out and 1.8 fF to
+vcasp_out, and sits still in steady state. The held gates' largest couplings are to their
+own mirror nodes (8.2 fF from hold_n to vgn, 9.4 fF from hold_p to vgp), then about 1 fF
+each to their bottoms' drains, their cascode lines and vbn (extraction of b828b03).
 
 Memory left in the sampled inputs
 ---------------------------------
