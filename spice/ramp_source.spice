@@ -145,7 +145,8 @@ XMp_cas_dump vss vcasp_out dump_p vdd sg13_lv_pmos w=10u l=1u ng=10
 XMp_park_dump dump_p refresh_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 * Drain dummies, half as wide with both diffusions on the output, so that each output carries
-* the other source's cascode drain and overlap without a channel. With the far side on the
+* about as much diffusion and overlap as the other source's cascode drain, without a channel
+* (not compared on the extraction; the handoff row's common mode is what it protects). With the far side on the
 * opposite rail, an output left at its precharge rail by a pixel clipped at the start saw
 * zero gate voltage and over 1 V across the dummy: 98 nA into outp at ff_hot, which moved
 * the held clipped result by about 0.1 V before ph_z.
