@@ -65,3 +65,10 @@ SAMPLES_frame := 10
 .PHONY: plot
 plot: layout
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/plot.py
+
+# datasheet plots and results table from one signoff output folder, e.g.
+# make plots RUN=build/signoff RUN_NAME="the clean-clone CI run of commit 530768f"
+RUN ?= build/signoff
+.PHONY: plots
+plots:
+	python3 -m doc.plots $(RUN) "$(RUN_NAME)"

@@ -1,0 +1,286 @@
+# Hilt-Ramp datasheet
+
+Hilt-Ramp is a column amplifier for a CMOS image sensor on IHP SG13G2. It samples a
+pixel's reset and signal levels from the column line and hands four times their
+difference to the column SAR ADC, as a differential charge on the SAR's two 250 fF
+sampling capacitors. It converts one pixel at 1 MS/s from a 1.08 to 1.32 V supply over
+-20 to 85 C for under 15 uW.
+
+The charge transfer is zero-crossing based. There is no op-amp. Two cascoded current
+sources ramp the outputs toward each other, one up from ground and one down from vdd,
+and a zero-crossing detector stops both when the two virtual grounds cross. Between
+conversions only two small bias mirrors draw current, and there is no loop to
+stabilise.
+
+## Block diagram
+
+```
+ pixel -R_sf-+- col -> cds_sampler --- xp, xn ---> zcd --- trip ---+--> ramp_source: both ramps stop
+       C_col +         C1 = 4 Cu, C2 = 1 Cu        ^               +--> preamp tail off
+                             ^ C2 to outp, outn    |               +--> out_switch opens ~3 ns later
+                             |         off_a, off_b, half_a, half_b         |
+ ibias -> ramp_source --- outp, outn ---> SAR caps 250 fF --- sarp, sarn ---+-- at vcmo until the trip
+          P up, N down, precharge                                  |
+                                        strongarm (cal only) <-----+ --- cmp ---> cal_search
+```
+
+| block | contents |
+|---|---|
+| cds_sampler | ten unit MIM capacitors (C1 = 4 Cu and C2 = 1 Cu on each side), bottom-plate sampling, the bootstrapped switch that joins the C1 bottom plates, the calibration short and the output reset |
+| ramp_source | cascoded P and N sources of about 1.2 uA mirrored from ibias, steered off by trip, with precharge and drain dummies |
+| zcd | nMOS pair with a mirror load that carries two 4-bit offset banks and a half step on each side, a threshold stage and an edge-armed trip latch |
+| out_switch | holds the SAR plates at vcmo from ph_p until about 3 ns after the trip |
+| strongarm | calibration-only comparator that reads the SAR plates after ph_z |
+| cal_search | SystemVerilog offset search, signed code -15 to +15 |
+
+## Operation
+
+A conversion is one period of the conversion clock, and the chip provides every phase.
+During ph_r the top plate xp is held at vcmi while the C1+ bottom plate follows the column
+at its reset level, and xp is released first so its charge is locked at 230 ns. ph_s does
+the same for the signal level on the C1- side (xn is held at vcmi from the start of ph_r).
+ph_p then precharges outp to ground and outn to vdd, which puts the differential output
+at -vdd, and resets the detector and turns its tail on.
+
+At 520 ns ph_t joins the two C1 bottom plates and the sources start to ramp. When xp
+equals xn the differential output is (C1/C2)(Vrst - Vsig) plus the detector's offset,
+and the trip stops both sources, cuts the preamplifier tail and, about 3 ns later, opens
+the output switch. The SAR's sample is therefore taken with no current flowing in the
+switch. For example, a pixel whose signal level is 125 mV below its reset level gives a
+held result of +0.505 V and trips at 783 ns (frame bench at tt, stage with its core
+extracted, clean-clone CI run of 530768f). The fall of ph_t forces a trip if the
+detector has not tripped, so a pixel beyond the range gives a clipped full-scale sample
+and the tail never runs past ph_t. ph_z then returns outp and outn to vcmi, and the SAR
+keeps its sample on sarp and sarn until ph_z falls at 475 ns of the next period.
+
+The detector's offset and the ramp overshoot are trimmed once after power-up. cal_search
+raises cal, which makes both C1 bottom plates sample vcmi so the input is shorted, and
+decides the sign and then four magnitude bits, one conversion each, from the StrongARM's
+reading of the SAR plates at ph_c. A search takes six conversions from start at every
+corner (calibration row) and holds its code until the next start or reset. trim_load with
+trim_in restores a stored code. After a supply ramp the first conversions must be discarded while the held gates of
+the ramp sources settle, at most four (startup row).
+
+## Pins
+
+| pin | direction | function |
+|---|---|---|
+| col | analog in | pixel column, 0.35 to 0.95 V, behind the pixel source follower |
+| vcmi | reference in | 0.6 V, common mode of the virtual grounds and reset level of the outputs |
+| vcmo | reference in | 0.6 V, common mode that the SAR plates are held at until the trip |
+| ibias | current in | 250 nA sunk from the chip's bias (500 nA at 2 MS/s) |
+| outp, outn | analog out | outer plates of the SAR's sampling capacitors |
+| sarp, sarn | analog in/out | inner plates of the SAR's sampling capacitors |
+| ph_r, ph_rd, ph_s, ph_sd, ph_p, ph_t, ph_z, ph_c | digital in | phases, see below |
+| cal | digital in | from cal_search, shorts the input and joins the StrongARM to the SAR plates |
+| off_a3 to off_a0, off_b3 to off_b0 | digital in | offset banks a and b, from cal_search |
+| half_a, half_b | digital in | half-step devices used during the search, from cal_search |
+| cmp | digital out | StrongARM decision, to cal_search |
+| vdd, vss | supply | 1.08 to 1.32 V |
+
+cal_search has the inputs clk (the conversion clock), rst_n, start, trim_load,
+trim_in[4:0] and cmp, and the outputs cal, done, off_a[3:0], off_b[3:0], half_a and
+half_b.
+
+## Phase timing
+
+Times are in ns from the start of a 1 MS/s period, as the testbenches drive them through
+sg13g2_buf_2 cells.
+
+| phase | on | off | action |
+|---|---|---|---|
+| ph_r, ph_rd | 10, 10 | 230, 240 | xp to vcmi, C1+ bottom plate to col (reset level) |
+| ph_s, ph_sd | 250, 250 | 470, 480 | xn to vcmi, C1- bottom plate to col (signal level) |
+| ph_p | 490 | 520 | precharge, detector reset, tail on, output switch closed |
+| ph_t | 520 | 890 | bottom plates joined, ramps run until the trip |
+| ph_z | 905 | 475 of the next period | outputs to vcmi, the SAR keeps its sample |
+| ph_c | 920 | 950 | StrongARM strobe, only while cal is high |
+| clk | 960 (rise) | | cal_search takes the decision |
+
+ph_t must end at least 15 ns before ph_z rises, so that a forced trip has opened the
+output switch before ph_z moves the outputs. At 2 MS/s every time scales with the
+period except the end of ph_t, which stays 15 ns before ph_z (at 437.5 ns).
+
+## Operating conditions
+
+| condition | value |
+|---|---|
+| supply | 1.08 to 1.32 V, 1.2 V typical |
+| temperature | -20 to 85 C |
+| conversion rate | 1 MS/s, 2 MS/s as a stretch with ibias at 500 nA |
+| input | reset minus signal from -125 to +125 mV for -0.5 to +0.5 V at the output, reset level 0.65 V in the testbenches |
+| pixel source | 10 kOhm and 1 pF on the column |
+| references | vcmi and vcmo at 0.6 V, each through 2 kOhm and 2 pF |
+| load | one 250 fF cap_cmim on each output, with 2 fF of wire on each inner plate |
+| bias | ibias of 250 nA sunk by the stage |
+| corners | tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C, worst-case passives), ff_hot (1.32 V, 85 C, best-case passives) |
+
+## Results
+
+The figures below come from one run of the project's CI on a clean clone of commit
+530768f, in which `signoff run` ran on both configurations. In that run zcd, ramp_source
+and out_switch are simulated from their extracted layouts (capacitance only), while
+cds_sampler and strongarm are schematics with estimated wire and plate loads. Every figure
+of a stage bench is therefore from the stage with its core extracted, the StrongARM's own
+offset is from its schematic alone, and the reset test runs the RTL in Icarus. The model is not built, so no
+figure comes from the model. Offset rows take five fixed-seed mismatch samples at each
+corner, and the StrongARM's row takes ten. Every stage bench reads what the SAR keeps at
+the end of its hold.
+
+Two rows are missed in this run. The memory row reads 0.59 mV at ss_cold against
+0.5 mV, and the StrongARM's own offset reads -3.375 mV at ss_cold sample 8 against
+3.3 mV. Both are on the pending list with what has been found so far. The rows of the
+model, the logic bench around it and the OpenROAD flow are not built yet. Of the stretch
+rows, power_8uw is missed (14.64 uW against 8 uW) and gates nothing.
+
+<!-- results begin -->
+
+The tables below are generated by doc/plots.py from the values.csv of the clean-clone CI run of commit 530768f.
+The margin is the distance inside the nearest limit of the specification (negative outside it), taken at the worst sample where a row has several.
+
+### Stage
+
+| row | corner | value | limit | margin | source | status |
+|---|---|---|---|---|---|---|
+| gain | tt | 4.020 V/V | 3.96 to 4.04 V/V | 0.02025 V/V | core extracted | met |
+| gain | ss_cold | 4.022 V/V | 3.96 to 4.04 V/V | 0.01800 V/V | core extracted | met |
+| gain | ff_hot | 4.019 V/V | 3.96 to 4.04 V/V | 0.02083 V/V | core extracted | met |
+| inl | tt | 0.1852 mV | at most 2 mV | 1.815 mV | core extracted | met |
+| inl | ss_cold | 0.3365 mV | at most 2 mV | 1.664 mV | core extracted | met |
+| inl | ff_hot | 0.1286 mV | at most 2 mV | 1.871 mV | core extracted | met |
+| offset | tt | -0.8133 to +1.185 mV (5 samples) | -2.5 to 2.5 mV | 1.315 mV | core extracted | met |
+| offset | ss_cold | -0.7617 to +0.7256 mV (5 samples) | -2.5 to 2.5 mV | 1.738 mV | core extracted | met |
+| offset | ff_hot | -0.6180 to +1.039 mV (5 samples) | -2.5 to 2.5 mV | 1.461 mV | core extracted | met |
+| offset_untrimmed | tt | -0.4693 to +3.255 mV (5 samples) | none |  | core extracted | reported |
+| offset_untrimmed | ss_cold | 3.890 to 7.553 mV (5 samples) | none |  | core extracted | reported |
+| offset_untrimmed | ff_hot | -3.411 to +0.3698 mV (5 samples) | none |  | core extracted | reported |
+| noise | tt, 27 C | 299.2 uVrms | at most 450 uVrms | 150.8 uVrms | core extracted | met |
+| noise | tt, 85 C | 368.5 uVrms | at most 450 uVrms | 81.49 uVrms | core extracted | met |
+| power | tt | 14.64 uW | at most 15 uW | 0.3577 uW | core extracted | met |
+| calibration | tt | 6 cycles | at most 12 cycles | 6 cycles | core extracted | met |
+| calibration | ss_cold | 6 cycles | at most 12 cycles | 6 cycles | core extracted | met |
+| calibration | ff_hot | 6 cycles | at most 12 cycles | 6 cycles | core extracted | met |
+| function_tt | tt | 2.555 mV | at most 17 mV | 14.44 mV | core extracted | met |
+| function | tt | 2.555 mV | at most 17 mV | 14.44 mV | core extracted | met |
+| function | ss_cold | 3.360 mV | at most 17 mV | 13.64 mV | core extracted | met |
+| function | ff_hot | 2.958 mV | at most 17 mV | 14.04 mV | core extracted | met |
+| handoff | tt | 36.31 mV | at most 120 mV | 83.69 mV | core extracted | met |
+| handoff | ss_cold | 64.78 mV | at most 120 mV | 55.22 mV | core extracted | met |
+| handoff | ff_hot | 46.20 mV | at most 120 mV | 73.80 mV | core extracted | met |
+| model | tt | | at most 1.5 mV | | | pending: the real-number model and its comparison with the extracted stage are not built yet |
+| logic_bench | tt | | at most 0 failures | | | pending: the self-checking bench of cal_search around the model is not built yet (it needs the model) |
+| logic_reset | tt | 0 outputs | at most 0 outputs | 0 outputs | RTL in Icarus | met |
+| flow_violations | tt | | at most 0 violations | | | pending: the OpenROAD flow script for cal_search is not built yet |
+| flow_setup | tt | | at least 0 ns | | | pending: the OpenROAD flow script for cal_search is not built yet |
+| flow_hold | tt | | at least 0 ns | | | pending: the OpenROAD flow script for cal_search is not built yet |
+| gain_2ms | tt | 4.005 V/V | 3.96 to 4.04 V/V | 0.03503 V/V | core extracted | met (stretch) |
+| inl_2ms | tt | 1.466 mV | at most 2 mV | 0.5343 mV | core extracted | met (stretch) |
+| power_8uw | tt | 14.64 uW | at most 8 uW | -6.642 uW | core extracted | missed (stretch) |
+| hold_margin | tt | 11.90 ns | at least 2 ns | 9.900 ns | core extracted | met |
+| hold_margin | ss_cold | 10.67 ns | at least 2 ns | 8.670 ns | core extracted | met |
+| hold_margin | ff_hot | 18.29 ns | at least 2 ns | 16.29 ns | core extracted | met |
+| startup | tt | 4 conversions | at most 4 conversions | 0 conversions | core extracted | met |
+| startup | ss_cold | 4 conversions | at most 4 conversions | 0 conversions | core extracted | met |
+| startup | ff_hot | 3 conversions | at most 4 conversions | 1 conversions | core extracted | met |
+| memory | tt | 0.3754 mV | at most 0.5 mV | 0.1246 mV | core extracted | met |
+| memory | ss_cold | 0.5933 mV | at most 0.5 mV | -0.09331 mV | core extracted | missed, on the pending list |
+| memory | ff_hot | 0.2475 mV | at most 0.5 mV | 0.2525 mV | core extracted | met |
+| sar_share | tt | 0.9498 V/V | at least 0.9 V/V | 0.04981 V/V | core extracted | met |
+| sar_share | ss_cold | 0.9531 V/V | at least 0.9 V/V | 0.05314 V/V | core extracted | met |
+| sar_share | ff_hot | 0.9456 V/V | at least 0.9 V/V | 0.04558 V/V | core extracted | met |
+| power_saturated | tt | 10.31 uW | at most 15 uW | 4.692 uW | core extracted | met |
+| strongarm_offset | tt | -2.875 to +2.125 mV (10 samples) | -3.3 to 3.3 mV | 0.4250 mV | schematic | met |
+| strongarm_offset | ss_cold | -3.375 to +1.875 mV (10 samples) | -3.3 to 3.3 mV | -0.07500 mV | schematic | missed, on the pending list |
+| strongarm_offset | ff_hot | -2.625 to +2.625 mV (10 samples) | -3.3 to 3.3 mV | 0.6750 mV | schematic | met |
+
+- core extracted: out_switch, ramp_source and zcd from the extracted layout (capacitance only), cds_sampler and strongarm as schematics with estimated wire loads.
+- RTL in Icarus: `sh benches/logic.sh`, no netlist.
+- schematic: strongarm as a schematic with estimated wire loads.
+
+### Drawn core, each block alone on its own bench
+
+| row | corner | value | limit | margin | source | status |
+|---|---|---|---|---|---|---|
+| trim_step_a | tt | 0.9287 mV | 0.68 to 1.24 mV | 0.2487 mV | extracted | met |
+| trim_step_a | ss_cold | 0.7655 mV | 0.68 to 1.24 mV | 0.08554 mV | extracted | met |
+| trim_step_a | ff_hot | 1.105 mV | 0.68 to 1.24 mV | 0.1348 mV | extracted | met |
+| trim_step_b | tt | 0.9088 mV | 0.68 to 1.24 mV | 0.2288 mV | extracted | met |
+| trim_step_b | ss_cold | 0.7339 mV | 0.68 to 1.24 mV | 0.05390 mV | extracted | met |
+| trim_step_b | ff_hot | 1.150 mV | 0.68 to 1.24 mV | 0.09049 mV | extracted | met |
+| ramp_slope | tt | 0.6897 % | at most 1 % | 0.3103 % | extracted | met |
+| ramp_slope | ss_cold | 0.7283 % | at most 1 % | 0.2717 % | extracted | met |
+| ramp_slope | ff_hot | 0.7078 % | at most 1 % | 0.2922 % | extracted | met |
+| switch_delay | tt | 2.516 ns | 2 to 4 ns | 0.5157 ns | extracted | met |
+| switch_delay | ss_cold | 3.341 ns | 2 to 4 ns | 0.6592 ns | extracted | met |
+| switch_delay | ff_hot | 2.267 ns | 2 to 4 ns | 0.2670 ns | extracted | met |
+| hold_injection | tt | +0.07015 mV | -1.2 to 1.2 mV | 1.130 mV | extracted | met |
+| hold_injection | ss_cold | +0.04661 mV | -1.2 to 1.2 mV | 1.153 mV | extracted | met |
+| hold_injection | ff_hot | +0.08282 mV | -1.2 to 1.2 mV | 1.117 mV | extracted | met |
+
+- extracted: out_switch, ramp_source and zcd from the extracted layout (capacitance only).
+
+### Plots
+
+![transfer.png](transfer.png)
+
+Held output against input at each corner, and the INL of what the SAR keeps, output-referred, against the held output (inl bench, stage with its core extracted, the clean-clone CI run of commit 530768f).
+
+![offset.png](offset.png)
+
+Input-referred offset before and after trim, each mismatch sample at each corner (offset bench, stage with its core extracted, the clean-clone CI run of commit 530768f).
+
+![noise.png](noise.png)
+
+Input-referred noise terms against temperature at tt, an estimate from .noise and kT/C (noise bench, stage with its core extracted, the clean-clone CI run of commit 530768f).
+
+![trip.png](trip.png)
+
+Trip time against input in the calibrated frame, the clipped pixels at -300 and +300 mV included (frame bench, stage with its core extracted, the clean-clone CI run of commit 530768f).
+
+![startup.png](startup.png)
+
+SAR plates against their settled value after a supply ramp with no forced reset, and the count of conversions to discard at each corner (startup bench, stage with its core extracted, the clean-clone CI run of commit 530768f).
+
+![power.png](power.png)
+
+Supply power of the whole stage at tt as the power bench measures it (power bench, stage with its core extracted, the clean-clone CI run of commit 530768f).
+
+<!-- results end -->
+
+
+In the same run the drawn core had no DRC violation and matched in netgen LVS
+(zcd 102, ramp_source 84 and out_switch 23 devices).
+
+![core.png](core.png)
+
+The drawn core (zcd, ramp_source and out_switch, left to right), drawn by `make plot`
+from the layout that `make layout` writes.
+
+## Power by block
+
+The stage has one supply, and no bench measures the power of a block, so power by block
+is not measured. The power bench gives the whole stage's supply power at tt: 14.64 uW
+averaged over its first three conversions (one of them clipped), 10.31 uW over a row of
+clipped pixels and 4.59 uW idle between conversions. The table below is the budget of the
+architecture's plan, an estimate made before the design. It leaves out the refresh of the
+ramp sources' held gates while ph_t is low (about 1.8 uW, Design review findings, E1) and
+does not account for the measured idle power.
+
+| item | estimate (uW) |
+|---|---|
+| bias mirrors, static | 1.2 |
+| ramp charge, 2 x 360 fF x vdd^2 x 1 MHz | 1.0 |
+| preamplifier tail, 12 uA for about 200 ns on average | 2.9 |
+| latch, switch drivers and switch gates | 1.2 |
+| StrongARM and logic idle | 0.2 |
+| total | 6.5 |
+
+## Regenerating the results
+
+The results tables and the plots above are written by doc/plots.py from a run's output
+folder, which holds one folder for each configuration:
+
+    make plots RUN=build/signoff RUN_NAME="the clean-clone CI run of commit 530768f"
+
+The script fails when an input is missing or cannot be read, and leaves the datasheet as
+it was.
