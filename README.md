@@ -7,7 +7,8 @@ sampling capacitors. The charge transfer is zero-crossing based: two current sou
 ramp the outputs toward each other and a detector stops them when the virtual grounds
 cross. There is no op-amp and no loop to stabilise, and between conversions only two
 small bias mirrors draw current. It converts one pixel at 1 MS/s from 1.08 to 1.32 V
-over -20 to 85 C.
+over -20 to 85 C. Its pins, timing, operating conditions and every result with its
+margin are in the datasheet, [doc/datasheet.md](doc/datasheet.md).
 
 ```
  pixel -R_sf-+- col -> cds_sampler --- xp, xn ---> zcd --- trip ---+--> ramp_source: both ramps stop
@@ -152,9 +153,11 @@ commit, whose benches also read the SAR plates later than the records' did:
 
 The project needs the `signoff` command (installed on this machine as
 `/usr/local/bin/signoff`), ngspice 45 with its d_cosim and Icarus Verilog support,
-Icarus Verilog, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 and pytest. Only a
-line `SIGNOFF PASS` from `signoff run` means signed off; `SIGNOFF OPEN` means that
-everything that failed is on the pending list `signoff/pending`.
+Icarus Verilog, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3, pytest and matplotlib
+(`python3 -m pip install pytest matplotlib`; the datasheet's script and its tests import
+matplotlib). Only a line `SIGNOFF PASS` from `signoff run` means signed off;
+`SIGNOFF OPEN` means that everything that failed is on the pending list
+`signoff/pending`.
 
 The main job, a calibrated pixel record through the whole stage at the typical
 corner (calibration, then pixels at -125, 0, +125, -300 and +300 mV):
@@ -165,6 +168,11 @@ The tests (pytest, then `signoff run` whole on signoff/hilt_ramp_core.toml and o
 signoff/hilt_ramp.toml, after `make layout` has drawn the core):
 
     make test
+
+The datasheet's plots and results tables are regenerated from a signoff output folder,
+which holds one folder for each configuration, and the name of the run that made it:
+
+    make plots RUN=build/signoff RUN_NAME="the clean-clone CI run of commit 530768f"
 
 Other targets: `make rtl`, `make layout`, `make plot` (doc/core.png), `make pytest`,
 `make signoff`, each bench at one corner (for example `make inl CORNER=ss_cold`),
@@ -189,4 +197,4 @@ writes records/BENCH_mismatch_CORNERS.md with every run's figures, failed ones i
 | signoff | the two configurations, their locked limits and the pending list |
 | records | recorded mismatch sweeps, written by measure/record.py |
 | tests | pytest tests, the Icarus test of cal_search and the planted faults |
-| doc | design review findings and design failures |
+| doc | the datasheet and its plots (written by doc/plots.py), design review findings and design failures |
