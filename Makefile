@@ -6,7 +6,7 @@ CORNER ?= tt
 PDK_ROOT ?= /opt/pdk
 BENCHES := gain inl offset noise power calibration frame fast startup logic
 
-.PHONY: all rtl test pytest signoff record $(BENCHES) clean
+.PHONY: all rtl test pytest signoff record $(BENCHES) flow clean
 
 all: rtl
 
@@ -28,6 +28,10 @@ test: pytest signoff
 # one bench at one corner, e.g. make frame CORNER=ss_cold
 $(BENCHES): rtl layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# cal_search through the OpenROAD flow, written to build/flow
+flow:
+	sh flow/run.sh
 
 clean:
 	rm -rf build
