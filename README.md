@@ -102,9 +102,22 @@ keeps at the end of its hold (470 ns of the next period).
 | startup (conversions to discard after a supply ramp) | at most 4 | 4 | 4 | 3 | met |
 | strongarm_offset (on the SAR plates, ten samples) | -3.3 to 3.3 mV | -2.88 to +2.13 | -3.38 to +1.88 | -2.63 to +2.63 | missed at ss_cold sample 8, pending |
 | logic_reset (Icarus) | 0 unknown outputs | 0 | | | met |
-| model, logic_bench, flow_violations, flow_setup, flow_hold | | not built | | | pending |
+| model, logic_bench | | not built | | | pending |
+| flow_violations, flow_setup, flow_hold (cal_search, slow and fast corners, 5% derate; flow run alone on 5d8eaaf) | 0, at least 0 ns, at least 0 ns | 0, 12.96, 0.108 | | | met |
 | gain_2ms, inl_2ms (stretch) | 3.96 to 4.04 V/V, at most 2 mV | 4.0050, 1.47 | | | met |
 | power_8uw (stretch) | at most 8 uW | 14.64 | | | missed |
+
+cal_search goes through the stock OpenROAD flow (`make flow`) in about three minutes
+of one core. Its SDC times the 2 MS/s stretch with a 500 ns clock, cmp valid 15 ns
+before the edge and the codes settled by ph_p, 265 ns after it, under a 5% derate. The
+flow repairs timing at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty
+corners together, and the bench takes the worst slack of each corner on the extracted
+layout. Its violations are the detailed router's DRC errors and antenna violations,
+the slew, capacitance and fanout violations, and the items of KLayout's minimal DRC of
+the GDS. The density and fill rules are left out of that deck because the block has no
+fill of its own; they apply to the chip after its fill. The worst setup path is cmp
+into the search registers at the slow corner, and the worst hold path is an output at
+the fast corner, repaired to the flow's hold margin of 0.1 ns.
 
 The drawn core (signoff/hilt_ramp_core.toml), each block alone on its own bench,
 extracted, SIGNOFF PASS in the same run:
@@ -152,7 +165,8 @@ commit, whose benches also read the SAR plates later than the records' did:
 
 The project needs the `signoff` command (installed on this machine as
 `/usr/local/bin/signoff`), ngspice 45 with its d_cosim and Icarus Verilog support,
-Icarus Verilog, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 and pytest. Only a
+Icarus Verilog, the IHP SG13G2 kit under `$PDK_ROOT`, OpenROAD-flow-scripts under
+`$FLOW_HOME` (with its openroad, yosys and KLayout), Python 3 and pytest. Only a
 line `SIGNOFF PASS` from `signoff run` means signed off; `SIGNOFF OPEN` means that
 everything that failed is on the pending list `signoff/pending`.
 
@@ -167,7 +181,7 @@ signoff/hilt_ramp.toml, after `make layout` has drawn the core):
     make test
 
 Other targets: `make rtl`, `make layout`, `make plot` (doc/core.png), `make pytest`,
-`make signoff`, each bench at one corner (for example `make inl CORNER=ss_cold`),
+`make signoff`, `make flow` (cal_search through the OpenROAD flow, in build/flow), each bench at one corner (for example `make inl CORNER=ss_cold`),
 `make crossed` (block benches at the crossed corners, recorded in
 benches/crossed/README.rst) and the recorded mismatch sweeps `make sweep-gain`,
 `make sweep-offset` and `make sweep-frame` (20, 20 and 10 samples; choose the corners
@@ -180,6 +194,7 @@ writes records/BENCH_mismatch_CORNERS.md with every run's figures, failed ones i
 |---|---|
 | spice | one subcircuit a file |
 | rtl | cal_search and its d_cosim wrapper |
+| flow | the OpenROAD flow of cal_search: its driver script, design configuration, SDC and hooks |
 | benches | one ngspice deck for each bench; `harness` holds the stage's surroundings |
 | benches/blocks | block testbenches of the first cut, and the StrongARM offset bench of the strongarm_offset row |
 | benches/core | short benches of the drawn blocks, one row each in the core configuration |
