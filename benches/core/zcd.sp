@@ -42,7 +42,8 @@ Ctripb tripb 0 20f
 .control
 set num_threads=1
 save v(trip) v(xp) v(xn) v(half)
-tran 0.1n 4u 0 1n
+* At 1 ns the run stopped on a time step too small at ff, -20 C, 1.32 V (crossed corners)
+tran 0.1n 4u 0 0.5n
 
 * threshold at the trip of each conversion
 let diff = v(xp) - v(xn)
