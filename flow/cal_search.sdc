@@ -1,9 +1,10 @@
 current_design cal_search
 source /opt/signoff/sdc.tcl
 
-# Timed at the 2 MS/s stretch, where cmp is valid 5 ns after ph_c (20 ns before the edge) and the codes must settle by ph_p, 265 ns after it.
+# Timed at the 2 MS/s stretch, where ph_c rises 20 ns before the edge and the StrongARM decides within 15 ns of it
+# (14.1 ns at the slowest crossed corner), and the codes must settle by ph_p, 265 ns after the edge.
 set clk_period 500.0
-set cmp_settled 485.0
+set cmp_settled 495.0
 set cmp_earliest 480.0
 set codes_needed 265.0
 set sequencer_delay 5.0

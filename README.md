@@ -104,7 +104,7 @@ keeps at the end of its hold (470 ns of the next period).
 | strongarm_offset (on the SAR plates, ten samples) | -3.3 to 3.3 mV | -2.88 to +2.13 | -3.38 to +1.88 | -2.63 to +2.63 | missed at ss_cold sample 8, pending |
 | logic_reset (Icarus) | 0 unknown outputs | 0 | | | met |
 | model, logic_bench | | not built | | | pending |
-| flow_violations, flow_setup, flow_hold (cal_search, slow and fast corners, 5% derate; flow run alone on 5d8eaaf) | 0, at least 0 ns, at least 0 ns | 0, 12.96, 0.108 | | | met |
+| flow_violations, flow_setup, flow_hold (cal_search, slow and fast corners, 5% derate; `make flow` on the working tree of this change, with cmp valid 5 ns before the clock edge) | 0, at least 0 ns, at least 0 ns | 0, 2.96, 0.108 | | | met |
 | gain_2ms, inl_2ms (stretch) | 3.96 to 4.04 V/V, at most 2 mV | 4.0050, 1.47 | | | met |
 | power_8uw (stretch) | at most 8 uW | 14.64 | | | missed |
 
