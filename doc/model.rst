@@ -1,0 +1,123 @@
+Real-number model
+=================
+
+The model (``model/hilt_ramp.sv``, module ``hilt_ramp_model``) computes one conversion of
+the stage at each rising edge of ``convert``. It follows the stage's charge equations
+step by step, with every number taken from block simulations at the corner of the run,
+so that a long record (a row of 4096 columns, or the calibration logic's testbench) can
+run without ngspice. It runs in Icarus (``iverilog -g2012``) and reads its parameters
+from the file named by ``+params=FILE``, one ``name value`` line each. A missing file, a
+missing parameter, an unknown name or a garbled line stops the simulation.
+
+Ports
+-----
+
+============== ====== ==================================================================
+port           kind   meaning
+============== ====== ==================================================================
+convert        in     a rising edge makes one conversion
+vin            real   the pixel's reset minus signal level (V), as the benches drive it
+cal            in     input shorted through the calibration path; the StrongARM decides
+off_a, off_b   in     the detector's offset banks, 4 bits each
+half_a, half_b in     the half steps used by the search
+held           real   outp - outn at the hold, on the SAR capacitors (V)
+sar            real   what the SAR plates keep at the end of their hold, divided by the
+                      plates' share as the inl bench does (V, output-referred)
+common_mode    real   (outp + outn) / 2 at the hold (V)
+cmp            out    the StrongARM's decision, same polarity as the stage's pin; it
+                      changes only in conversions with cal high
+============== ====== ==================================================================
+
+Equations
+---------
+
+The bottom plates are joined in ph_t and the outputs ramp from their precharge rails
+(outp from ground, outn from vdd). When xp crosses xn, both C1 halves carry the same
+voltage, and the differential output is
+
+    Vd,cross = G vin + V0
+
+where G is C1/C2 with the parasitics that matter and V0 the charge transfer's own
+offset (switch injection and the cal path). With cal high, ``vin`` is ignored and
+``cal_offset`` takes the place of G vin + V0.
+
+Near the crossing, xp - xn follows the output as (Vd - Vd,cross) / k, where k is
+Cx/C2 with the detector pair's gates on x. The detector trips a delay td after xp - xn
+passes its static threshold Vth, so the trip happens at the first time at which
+
+    outp(t) - outn(t) = Vd,cross + k (Vth + sum of the enabled bits' steps + zcd_offset)
+
+plus td. Each output moves at I(v)/C(v) from its start level, where I is the source's
+current into its load and C the load that the source sees in the stage. The model
+integrates dt = C/I dv by the trapezoid rule on a vdd/24 grid of each output's travel
+from its rail, and finds the time of the crossing by bisection on the two travel tables.
+Beyond the last grid level an output closes on the far rail exponentially, with the
+current falling with the room left, which is where the cascoded sources run out.
+
+If the trip would come after the fall of ph_t (370 ns after the ramps start, plus the
+latch's forced delay), the fall forces it, which gives the clipped results at both
+ends of the range. The sources keep running for their stop time after the trip, so
+
+    held = outp(ttrip + tstop,p) - outn(ttrip + tstop,n) + held pedestal
+    common_mode = (outp + outn) / 2
+
+What the SAR keeps is read from a table of kept against held result (the plates' share,
+their pedestal and the plate junctions' bend, clipped levels included), and ``sar`` is
+that divided by the share fitted over the in-range levels. With cal high, ``cmp`` is
+high when sarp - sarn, which is minus what is kept, is above the StrongARM's offset.
+
+A column's own mismatch goes into its file as ``gain`` (capacitor ratio),
+``zcd_offset`` (detector offset on xp - xn, in volts) and ``scale_p`` and ``scale_n``
+(the two source currents, 1 at the nominal draw).
+
+Parameters
+----------
+
+``python3 -m model.bench`` runs the block decks of ``benches/model`` on the run's
+header and netlist (zcd, ramp_source and out_switch extracted, cds_sampler and
+strongarm as schematics), and ``model/params.py`` writes ``params.txt`` in the run
+folder. The decks run in the order below, because each uses a figure of the ones before.
+
+=================== ============================= ==================================================
+deck                parameters                    how
+=================== ============================= ==================================================
+zcd.sp              step_a_*, step_b_*,           threshold on xp - xn at the trip, code 0 and each bit
+                    step_half_*, pair gates       alone, x driven at about the stage's 1.17 mV/ns
+                                                  through 450 fF; the gate capacitance from how much
+                                                  of the drive reaches x
+zcd_slow.sp         threshold, delay,             static threshold on a 0.05 mV/ns ramp; the delay is
+                    force_delay                   the fast threshold less the static one over the
+                                                  rate; a conversion that never crosses gives the
+                                                  forced trip's delay after ph_t falls
+charge.sp           gain, cross_offset,           the output difference at xp = xn, from ideal
+                    cal_offset, x_ratio,          ramps at the stage's timing and pixel source, at
+                    load_p_*, load_n_*            -125, 0 and +125 mV and with cal high; k from the
+                                                  output 20 mV of xp - xn before the crossing; the
+                                                  load from the ramps' current (SAR capacitors,
+                                                  wiring and the pair's gates included)
+sources.sp          current_p_*, current_n_*,     both sources into the mean load from the sampler
+                    start_p, start_n,             deck, current over the whole swing, and a trip
+                    stop_p, stop_n                mid-range: the stop is what each output still moves
+                                                  until the hold, over its current before the trip
+share.sp            kept_held_*, kept_*, share,   out_switch and strongarm (cal low) with the SAR
+                    held_pedestal                 capacitors, outputs ramped to seven held levels
+                                                  from -1.1 to +1.1 V, read at 470 ns of the next period
+strongarm_offset.sp strongarm_offset              the strongarm_offset row's own deck (benches/blocks)
+=================== ============================= ==================================================
+
+The ramp deck loads the sources with a linear capacitor equal to the mean of the load
+that the sampler deck measured, so the sources' own drain capacitance takes the same
+share of their current as in the stage. The model then divides the measured current
+by the sampler's load at each level, which keeps the junctions' bend over the swing.
+
+Bench
+-----
+
+The ``model`` bench (``python3 -m model.bench``) runs the decks above, the model over
+the stage benches' staircase (two discarded conversions at 0 V, then -125 to +125 mV
+in 25 mV steps), and the stage with its core extracted over the same staircase
+(``benches/model/stage.sp``, built from the stage harness as the inl bench is, with a
+0.5 ns maximum step). The stage's kept values are referred to the output through the
+share of a line fitted to kept against held, as in the inl bench. It prints each step,
+``error_mv`` (the worst difference on what the SAR keeps), ``held_error_mv``,
+``cm_error_mv``, ``conversions`` and ``cpu_s``.

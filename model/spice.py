@@ -1,0 +1,69 @@
+"""Running the model's own ngspice decks inside a signoff run folder."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+from measure.runlog import BenchError, read_values
+
+ROOT = Path(__file__).resolve().parents[1]
+
+# words that ngspice prints for a run that cannot be trusted
+FAILURES = re.compile(r"(?im)^.*(error|timestep too small|singular matrix|no convergence|"
+                      r"simulation interrupted|measure .* failed|meas.*out of interval).*$")
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise BenchError(f"{name} is not set")
+    return value
+
+
+def spiceinit(header):
+    """The osdi models next to the kit's model libraries, which the header names."""
+    text = Path(header).read_text()
+    match = re.search(r"^\.lib\s+(\S+)/models/cornerMOSlv\.lib", text, re.M)
+    if not match:
+        raise BenchError(f"{header} names no cornerMOSlv.lib")
+    osdi = Path(match.group(1)) / "osdi"
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
+    lines += [f"osdi {osdi / name}" for name in ("mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi")]
+    return "\n".join(lines) + "\n"
+
+
+def run(deck, folder, params=None, timeout=3600):
+    """Runs one deck of benches/model (or the stage deck) and returns its figures and log.
+
+    The deck's title line stays first; the run's header and netlist follow it, then the
+    parameters that the caller sets, then the rest of the deck.
+    """
+    header = environment("SIGNOFF_HEADER")
+    netlist = environment("SIGNOFF_NETLIST")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(spiceinit(header))
+
+    source = (ROOT / deck).read_text().splitlines()
+    lines = [source[0], f".include {header}", f".include {netlist}"]
+    for name, value in (params or {}).items():
+        lines.append(f".param {name}={value:.9g}")
+    lines += source[1:]
+    path = folder / (Path(deck).stem + ".sp")
+    path.write_text("\n".join(lines) + "\n")
+
+    env = dict(os.environ, ROOT=str(ROOT))
+    try:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=env, timeout=timeout,
+                              capture_output=True, text=True)
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"{deck} ran past {timeout} s") from None
+    log = done.stdout + done.stderr
+    (folder / (path.stem + ".log")).write_text(log)
+    if done.returncode != 0:
+        raise BenchError(f"{deck}: ngspice exited with {done.returncode}")
+    failure = FAILURES.search(log)
+    if failure:
+        raise BenchError(f"{deck}: {failure.group(0).strip()}")
+    return read_values(log), log

@@ -1,0 +1,191 @@
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from measure.runlog import BenchError, read_values
+from model import params as model_params
+from model.bench import compare
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+
+
+def case(name):
+    return (CASES / f"model_{name}.log").read_text()
+
+
+def values(name, old=None, new=None):
+    text = case(name)
+    if old is not None:
+        assert old in text
+        text = text.replace(old, new)
+    return read_values(text)
+
+
+def all_params():
+    detector, gate = model_params.detector(values("zcd_fast"), values("zcd_slow"))
+    charge, loads = model_params.sampler(values("sampler"))
+    params = dict(detector)
+    params.update(charge)
+    params.update(model_params.ramp(values("ramp"), loads, 1.2))
+    params.update(model_params.plates(values("share")))
+    params.update(model_params.strongarm(values("strongarm")))
+    params.update({"vdd": 1.2, "window": model_params.WINDOW, "zcd_offset": 0.0, "scale_p": 1.0, "scale_n": 1.0})
+    return params, gate
+
+
+def test_detector_known_answer():
+    params, gate = model_params.detector(values("zcd_fast"), values("zcd_slow"))
+    assert params["threshold"] == pytest.approx(-22e-3)
+    assert params["delay"] == pytest.approx(10e-9)
+    assert params["force_delay"] == pytest.approx(0.8e-9)
+    assert params["step_a_3"] == pytest.approx(-8e-3)
+    assert params["step_b_0"] == pytest.approx(1e-3)
+    assert params["step_half_b"] == pytest.approx(0.5e-3)
+    assert gate == pytest.approx(50e-15)
+
+
+def test_sampler_known_answer():
+    params, loads = model_params.sampler(values("sampler"))
+    assert params["gain"] == pytest.approx(4.02)
+    assert params["cross_offset"] == pytest.approx(3e-3)
+    assert params["cal_offset"] == pytest.approx(4.5e-3)
+    assert params["x_ratio"] == pytest.approx(7.45)
+    assert loads["p"][0] == pytest.approx(360e-15)
+
+
+def test_swapped_sign_of_the_input_is_caught():
+    swapped = values("sampler", "cross_1 = -0.4995\ncross_2 = 0.5055", "cross_1 = 0.5055\ncross_2 = -0.4995")
+    with pytest.raises(BenchError):
+        model_params.sampler(swapped)
+
+
+def test_doubled_crossing_is_caught():
+    doubled = values("sampler", "cross_1 = -0.4995\ncross_2 = 0.5055", "cross_1 = -0.999\ncross_2 = 1.011")
+    with pytest.raises(BenchError):
+        model_params.sampler(doubled)
+
+
+def test_ramp_tables_run_by_travel():
+    _, loads = model_params.sampler(values("sampler"))
+    params = model_params.ramp(values("ramp"), loads, 1.2)
+    # the deck's last outn level is its first travel
+    assert params["current_n_0"] == pytest.approx((1.20 - 0.002 * 22) * 1e-6)
+    assert params["current_p_0"] == pytest.approx(1.10e-6)
+    assert params["stop_n"] == pytest.approx(3e-9)
+    # load on the vdd/24 grid, 50 mV: held at the first sample; 150 mV: halfway between 0.1 and 0.2 V
+    assert params["load_p_0"] == pytest.approx(360e-15)
+    assert params["load_p_2"] == pytest.approx(360.5e-15)
+    assert params["load_n_22"] == pytest.approx(362e-15)
+
+
+def test_negative_ramp_current_is_caught():
+    with pytest.raises(BenchError):
+        model_params.ramp(values("ramp", "current_p_5 = 1.1050", "current_p_5 = -1.1050"),
+                          model_params.sampler(values("sampler"))[1], 1.2)
+
+
+def test_plates_known_answer():
+    params = model_params.plates(values("share"))
+    assert params["share"] == pytest.approx(0.95)
+    assert params["held_pedestal"] == pytest.approx(1e-4)
+    assert params["kept_held_0"] == pytest.approx(-1.1 + 1e-4)
+    assert params["kept_6"] == pytest.approx(0.95 * (1.1 + 1e-4) + 1e-3, abs=1e-6)
+
+
+def test_doubled_share_is_caught():
+    text = case("share").replace("kept_1 = ", "kept_1 = 2*")
+    with pytest.raises(BenchError):
+        model_params.plates(read_values(text))
+
+
+@pytest.mark.parametrize("old,new", [
+    ("static_mv = -22.0\n", ""),
+    ("static_mv = -22.0", "static_mv = -2x2.0"),
+    ("static_mv = -22.0", "static_mv = nan"),
+])
+def test_missing_or_garbled_detector_figure_fails(old, new):
+    with pytest.raises(BenchError):
+        model_params.detector(values("zcd_fast"), values("zcd_slow", old, new))
+
+
+def test_strongarm_without_a_flip_fails():
+    with pytest.raises(BenchError):
+        model_params.strongarm(values("strongarm", "offset_mv = 0.375", "offset_mv = 1000"))
+
+
+def stage_and_model(differences):
+    stage = {}
+    model = {}
+    for step in range(11):
+        held = -0.5 + 0.1 * step
+        stage[f"stage_held_{step}"] = held
+        stage[f"stage_kept_{step}"] = 0.95 * held
+        stage[f"stage_cm_{step}"] = 0.6
+        model[f"model_held_{step}"] = held
+        model[f"model_sar_{step}"] = held + differences[step]
+        model[f"model_cm_{step}"] = 0.6
+    return model, stage
+
+
+@pytest.mark.parametrize("differences", [
+    [0.0] * 4 + [0.8e-3] + [0.0] * 5 + [-1.2e-3],
+    [-1.2e-3] + [0.0] * 4 + [0.8e-3] + [0.0] * 5,
+])
+def test_worst_step_in_either_order(differences):
+    model, stage = stage_and_model(differences)
+    _, figures = compare(model, stage)
+    assert figures["error_mv"] == pytest.approx(1.2)
+    assert figures["stage_sar_ratio"] == pytest.approx(0.95)
+
+
+def test_missing_stage_step_fails():
+    model, stage = stage_and_model([0.0] * 11)
+    del stage["stage_kept_7"]
+    with pytest.raises(BenchError):
+        compare(model, stage)
+
+
+@pytest.fixture(scope="module")
+def model_binary(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("model")
+    binary = folder / "staircase.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(binary), str(ROOT / "model" / "hilt_ramp.sv"),
+                    str(ROOT / "model" / "staircase_tb.sv")], check=True)
+    return binary
+
+
+def run_model(binary, path):
+    return subprocess.run(["vvp", "-n", str(binary), f"+params={path}"], capture_output=True, text=True)
+
+
+def test_model_known_staircase(model_binary, tmp_path):
+    params, _ = all_params()
+    path = tmp_path / "params.txt"
+    model_params.write(params, path)
+    done = run_model(model_binary, path)
+    assert done.returncode == 0, done.stdout
+    figures = read_values(done.stdout)
+    # the held result moves by the gain on each 25 mV step
+    step = figures["model_held_6"] - figures["model_held_5"]
+    assert step == pytest.approx(4.02 * 0.025, rel=0.01)
+    assert figures["model_sar_5"] == pytest.approx((0.95 * figures["model_held_5"] + 1e-3) / 0.95, abs=1e-6)
+
+
+@pytest.mark.parametrize("change", ["missing", "unknown", "garbled", "no file"])
+def test_model_stops_on_a_bad_parameter_file(model_binary, tmp_path, change):
+    params, _ = all_params()
+    path = tmp_path / "params.txt"
+    model_params.write(params, path)
+    text = path.read_text()
+    if change == "missing":
+        path.write_text("".join(line for line in text.splitlines(True) if not line.startswith("x_ratio ")))
+    elif change == "unknown":
+        path.write_text(text.replace("x_ratio ", "x_rate "))
+    elif change == "garbled":
+        path.write_text(text.replace("\nshare ", "\nshare\n"))
+    else:
+        path = tmp_path / "none.txt"
+    done = run_model(model_binary, path)
+    assert done.returncode != 0
