@@ -19,7 +19,7 @@ module hilt_ramp_model (
     output logic       cmp
 );
 
-  localparam int POINTS = 23;
+  localparam int POINTS = 20;
   localparam int KEPT = 7;
   localparam int P = 0;
   localparam int N = 1;

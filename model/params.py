@@ -4,7 +4,8 @@ Each block deck of benches/model runs alone on the run's header and netlist, and
 functions below turn what it prints into the parameters that model/hilt_ramp.sv reads.
 The decks run in an order that lets each one use the figures before it: the detector
 gives its gate capacitance to the sampler, the sampler gives the output load to the
-ramp sources, and the ramp sources give the slope to the output switch.
+ramp sources, and the sources and the sampler give the detector its rate at xp - xn
+and the output switch its ramps.
 """
 
 import math
@@ -12,7 +13,8 @@ from pathlib import Path
 
 from measure.runlog import BenchError, need
 
-POINTS = 23
+POINTS = 20
+STOP_POINTS = 16
 DETECTOR_DRIVE = 450e-15
 # ph_t at 1 MS/s: high from 520 ns for 385 ns less the 15 ns kept before ph_z
 WINDOW = 370e-9
@@ -36,7 +38,7 @@ def detector(fast, slow):
     dynamic = need(fast, "threshold_1") * 1e-3
     static = need(slow, "static_mv") * 1e-3
     rate = positive("x_rate", need(fast, "x_rate"))
-    share = need(fast, "x_share")
+    share = need(slow, "x_share")
     if not 0.5 < share <= 1.0:
         raise BenchError(f"x_share = {share:g} is outside 0.5 to 1")
     delay = (dynamic - static) / rate
@@ -95,22 +97,34 @@ def ramp(values, loads, vdd):
     for side in ("p", "n"):
         currents = [positive(f"current_{side}_{index}", need(values, f"current_{side}_{index}")) * 1e-6
                     for index in range(POINTS)]
-        # the deck reads outn at falling levels, so its travel runs the other way
-        if side == "n":
-            currents.reverse()
         for index, current in enumerate(currents):
             params[f"current_{side}_{index}"] = current
         for index, load in enumerate(on_grid(load_travels, loads[side], vdd)):
             params[f"load_{side}_{index}"] = load
-        stop = need(values, f"stop_{side}_ns")
-        if not 0 <= stop < 50:
-            raise BenchError(f"stop_{side}_ns = {stop:g} is outside 0 to 50 ns")
-        params[f"stop_{side}"] = stop * 1e-9
+        params[f"stop_{side}_table"] = [need(values, f"stop_{side}_ns_{index}") for index in range(STOP_POINTS)]
     params["start_p"] = need(values, "start_p")
     params["start_n"] = need(values, "start_n")
     if abs(params["start_p"]) > 0.05 or abs(params["start_n"] - vdd) > 0.05:
         raise BenchError("an output starts more than 50 mV from its precharge rail")
     return params
+
+
+def stops(params, freeze_ns):
+    """Each source's stop, as the time at its current before the trip that gives what the
+    output moves from the trip until the joining switch opens and fixes the held result."""
+    if not 0.5 <= freeze_ns <= 0.5 * STOP_POINTS:
+        raise BenchError(f"freeze_ns = {freeze_ns:g} is outside the sources deck's 0.5 to {0.5 * STOP_POINTS:g} ns")
+    result = {}
+    for side in ("p", "n"):
+        table = params.pop(f"stop_{side}_table")
+        position = freeze_ns / 0.5 - 1
+        low = min(int(position), STOP_POINTS - 2)
+        fraction = position - low
+        stop = table[low] + fraction * (table[low + 1] - table[low])
+        if not 0 <= stop <= freeze_ns * 1.5:
+            raise BenchError(f"the {side} source's stop of {stop:g} ns does not fit a freeze after {freeze_ns:g} ns")
+        result[f"stop_{side}"] = stop * 1e-9
+    return result
 
 
 def mid_slope(params):
@@ -171,17 +185,22 @@ def extract(folder, vdd, run):
         cpu += need(values, "cpu_s")
         return values
 
-    fast = simulate("model/zcd.sp")
-    slow = simulate("model/zcd_slow.sp", {"rate": 1.17e6 / need(fast, "x_share")})
-    params, gate = detector(fast, slow)
-
+    slow = simulate("model/zcd_slow.sp")
+    gate = DETECTOR_DRIVE * (1.0 / need(slow, "x_share") - 1.0)
     charge, loads = sampler(simulate("model/charge.sp", {"gate": gate}))
+    mean_load = sum(loads["p"] + loads["n"]) / (2 * len(loads["p"]))
+    params = ramp(simulate("model/sources.sp", {"load": mean_load}), loads, vdd)
+
+    # the detector at the stage's rate on xp - xn, mid-range
+    x_rate = 2 * mid_slope(params) / charge["x_ratio"]
+    fast = simulate("model/zcd.sp", {"rate": x_rate / need(slow, "x_share")})
+    detected, _ = detector(fast, slow)
+    params.update(detected)
     params.update(charge)
 
-    mean_load = sum(loads["p"] + loads["n"]) / (2 * len(loads["p"]))
-    params.update(ramp(simulate("model/sources.sp", {"load": mean_load}), loads, vdd))
-
-    params.update(plates(simulate("model/share.sp", {"slope": mid_slope(params)})))
+    held = simulate("model/share.sp", {"slope": mid_slope(params)})
+    params.update(plates(held))
+    params.update(stops(params, need(held, "freeze_ns")))
     params.update(strongarm(simulate("blocks/strongarm_offset.sp")))
 
     params.update({"vdd": vdd, "window": WINDOW, "zcd_offset": 0.0, "scale_p": 1.0, "scale_n": 1.0})

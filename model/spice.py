@@ -36,8 +36,7 @@ def spiceinit(header):
 def run(deck, folder, params=None, timeout=3600):
     """Runs one deck of benches/model (or the stage deck) and returns its figures and log.
 
-    The deck's title line stays first; the run's header and netlist follow it, then the
-    parameters that the caller sets, then the rest of the deck.
+    The deck's title line stays first and the run's header and netlist follow it.
     """
     header = environment("SIGNOFF_HEADER")
     netlist = environment("SIGNOFF_NETLIST")
@@ -45,11 +44,12 @@ def run(deck, folder, params=None, timeout=3600):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(spiceinit(header))
 
+    # The caller's parameters go after the deck's own defaults, since the last .param wins.
     source = (ROOT / deck).read_text().splitlines()
-    lines = [source[0], f".include {header}", f".include {netlist}"]
-    for name, value in (params or {}).items():
-        lines.append(f".param {name}={value:.9g}")
-    lines += source[1:]
+    settings = [f".param {name}={value:.9g}" for name, value in (params or {}).items()]
+    end = next((index for index, line in enumerate(source) if line.strip().lower() in (".control", ".end")),
+               len(source))
+    lines = [source[0], f".include {header}", f".include {netlist}"] + source[1:end] + settings + source[end:]
     path = folder / (Path(deck).stem + ".sp")
     path.write_text("\n".join(lines) + "\n")
 

@@ -30,6 +30,7 @@ def all_params():
     params.update(charge)
     params.update(model_params.ramp(values("ramp"), loads, 1.2))
     params.update(model_params.plates(values("share")))
+    params.update(model_params.stops(params, 3.25))
     params.update(model_params.strongarm(values("strongarm")))
     params.update({"vdd": 1.2, "window": model_params.WINDOW, "zcd_offset": 0.0, "scale_p": 1.0, "scale_n": 1.0})
     return params, gate
@@ -70,14 +71,22 @@ def test_doubled_crossing_is_caught():
 def test_ramp_tables_run_by_travel():
     _, loads = model_params.sampler(values("sampler"))
     params = model_params.ramp(values("ramp"), loads, 1.2)
-    # the deck's last outn level is its first travel
-    assert params["current_n_0"] == pytest.approx((1.20 - 0.002 * 22) * 1e-6)
+    assert params["current_n_3"] == pytest.approx((1.20 - 0.002 * 3) * 1e-6)
     assert params["current_p_0"] == pytest.approx(1.10e-6)
-    assert params["stop_n"] == pytest.approx(3e-9)
+    stops = model_params.stops(params, 3.25)
+    # 3.25 ns lies halfway between the samples at 3.0 and 3.5 ns
+    assert stops["stop_p"] == pytest.approx(2.25e-9)
+    assert stops["stop_n"] == pytest.approx(2.65e-9)
     # load on the vdd/24 grid, 50 mV: held at the first sample; 150 mV: halfway between 0.1 and 0.2 V
     assert params["load_p_0"] == pytest.approx(360e-15)
     assert params["load_p_2"] == pytest.approx(360.5e-15)
-    assert params["load_n_22"] == pytest.approx(362e-15)
+    assert params["load_n_19"] == pytest.approx(362e-15)
+
+
+def test_freeze_outside_the_stop_table_fails():
+    params = model_params.ramp(values("ramp"), model_params.sampler(values("sampler"))[1], 1.2)
+    with pytest.raises(BenchError):
+        model_params.stops(params, 9.0)
 
 
 def test_negative_ramp_current_is_caught():

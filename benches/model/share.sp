@@ -1,6 +1,7 @@
 Hilt-Ramp model: what the SAR plates keep of a held result, out_switch and strongarm alone
 .option method=gear reltol=1e-4
 .param slope=3.2e6
+.csparam vdd={vdd}
 .param d0=0 d1=-0.6 d2=-0.3 d3=0 d4=0.3 d5=0.6 d6=-1.1 d7=1.1
 .param t0={0u + 520n + (vdd + d0)/(2*slope)} t1={1u + 520n + (vdd + d1)/(2*slope)} t2={2u + 520n + (vdd + d2)/(2*slope)} t3={3u + 520n + (vdd + d3)/(2*slope)} t4={4u + 520n + (vdd + d4)/(2*slope)} t5={5u + 520n + (vdd + d5)/(2*slope)} t6={6u + 520n + (vdd + d6)/(2*slope)} t7={7u + 520n + (vdd + d7)/(2*slope)}
 
@@ -64,7 +65,7 @@ Rdrive_n outn_src outn 100
 * Maximum step 0.5 ns: the kept levels at 0.25 ns agree within 0.01 mV.
 .control
 set num_threads=1
-save v(outp) v(outn) v(sarp) v(sarn)
+save v(outp) v(outn) v(sarp) v(sarn) v(trip) v(xout.join_b)
 tran 0.1n 9u 0 0.5n
 let held_p = v(outp) - v(sarp)
 let held_n = v(outn) - v(sarn)
@@ -82,6 +83,13 @@ while k < 8
   echo "kept_$&k = $&s"
   let k = k + 1
 end
+* The held result is fixed once the joining switch opens, since the plates then float
+* together and later moves of the outputs reach both sides of the SAR capacitors.
+let mid = vdd/2
+meas tran trip_at when v(trip)=$&mid rise=1 from=3500n to=3990n
+meas tran join_at when v(xout.join_b)=$&mid rise=1 from=3500n to=3990n
+let freeze_ns = 1e9*(join_at - trip_at)
+echo "freeze_ns = $&freeze_ns"
 echo "conversions = 8"
 shell sh $ROOT/benches/harness/cputime.sh
 .endc

@@ -34,18 +34,20 @@ set num_threads=1
 save v(outp) v(outn) v(trip) i(Vload_p) i(Vload_n)
 tran 0.1n 2910n 0 1n
 
-meas tran start_p find v(outp) at=1520n
-meas tran start_n find v(outn) at=1520n
-echo "start_p = $&start_p"
-echo "start_n = $&start_n"
+meas tran begin_p find v(outp) at=1520n
+meas tran begin_n find v(outn) at=1520n
+echo "start_p = $&begin_p"
+echo "start_n = $&begin_n"
 
-* current into each load on a vdd/24 grid of its own output, second conversion
+* Current into each load on a vdd/24 grid of each output's travel from its rail, second
+* conversion. The grid stops at 5/6 of the swing, which both outputs pass within ph_t.
 let k = 0
-while k < 23
+while k < 20
   let level = vdd*(k + 1)/24
+  let falling = vdd - level
   meas tran at_p when v(outp)=$&level rise=1 from=1521n to=1889n
   meas tran ip find i(Vload_p) at=$&at_p
-  meas tran at_n when v(outn)=$&level fall=1 from=1521n to=1889n
+  meas tran at_n when v(outn)=$&falling fall=1 from=1521n to=1889n
   meas tran in find i(Vload_n) at=$&at_n
   let current_p = 1e6*ip
   let current_n = 1e6*in
@@ -54,7 +56,7 @@ while k < 23
   let k = k + 1
 end
 
-* stop after a trip mid-range: what each output still moves from the trip to the hold
+* stop after a trip mid-range
 let mid = vdd/2
 meas tran trip_at when v(trip)=$&mid rise=1 from=2600n to=2800n
 meas tran p_trip find v(outp) at=$&trip_at
@@ -62,12 +64,18 @@ meas tran n_trip find v(outn) at=$&trip_at
 let before = trip_at - 2n
 meas tran ip_trip find i(Vload_p) at=$&before
 meas tran in_trip find i(Vload_n) at=$&before
-meas tran p_hold find v(outp) at=2904n
-meas tran n_hold find v(outn) at=2904n
-let stop_p_ns = 1e9*(p_hold - p_trip)*load/ip_trip
-let stop_n_ns = 1e9*(n_trip - n_hold)*load/in_trip
-echo "stop_p_ns = $&stop_p_ns"
-echo "stop_n_ns = $&stop_n_ns"
+* what each output has moved from the trip, as the time at its current before the trip
+let k = 0
+while k < 16
+  let after = trip_at + 0.5n*(k + 1)
+  meas tran p_after find v(outp) at=$&after
+  meas tran n_after find v(outn) at=$&after
+  let stop_p_ns = 1e9*(p_after - p_trip)*load/ip_trip
+  let stop_n_ns = 1e9*(n_trip - n_after)*load/in_trip
+  echo "stop_p_ns_$&k = $&stop_p_ns"
+  echo "stop_n_ns_$&k = $&stop_n_ns"
+  let k = k + 1
+end
 echo "conversions = 3"
 shell sh $ROOT/benches/harness/cputime.sh
 .endc

@@ -3,9 +3,12 @@ Vdd vdd 0 {vdd}
 Vss vss 0 0
 Vhalf half 0 {vdd/2}
 
+* The tail's turn-on kicks vbn, and the threshold follows what the tail gate holds, so vbn
+* has ramp_source's own decoupling and the stage's wiring here, not a stiff capacitor.
 Ibias vdd vbn 250n
 Xbias vbn vbn vss vss sg13_lv_nmos w=2u l=1u
-Cvbn vbn 0 3p
+XCvbn vbn vss cap_cmim w=10u l=10u
+Cw_vbn vbn 0 5f
 
 * Each x node hangs on 450 fF from its drive, so kickback from the pair stays on x
 * as it would in the stage. The 100 MOhm sets the level against gate leakage.

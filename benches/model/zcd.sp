@@ -32,19 +32,18 @@ Xbuf_b3 off_b3 b3_src vdd vss sg13g2_buf_1
 Xbuf_ha half_a ha_src vdd vss sg13g2_buf_1
 Xbuf_hb half_b hb_src vdd vss sg13g2_buf_1
 
-* The drive runs from -200 mV at the rate given, from 520 ns. The pair's gates take about a
-* tenth of it, so 1.3 V/us gives xp - xn about the stage's 1.17 V/us.
+* The drive runs from -200 mV at the rate given, from 520 ns; model/params.py sets it so that
+* xp - xn moves at the stage's rate once the pair's gates have taken their share.
 Vdrive_p drive_p 0 PULSE(0.5 {0.5+rate*190n} 520n 380n 1n 1p 1u)
 Vdrive_n drive_n 0 PULSE(0.7 {0.7-rate*190n} 520n 380n 1n 1p 1u)
 
 * Maximum step 0.5 ns: the thresholds at 0.25 ns agree within 0.01 mV (tt, extracted).
 .control
 set num_threads=1
-save v(trip) v(xp) v(xn) v(drive_p) v(drive_n) v(half)
+save v(trip) v(xp) v(xn) v(half)
 tran 0.1n 12u 0 0.5n
 
 let diff = v(xp) - v(xn)
-let drive = v(drive_p) - v(drive_n)
 let k = 1
 while k < 12
   let from = k*1u + 495n
@@ -55,14 +54,10 @@ while k < 12
   let k = k + 1
 end
 
-* x against its drive below the threshold, for the pair's own capacitance
+* the rate that reached x below the threshold
 meas tran early when diff=-0.04 rise=1 from=1520n to=1900n
 meas tran late when diff=-0.02 rise=1 from=1520n to=1900n
-meas tran drive_early find drive at=$&early
-meas tran drive_late find drive at=$&late
-let share = 0.02/(drive_late - drive_early)
 let rate_x = 0.02/(late - early)
-echo "x_share = $&share"
 echo "x_rate = $&rate_x"
 echo "conversions = 12"
 shell sh $ROOT/benches/harness/cputime.sh

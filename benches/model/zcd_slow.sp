@@ -1,4 +1,4 @@
-Hilt-Ramp model: zcd threshold at code 0 on a slow ramp, and the trip forced by the fall of ph_t
+Hilt-Ramp model: zcd gate load, threshold at code 0 on a slow ramp, and the trip forced by ph_t
 .option method=gear reltol=1e-4
 .param rate=1.17e6 slow=0.05e6
 .include $ROOT/benches/model/zcd.inc
@@ -35,9 +35,18 @@ Vdrive_n drive_n 0 PWL(0 0.7 520n 0.7 890n {0.7-rate*185n} 891n 0.7 1520n 0.7
 * Maximum step 0.5 ns, as in the fast deck.
 .control
 set num_threads=1
-save v(trip) v(xp) v(xn) v(half) v(ph_t)
+save v(trip) v(xp) v(xn) v(half) v(ph_t) v(drive_p) v(drive_n)
 tran 0.1n 4500n 0 0.5n
 let diff = v(xp) - v(xn)
+
+* x against its drive below the threshold in the first conversion, for the pair's own capacitance
+let drive = v(drive_p) - v(drive_n)
+meas tran early when diff=-0.04 rise=1 from=520n to=890n
+meas tran late when diff=-0.02 rise=1 from=520n to=890n
+meas tran drive_early find drive at=$&early
+meas tran drive_late find drive at=$&late
+let share = 0.02/(drive_late - drive_early)
+echo "x_share = $&share"
 meas tran x0 find diff when v(trip)=v(half) rise=1 from=1530n to=3490n
 let static_mv = 1000*x0
 echo "static_mv = $&static_mv"
