@@ -56,7 +56,11 @@ current falling with the room left, which is where the cascoded sources run out.
 
 If the trip would come after the fall of ph_t (370 ns after the ramps start, plus the
 latch's forced delay), the fall forces it, which gives the clipped results at both
-ends of the range. The sources keep running for their stop time after the trip, so
+ends of the range. The sources do not stop at once, and the held result is fixed when
+the output switch's joining devices open (about 3.4 ns after the trip at tt), because
+after that the plates float together and every later move of an output reaches both
+sides of its SAR capacitor. Each source's stop time tstop is what its output moves from
+the trip to that instant, over its current before the trip, so
 
     held = outp(ttrip + tstop,p) - outn(ttrip + tstop,n) + held pedestal
     common_mode = (outp + outn) / 2
@@ -77,18 +81,16 @@ Parameters
 header and netlist (zcd, ramp_source and out_switch extracted, cds_sampler and
 strongarm as schematics), and ``model/params.py`` writes ``params.txt`` in the run
 folder. The decks run in the order below, because each uses a figure of the ones before.
+The bank steps add bit by bit, so a code's threshold is the sum of its bits' steps.
 
 =================== ============================= ==================================================
 deck                parameters                    how
 =================== ============================= ==================================================
-zcd.sp              step_a_*, step_b_*,           threshold on xp - xn at the trip, code 0 and each bit
-                    step_half_*, pair gates       alone, x driven at about the stage's 1.17 mV/ns
-                                                  through 450 fF; the gate capacitance from how much
-                                                  of the drive reaches x
-zcd_slow.sp         threshold, delay,             static threshold on a 0.05 mV/ns ramp; the delay is
-                    force_delay                   the fast threshold less the static one over the
-                                                  rate; a conversion that never crosses gives the
-                                                  forced trip's delay after ph_t falls
+zcd_slow.sp         threshold, force_delay,       x driven through 450 fF, vbn decoupled as in
+                    pair gates                    ramp_source; the gate capacitance from how much of
+                                                  the drive reaches x, the static threshold on a
+                                                  0.05 mV/ns ramp, and the forced trip's delay after
+                                                  ph_t falls in a conversion that never crosses
 charge.sp           gain, cross_offset,           the output difference at xp = xn, from ideal
                     cal_offset, x_ratio,          ramps at the stage's timing and pixel source, at
                     load_p_*, load_n_*            -125, 0 and +125 mV and with cal high; k from the
@@ -96,12 +98,18 @@ charge.sp           gain, cross_offset,           the output difference at xp = 
                                                   load from the ramps' current (SAR capacitors,
                                                   wiring and the pair's gates included)
 sources.sp          current_p_*, current_n_*,     both sources into the mean load from the sampler
-                    start_p, start_n,             deck, current over the whole swing, and a trip
-                    stop_p, stop_n                mid-range: the stop is what each output still moves
-                                                  until the hold, over its current before the trip
+                    start_p, start_n,             deck, current over 5/6 of the swing, and a trip
+                    stop_p, stop_n                mid-range: what each output moves in each 0.5 ns
+                                                  after it, over its current before the trip
 share.sp            kept_held_*, kept_*, share,   out_switch and strongarm (cal low) with the SAR
-                    held_pedestal                 capacitors, outputs ramped to seven held levels
-                                                  from -1.1 to +1.1 V, read at 470 ns of the next period
+                    held_pedestal, the stop's     capacitors, outputs ramped to seven held levels
+                    instant                       from -1.1 to +1.1 V, read at 470 ns of the next
+                                                  period; the delay from the trip to the opening
+                                                  of the joining devices picks the stop
+zcd.sp              delay, step_a_*, step_b_*,    threshold at the trip at the stage's rate on
+                    step_half_*                   xp - xn (the sources' mid-range slope over k), code
+                                                  0 and each bit alone; the delay is this threshold
+                                                  less the static one, over the rate
 strongarm_offset.sp strongarm_offset              the strongarm_offset row's own deck (benches/blocks)
 =================== ============================= ==================================================
 

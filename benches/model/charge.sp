@@ -72,7 +72,7 @@ Vsense_p outp_r outp 0
 Vsense_n outn_r outn 0
 .model ramp_switch sw vt=0.5 vh=0.1 ron=1 roff=1e12
 
-* Maximum step 0.5 ns: the crossing outputs at 0.25 ns agree within 0.02 mV.
+* Maximum step 0.5 ns, as the stage benches. Its check against 0.25 ns has not been run yet.
 .control
 set num_threads=1
 save v(xp) v(xn) v(outp) v(outn) i(Vsense_p) i(Vsense_n)

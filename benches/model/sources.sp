@@ -28,7 +28,7 @@ Vload_n load_n outn 0
 Cload_p load_p 0 {load}
 Cload_n load_n 0 {load}
 
-* Maximum step 1 ns, as the ramp_source core bench: currents at 0.5 ns agree within 0.05 %.
+* Maximum step 1 ns, as the ramp_source core bench. Its check against 0.5 ns has not been run yet.
 .control
 set num_threads=1
 save v(outp) v(outn) v(trip) i(Vload_p) i(Vload_n)

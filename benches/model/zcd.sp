@@ -37,7 +37,7 @@ Xbuf_hb half_b hb_src vdd vss sg13g2_buf_1
 Vdrive_p drive_p 0 PULSE(0.5 {0.5+rate*190n} 520n 380n 1n 1p 1u)
 Vdrive_n drive_n 0 PULSE(0.7 {0.7-rate*190n} 520n 380n 1n 1p 1u)
 
-* Maximum step 0.5 ns: the thresholds at 0.25 ns agree within 0.01 mV (tt, extracted).
+* Maximum step 0.5 ns, as the zcd core bench. Its check against 0.25 ns has not been run yet.
 .control
 set num_threads=1
 save v(trip) v(xp) v(xn) v(half)

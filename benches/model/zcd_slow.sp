@@ -32,7 +32,7 @@ Vdrive_p drive_p 0 PWL(0 0.5 520n 0.5 890n {0.5+rate*185n} 891n 0.5 1520n 0.5
 Vdrive_n drive_n 0 PWL(0 0.7 520n 0.7 890n {0.7-rate*185n} 891n 0.7 1520n 0.7
 + {fast_end} 0.635 {slow_end} 0.59 3600n 0.59 3700n 0.7)
 
-* Maximum step 0.5 ns, as in the fast deck.
+* Maximum step 0.5 ns, as the zcd core bench. Its check against 0.25 ns has not been run yet.
 .control
 set num_threads=1
 save v(trip) v(xp) v(xn) v(half) v(ph_t) v(drive_p) v(drive_n)
