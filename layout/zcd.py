@@ -138,7 +138,7 @@ MIRROR_DEVICES = [
     ("bank_a2", 4, 0.40, 1.0, "mirror", "mirror", "bank_a2"),
     ("bank_a1", 2, 0.40, 1.0, "mirror", "mirror", "bank_a1"),
     ("bank_a0", 1, 0.40, 1.0, "mirror", "mirror", "bank_a0"),
-    ("half_a", 1, 0.40, 2.0, "mirror", "mirror", "bank_ah"),
+    ("half_a", 1, 0.40, 2.6, "mirror", "mirror", "bank_ah"),
     ("bank_b3", 8, 0.30, 1.3, "preamp", "mirror", "bank_b3"),
     ("bank_b2", 4, 0.30, 1.3, "preamp", "mirror", "bank_b2"),
     ("bank_b1", 2, 0.30, 1.3, "preamp", "mirror", "bank_b1"),

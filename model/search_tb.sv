@@ -1,6 +1,7 @@
 // Offset search of cal_search around the stage's real-number model. Every untrimmed
-// offset over the two banks' span is tried in tenths of an LSB, from start codes -15, 0
-// and +15, with the StrongARM's own offset and a seeded noise on every decision. A case
+// offset over the two banks' span (their measured codes +/-15 and half an LSB beyond)
+// is tried in tenths of an LSB, from start codes -15, 0 and +15, with the StrongARM's
+// own offset and a seeded noise on every decision. A case
 // fails when the search takes more than 12 conversions, ends more than half an LSB from
 // the offset it had to cancel, or leaves a trimmed offset outside 2.5 mV.
 `timescale 1ns / 1ps
@@ -34,7 +35,6 @@ module search_tb;
         .half_a(stage_half_a), .half_b(stage_half_b), .held(held), .sar(sar),
         .common_mode(common_mode), .cmp(cmp));
 
-    localparam int SPAN_TENTHS = 155;
     localparam int CYCLES = 12;
     localparam real LIMIT_MV = 2.5;
 
@@ -159,6 +159,7 @@ module search_tb;
 
     initial begin
         integer starts[3];
+        integer lowest, highest;
         starts = '{-15, 0, 15};
         if (!$value$plusargs("noise=%f", noise)) $fatal(1, "no +noise=VOLTS given");
         #1;
@@ -168,10 +169,14 @@ module search_tb;
         #1000 rst_n = 1;
         find_balance();
 
+        lowest = -$rtoi(10 * shift_of(-15) / stage.step_a[0]) - 5;
+        highest = $rtoi(10 * shift_of(15) / stage.step_b[0]) + 5;
         foreach (starts[s])
-            for (int tenths = -SPAN_TENTHS; tenths <= SPAN_TENTHS; tenths++)
+            for (int tenths = lowest; tenths <= highest; tenths++)
                 run_case(tenths, starts[s]);
 
+        $display("span_tenths_a = %0d", -lowest);
+        $display("span_tenths_b = %0d", highest);
         $display("cases = %0d", cases);
         $display("worst_cycles = %0d", worst_cycles);
         $display("worst_error_lsb = %.4f", worst_error_lsb);

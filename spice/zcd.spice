@@ -56,7 +56,10 @@ Xbank_a3 mirror mirror bank_a3 vdd sg13_lv_pmos w=3.2u l=1u ng=8
 Xbank_a2 mirror mirror bank_a2 vdd sg13_lv_pmos w=1.6u l=1u ng=4
 Xbank_a1 mirror mirror bank_a1 vdd sg13_lv_pmos w=0.8u l=1u ng=2
 Xbank_a0 mirror mirror bank_a0 vdd sg13_lv_pmos w=0.4u l=1u ng=1
-Xhalf_a mirror mirror bank_ah vdd sg13_lv_pmos w=0.4u l=2u ng=1
+* half_a is on during bank b's trials, so it is sized to half of bank b's step, not
+* bank a's. At l = 2 um it read 0.64 of bank b's step at tt (logic bench block decks),
+* which moved every bank b midpoint by 0.14 LSB.
+Xhalf_a mirror mirror bank_ah vdd sg13_lv_pmos w=0.4u l=2.6u ng=1
 Xswitch_a3 bank_a3 select_a3 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=4
 Xswitch_a2 bank_a2 select_a2 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
 Xswitch_a1 bank_a1 select_a1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1

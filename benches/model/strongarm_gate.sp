@@ -19,7 +19,6 @@ set num_threads=1
 op
 ac lin 1 1meg 1meg
 let gate_ff = abs(imag(i(vsarp))) / (2 * pi * 1e6) * 1e15
-print gate_ff
 echo "gate_ff = $&gate_ff"
 echo "conversions = 0"
 shell sh $ROOT/benches/harness/cputime.sh
