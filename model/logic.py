@@ -1,8 +1,6 @@
 """Logic bench: the Icarus reset test of cal_search, and its offset search around the
-stage's real-number model with parameters from this run's block decks.
-
-Prints unknown_outputs, the search's cases and failures, and the CPU it took.
-"""
+stage's real-number model with parameters from this run's block decks, once without and
+once with the StrongARM's noise."""
 
 import math
 import subprocess
@@ -57,9 +55,10 @@ def main():
     params_path = folder / "params.txt"
     model_params.write(params, params_path)
 
-    # offset search around the model
-    log = icarus(folder, "search", ["rtl/cal_search.sv", "model/hilt_ramp.sv", "model/search_tb.sv"],
-                 [f"+params={params_path}", f"+noise={noise:.9g}"])
+    # offset search around the model, without and with the comparator's noise
+    sources = ["rtl/cal_search.sv", "model/hilt_ramp.sv", "model/search_tb.sv"]
+    quiet = read_values(icarus(folder, "search_quiet", sources, [f"+params={params_path}", "+noise=0"]))
+    log = icarus(folder, "search", sources, [f"+params={params_path}", f"+noise={noise:.9g}"])
     search = read_values(log)
     for line in log.splitlines():
         if line.startswith("miss:"):
@@ -72,6 +71,7 @@ def main():
     print(f"strongarm_noise_mv = {1000 * noise:.4f}")
     for name in ("cases", "worst_cycles", "worst_error_lsb", "worst_trimmed_mv"):
         print(f"{name} = {need(search, name):g}")
+    print(f"quiet_failures = {int(need(quiet, 'failures'))}")
     print(f"cpu_s = {block_cpu:.1f}")
     print(f"wall_s = {time.time() - start:.0f}")
     print(f"failures = {int(need(search, 'failures'))}")
