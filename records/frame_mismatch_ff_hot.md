@@ -1,35 +1,37 @@
 <!-- written by measure/record.py from the run below; do not edit by hand -->
 
-Command: `make sweep-frame SWEEP_CORNERS=ff_hot`
+Command: `make sweep-frame SWEEP_CORNERS=ff_hot SAMPLES_frame=10`
 
-Recorded on 2026-12-20 13:08 UTC, from a run on commit 000f4c4.
+Recorded on 2026-12-21 14:09 UTC, from a run on commit 5c27727 with uncommitted changes.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| whole stage with its logic: worst output error of a calibrated pixel record, typical corner | at most 17 | 10.313 | mV | ff_hot | 10.313 | 10.313 | met on the schematic |
-| whole stage with its logic: worst output error of a calibrated pixel record | at most 17 | 10.313 | mV | ff_hot | 10.313 | 10.313 | met on the schematic |
-| output common mode at the crossing, from vdd/2: the SAR's input range | at most 120 | 76.92 | mV | ff_hot | 76.92 | 76.92 | met on the schematic |
-| output switch opened before ph_z, worst sample of the frame, forced trips included | at least 2 | 63.05 | ns | ff_hot | 63.05 | 63.05 | met on the schematic |
+| whole stage with its logic: worst output error of a calibrated pixel record, typical corner | at most 17 | 2.9582 | mV | ff_hot | 2.9582 | 2.9582 | met on the schematic |
+| whole stage with its logic: worst output error of a calibrated pixel record | at most 17 | 2.9582 | mV | ff_hot | 2.9582 | 2.9582 | met on the schematic |
+| output common mode at the crossing, from vdd/2: the SAR's input range | at most 120 | 46.197 | mV | ff_hot | 46.197 | 46.197 | met on the schematic |
+| output switch opened before ph_z, worst sample of the frame, forced trips included | at least 2 | 18.29 | ns | ff_hot | 18.29 | 18.29 | met on the schematic |
+| share of the held result that the SAR plates keep at the end of their hold | at least 0.9 | 0.94558 | V/V | ff_hot | 0.94558 | 0.94558 | met on the schematic |
 
 | row | where | value | unit | netlist |
 |---|---|---|---|---|
-| function_tt | ff_hot | 10.313 | mV | schematic |
-| function | ff_hot | 10.313 | mV | schematic |
-| handoff | ff_hot | 76.9203 | mV | schematic |
-| hold_margin | ff_hot | 63.05 | ns | schematic |
+| function_tt | ff_hot | 2.95821 | mV | schematic |
+| function | ff_hot | 2.95821 | mV | schematic |
+| handoff | ff_hot | 46.1973 | mV | schematic |
+| hold_margin | ff_hot | 18.29 | ns | schematic |
+| sar_share | ff_hot | 0.945576 | V/V | schematic |
 
 Every run, as its bench printed it:
 
-| run | error_mv | cm_error_mv | trip_ns | switch_margin_ns | sar_ratio | sar_pedestal_mv | idle_ua | beyond_ok | held_ok |
-|---|---|---|---|---|---|---|---|---|---|
-| frame ff_hot | 10.313 | 76.9203 | 743.646 | 63.05 | 0.833273 | -6.67705 | 1.41778 | 1 | 1 |
-| frame ff_hot_sample_1 | 2.656 | 89.3869 | 746.123 | 59 | 0.833363 | -6.78206 | 1.42766 | 1 | 1 |
-| frame ff_hot_sample_2 | 4.40913 | 97.4134 | 743.289 | 62.61 | 0.833332 | -6.71324 | 1.43932 | 1 | 1 |
-| frame ff_hot_sample_3 | 5.17 | 93.8374 | 741.422 | 65.38 | 0.833382 | -6.61679 | 1.43357 | 1 | 1 |
-| frame ff_hot_sample_4 | 0.63 | 90.5528 | 745.36 | 60.22 | 0.833188 | -6.63215 | 1.42403 | 1 | 1 |
-| frame ff_hot_sample_5 | 5.756 | 69.583 | 738.379 | 70.63 | 0.833254 | -6.6817 | 1.42707 | 1 | 1 |
-| frame ff_hot_sample_6 | 11.151 | 64.6427 | 738.914 | 70.23 | 0.833157 | -6.63113 | 1.40792 | 1 | 1 |
-| frame ff_hot_sample_7 | 5.021 | 63.4003 | 748.056 | 57.1 | 0.833203 | -6.81665 | 1.39709 | 1 | 1 |
-| frame ff_hot_sample_8 | 9.629 | 88.6072 | 748.01 | 56.44 | 0.833445 | -6.71562 | 1.42236 | 1 | 1 |
-| frame ff_hot_sample_9 | 17.24 | 76.7164 | 744.039 | 62.33 | 0.833246 | -6.68233 | 1.41312 | 1 | 1 |
-| frame ff_hot_sample_10 | 6.58018 | 97.7721 | 742.602 | 63.31 | 0.833564 | -6.71338 | 1.45798 | 1 | 1 |
+| run | error_mv | held_error_mv | kept_off_mv | cm_error_mv | trip_ns | switch_margin_ns | sar_ratio | sar_pedestal_mv | idle_ua | beyond_ok | held_ok |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| frame ff_hot | 2.95821 | 4.92 | 2.44635 | 46.1973 | 774.81 | 18.29 | 0.945576 | -3.18704 | 4.2971 | 1 | 1 |
+| frame ff_hot_sample_1 | 3.5735 | 3.699 | 2.5174 | 48.6879 | 770.45 | 24.16 | 0.945568 | -3.21965 | 4.38635 | 1 | 1 |
+| frame ff_hot_sample_2 | 1.80103 | 5.065 | 2.51967 | 59.9597 | 787.95 | 12.37 | 0.945658 | -3.13669 | 4.16209 | 1 | 1 |
+| frame ff_hot_sample_3 | 5.02325 | 8.33 | 2.33982 | 46.1655 | 773.9 | 19.28 | 0.945531 | -3.1624 | 4.31431 | 1 | 1 |
+| frame ff_hot_sample_4 | 3.90804 | 2.409 | 2.12062 | 53.1511 | 775.61 | 17.19 | 0.945591 | -3.19927 | 4.30133 | 1 | 1 |
+| frame ff_hot_sample_5 | 7.13237 | 10.414 | 2.20828 | 46.0377 | 774.71 | 17.88 | 0.94558 | -3.14504 | 4.32523 | 1 | 1 |
+| frame ff_hot_sample_6 | 4.89308 | 8.235 | 2.33189 | 45.8602 | 770.54 | 23.87 | 0.945539 | -3.195 | 4.37162 | 1 | 1 |
+| frame ff_hot_sample_7 | 2.79179 | 6.125 | 1.58933 | 42.5115 | 770.1 | 24.07 | 0.945517 | -3.18395 | 4.36451 | 1 | 1 |
+| frame ff_hot_sample_8 | 2.38776 | 5.578 | 2.76239 | 51.3774 | 769.76 | 25.24 | 0.945674 | -3.24192 | 4.37023 | 1 | 1 |
+| frame ff_hot_sample_9 | 8.53371 | 11.801 | 1.53298 | 56.4913 | 772.82 | 20.47 | 0.945648 | -3.14014 | 4.34398 | 1 | 1 |
+| frame ff_hot_sample_10 | 3.77621 | 7.087 | 2.16017 | 55.362 | 776.74 | 15.45 | 0.945702 | -3.18037 | 4.29788 | 1 | 1 |
