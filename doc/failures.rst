@@ -617,3 +617,21 @@ and xp). xn is now held at vcmi from the start of ph_r to the end of ph_s, so it
 while xp is locked. In the same probe xp - xn at 489 ns then agrees within 0.003 mV after
 the three histories (memory probe, tt, core extracted), and the inl bench at tt reads
 memory_mv 0.31 mV against 2.78 mV (core extracted, run alone on 60b2db2).
+
+Half step of bank a sized against its own bank
+----------------------------------------------
+The logic bench around the model ended 63 of its 882 searches more than half an LSB
+from their target with the comparator's noise off (block decks at tt, extracted
+detector). Every miss was a search on bank b. cal_search turns on bank a's half-step
+device during bank b's trials, so that device sets the midpoint of every bank b
+decision, but it had been sized to half of bank a's own step. The block deck read it
+at 0.64 of bank b's step, which moved each midpoint by 0.14 LSB. half_a is now 2.6 um
+long instead of 2 um, about half of bank b's step, and the same model with that step
+ends every search within half an LSB when the noise is off.
+
+Detector bench stopped at a crossed corner
+------------------------------------------
+The zcd block bench stopped at ff, -20 C and 1.32 V with a time step too small on its
+tail bias node, at a maximum step of 1 ns. At 0.5 ns it runs at every corner, and the
+locked corners' trim steps agree within 0.012 mV between the two steps, so the bench
+now uses 0.5 ns.
