@@ -46,11 +46,24 @@ def column_terms(folder, vdd, counted):
             "current_p": ramp[f"current_p_{MIDDLE}"], "current_n": ramp[f"current_n_{MIDDLE}"]}
 
 
+def printed(log, name):
+    """A figure that a deck prints more than once, provided every line gives the same
+    number to the seven digits of ngspice's print; the last line is kept."""
+    numbers = [float(value) for key, value in
+               (line.split("=", 1) for line in log.splitlines() if "=" in line) if key.strip() == name]
+    if not numbers:
+        raise BenchError(f"the deck printed no {name}")
+    if max(numbers) - min(numbers) > 1e-6 * max(abs(number) for number in numbers):
+        raise BenchError(f"{name} is printed as {min(numbers):g} and {max(numbers):g}")
+    return numbers[-1]
+
+
 def nominal(folder, vdd, kelvin, counted):
     """Every parameter of the model, with the StrongARM's decision noise."""
     params, _ = model_params.extract(folder / "blocks", vdd, counted)
-    gate, _ = counted("benches/model/strongarm_gate.sp", folder / "blocks" / "strongarm_gate")
-    noise = comparator_noise(need(gate, "gate_ff") * 1e-15, kelvin)
+    # The gate deck prints gate_ff twice (print and echo), which read_values refuses.
+    _, log = counted("benches/model/strongarm_gate.sp", folder / "blocks" / "strongarm_gate")
+    noise = comparator_noise(printed(log, "gate_ff") * 1e-15, kelvin)
     model_params.write(params, folder / "params.txt")
 
     terms = {"gain": params["gain"], "threshold": params["threshold"],
