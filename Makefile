@@ -76,3 +76,26 @@ RUN ?= build/signoff
 .PHONY: plots
 plots:
 	python3 -m doc.plots $(RUN) "$(RUN_NAME)"
+
+# A row of columns through the model, outside CI. Mismatch samples of the block terms
+# come first (row-blocks), then model/row.py writes records/row_COLUMNS.md from them.
+ROW_COLUMNS ?= 4096
+ROW_ROWS ?= 16
+ROW_SAMPLES ?= 10
+ROW_SEED ?= 1
+ROW_RUN ?= build/signoff/row
+.PHONY: row row-blocks row-columns
+row: row-blocks
+	$(MAKE) row-columns
+
+# the run's source is taken before it starts, since --out empties the folder
+row-blocks: rtl layout
+	source="$$(python3 -m measure.record --source)"; \
+	signoff sim benches/row/row.toml row --samples $(ROW_SAMPLES) -j 2 --out $(ROW_RUN) && \
+	printf '%s\n%s\n' "make row-blocks ROW_SAMPLES=$(ROW_SAMPLES)" "$$source" > $(ROW_RUN)/source.txt
+
+row-columns: rtl
+	mkdir -p records
+	python3 -m model.row $(ROW_RUN) --columns $(ROW_COLUMNS) --rows $(ROW_ROWS) --seed $(ROW_SEED) \
+		--record records/row_$(ROW_COLUMNS).md \
+		--command "make row-columns ROW_COLUMNS=$(ROW_COLUMNS) ROW_ROWS=$(ROW_ROWS) ROW_SEED=$(ROW_SEED)"

@@ -60,10 +60,10 @@ def printed(log, name):
 
 def nominal(folder, vdd, kelvin, counted):
     """Every parameter of the model, with the StrongARM's decision noise."""
-    params, _ = model_params.extract(folder / "blocks", vdd, counted)
     # The gate deck prints gate_ff twice (print and echo), which read_values refuses.
     _, log = counted("benches/model/strongarm_gate.sp", folder / "blocks" / "strongarm_gate")
     noise = comparator_noise(printed(log, "gate_ff") * 1e-15, kelvin)
+    params, _ = model_params.extract(folder / "blocks", vdd, counted)
     model_params.write(params, folder / "params.txt")
 
     terms = {"gain": params["gain"], "threshold": params["threshold"],
