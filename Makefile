@@ -80,7 +80,7 @@ plots:
 # A row of columns through the model, outside CI. Mismatch samples of the block terms
 # come first (row-blocks), then model/row.py writes records/row_COLUMNS.md from them.
 ROW_COLUMNS ?= 4096
-ROW_ROWS ?= 16
+ROW_ROWS ?= 8
 ROW_SAMPLES ?= 10
 ROW_SEED ?= 1
 ROW_RUN ?= build/signoff/row
