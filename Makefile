@@ -84,6 +84,7 @@ ROW_ROWS ?= 8
 ROW_SAMPLES ?= 10
 ROW_SEED ?= 1
 ROW_RUN ?= build/signoff/row
+ROW_MODEL ?= model/hilt_ramp.sv
 .PHONY: row row-blocks row-columns
 row: row-blocks
 	$(MAKE) row-columns
@@ -97,5 +98,5 @@ row-blocks: rtl layout
 row-columns: rtl
 	mkdir -p records
 	python3 -m model.row $(ROW_RUN) --columns $(ROW_COLUMNS) --rows $(ROW_ROWS) --seed $(ROW_SEED) \
-		--record records/row_$(ROW_COLUMNS).md \
-		--command "make row-columns ROW_COLUMNS=$(ROW_COLUMNS) ROW_ROWS=$(ROW_ROWS) ROW_SEED=$(ROW_SEED)"
+		--model $(ROW_MODEL) --record records/row_$(ROW_COLUMNS).md \
+		--command "make row-columns ROW_COLUMNS=$(ROW_COLUMNS) ROW_ROWS=$(ROW_ROWS) ROW_SEED=$(ROW_SEED) ROW_MODEL=$(ROW_MODEL)"

@@ -1,10 +1,7 @@
-"""A row of columns through the stage's model, with mismatch from the row bench's samples.
-
-Reads the folder that `make row-blocks` left, draws each column's terms, runs cal_search
-and model/row_tb.sv in Icarus and writes the row's record.
-"""
+"""A row of columns through the stage's model, with mismatch from the row bench's samples."""
 
 import argparse
+import difflib
 import math
 import random
 import re
@@ -210,8 +207,9 @@ def record(settings, blocks, nominal, terms, result, cpu_s, wall_s):
         f"Command: `{settings['command']}`",
         "",
         f"Recorded on {when}, from a run on {settings['source']}. The block terms come from "
-        f"`{blocks['command']}` on {blocks['source']} ({blocks['samples']} mismatch samples at tt), "
-        f"and every figure below comes from the model.",
+        f"`{blocks['command']}` on {blocks['source']} (the nominal run and {blocks['samples']} mismatch "
+        f"samples at tt, {blocks['conversions']} conversions in {blocks['cpu_s']:.0f} s of CPU), "
+        f"and every figure below comes from the model ({settings['model']}).",
         "",
         f"{settings['columns']} columns, {settings['rows']} rows of pixels from -125 to +125 mV, seed "
         f"{settings['seed']}, StrongARM offset {nominal['strongarm_offset_mv']:.4f} mV and decision noise "
@@ -241,6 +239,13 @@ def record(settings, blocks, nominal, terms, result, cpu_s, wall_s):
     lines += ["", "Columns outside a limit:", ""]
     lines += table(header, [column_row(column) for column in outside]) if outside else ["none"]
     lines += ["", f"CPU {cpu_s:.0f} s, wall {wall_s:.0f} s."]
+    committed = ROOT / "model" / "hilt_ramp.sv"
+    model = ROOT / settings["model"]
+    if model.resolve() != committed.resolve():
+        change = difflib.unified_diff(committed.read_text().splitlines(), model.read_text().splitlines(),
+                                      "model/hilt_ramp.sv", str(settings["model"]), lineterm="")
+        lines += ["", "The model differs from model/hilt_ramp.sv of that commit as follows:", "", "```diff"]
+        lines += list(change) + ["```"]
     return "\n".join(lines) + "\n"
 
 
@@ -273,6 +278,9 @@ def main():
     (nominal, params), samples = bench_runs(args.run)
     blocks = read_source(args.run)
     blocks["samples"] = len(samples)
+    runs = [nominal] + list(samples.values())
+    blocks["conversions"] = sum(int(need(values, "conversions")) for values in runs)
+    blocks["cpu_s"] = sum(need(values, "cpu_s") for values in runs)
     for name in ("strongarm_noise_mv", "strongarm_offset_mv"):
         need(nominal, name)
     terms = statistics(samples)
@@ -308,7 +316,7 @@ def main():
     print(f"wall_s = {wall_s:.0f}")
     if args.record:
         settings = {"command": args.command, "source": source, "columns": args.columns, "rows": args.rows,
-                    "seed": args.seed}
+                    "seed": args.seed, "model": Path(args.model).resolve().relative_to(ROOT)}
         Path(args.record).write_text(record(settings, blocks, nominal, terms, result, cpu_s, wall_s))
 
     # the record keeps the columns outside a limit, and the target fails on them

@@ -1,7 +1,4 @@
-// A row of columns through the stage's model, each with its own capacitor ratio,
-// detector offset and source currents. Every column is calibrated by cal_search from
-// its own start code, then converts 0 V, -100 and +100 mV as the offset and gain
-// benches do, and a row of pixels at each level of a staircase over -125 to +125 mV.
+// A row of columns through the stage's model, each calibrated by cal_search from its own start code.
 `timescale 1ns / 1ps
 
 module row_tb;
