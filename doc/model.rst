@@ -129,3 +129,58 @@ in 25 mV steps), and the stage with its core extracted over the same staircase
 share of a line fitted to kept against held, as in the inl bench. It prints each step,
 ``error_mv`` (the worst difference on what the SAR keeps), ``held_error_mv``,
 ``cm_error_mv``, ``conversions`` and ``cpu_s``.
+
+Row record
+----------
+
+``make row`` runs a row of 4096 columns through the model, each column with its own
+mismatch, and writes ``records/row_4096.md``. It is not part of CI. It runs in two steps,
+``make row-blocks`` and ``make row-columns``, and the second can be repeated on the run
+folder of the first (``ROW_RUN``, by default ``build/signoff/row``).
+
+The mismatch comes from block simulations. ``make row-blocks`` runs the ``row`` bench of
+``benches/row/row.toml`` at tt (the configuration is kept outside ``signoff/`` so that CI
+does not run it). Its nominal run runs every deck above and writes ``params.txt``, and
+each of its fixed-seed mismatch samples (``ROW_SAMPLES``, 10 by default) runs only the
+three decks that carry the terms that mismatch moves in a column, about 135 s of CPU each
+against about 700 s for the full set.
+
+============================= =============== =============================================
+term                          deck            model parameter
+============================= =============== =============================================
+capacitor ratio               charge.sp       ``gain``
+detector's static threshold   zcd_slow.sp     ``zcd_offset``, the column's threshold less
+                                              the nominal run's
+P and N source currents at    sources.sp      ``scale_p`` and ``scale_n``, the column's
+mid-swing (11/24 of vdd)                      current over the nominal run's
+============================= =============== =============================================
+
+``make row-columns`` (``model/row.py``) takes each term's mean and standard deviation over
+the samples and draws every column's four parameters from normal distributions, and a
+start code from -15 to +15, with a fixed seed (``ROW_SEED``). Every other parameter is the
+nominal run's. The testbench (``model/row_tb.sv``) loads each column into the model, calls
+its ``rebuild`` task so that the ramp tables follow the new currents, and lets cal_search
+calibrate the column from its start code. As in the logic bench, every decision of the
+search sees the StrongARM's offset from its deck plus a normal draw of its kT/C noise.
+The column then converts 0 V, -100 and +100 mV and one pixel of each row. Each row is a
+flat field, the same level for every column, and the rows step evenly from -125 to
++125 mV (``ROW_ROWS``, 8 by default).
+
+=============================== ========================================================= ================
+figure                          how                                                       limit
+=============================== ========================================================= ================
+trimmed offset                  what the SAR keeps at 0 V over the column's gain          -2.5 to 2.5 mV
+gain                            held result at +100 mV less that at -100 mV, over 0.2 V,   3.96 to 4.04 V/V
+                                as the gain bench reads it
+calibration                     conversions from the trim load until done                 at most 12
+column fixed-pattern noise      standard deviation across columns of what the SAR keeps,   reported
+                                rms over the rows, over the columns' mean gain
+=============================== ========================================================= ================
+
+The standard deviations across columns are population ones. A column outside a limit is
+listed in the record with its offset, gain, cycles and code, and makes the target fail
+once the record is written. The worst column is the one with the largest trimmed offset.
+Note that the StrongARM's own mismatch is not drawn for each column, so every column sees
+the nominal comparator offset. The search trims the stage against that offset, so a
+column's comparator offset (the strongarm_offset row, on the SAR plates) would add to its
+trimmed offset, divided by its gain.

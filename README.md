@@ -191,7 +191,8 @@ which holds one folder for each configuration, and the name of the run that made
 Other targets: `make rtl`, `make layout`, `make plot` (doc/core.png), `make pytest`,
 `make signoff`, `make flow` (cal_search through the OpenROAD flow, in build/flow), each bench at one corner (for example `make inl CORNER=ss_cold`),
 `make crossed` (block benches at the crossed corners, recorded in
-benches/crossed/README.rst) and the recorded mismatch sweeps `make sweep-gain`,
+benches/crossed/README.rst), `make row` (a row of 4096 columns through the model,
+with mismatch from block samples, recorded in records/row_4096.md; see Real-number model, Row record) and the recorded mismatch sweeps `make sweep-gain`,
 `make sweep-offset` and `make sweep-frame` (20, 20 and 10 samples; choose the corners
 with `SWEEP_CORNERS=ff_hot` and the parallel runs with `SWEEP_JOBS=3`), each of which
 writes records/BENCH_mismatch_CORNERS.md with every run's figures, failed ones included.
