@@ -184,3 +184,26 @@ Note that the StrongARM's own mismatch is not drawn for each column, so every co
 the nominal comparator offset. The search trims the stage against that offset, so a
 column's comparator offset (the strongarm_offset row, on the SAR plates) would add to its
 trimmed offset, divided by its gain.
+
+The recorded row (``records/row_4096.md``, from the model) ran on commit b76304a with
+the block terms of ``make row-blocks`` on commit b6ecfbe, ten samples at tt. The model
+was that commit's with the ``rebuild`` task added, and the record shows the difference.
+Every column met every limit:
+
+=========================================== =======================================
+figure                                      result, 4096 columns
+=========================================== =======================================
+trimmed offset, input-referred              -1.22 to +1.35 mV, mean +0.19 mV,
+                                            standard deviation 0.52 mV
+gain                                        3.985 to 4.017 V/V
+calibration                                 6 cycles in every column
+column fixed-pattern noise, input-referred  0.53 mV rms
+worst column                                2916, +1.35 mV
+=========================================== =======================================
+
+The samples gave a standard deviation of 0.0046 for the capacitor ratio, 1.26 mV for
+the static threshold, and 2.1 % and 2.8 % for the P and N currents. The offset spread is
+mostly the trim's own rounding, since a column ends anywhere within half a step of its
+balance. The block runs took 2377 s of CPU (the nominal run 715 s, the samples 134 to
+183 s each), about 25 minutes of wall time on two slots of the loaded machine, and the
+row 212 s of one core with 8 rows.
