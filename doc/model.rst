@@ -202,8 +202,8 @@ worst column                                2916, +1.35 mV
 =========================================== =======================================
 
 The samples gave a standard deviation of 0.0046 for the capacitor ratio, 1.26 mV for
-the static threshold, and 2.1 % and 2.8 % for the P and N currents. The offset spread is
+the static threshold, and 2.1 % and 2.9 % for the P and N currents. The offset spread is
 mostly the trim's own rounding, since a column ends anywhere within half a step of its
 balance. The block runs took 2377 s of CPU (the nominal run 715 s, the samples 134 to
-183 s each), about 25 minutes of wall time on two slots of the loaded machine, and the
+183 s each), 21 minutes of wall time on two slots of the loaded machine, and the
 row 212 s of one core with 8 rows.

@@ -149,8 +149,9 @@ core each on average with eight simulations sharing the eight cores (the offset 
 with the logic in d_cosim, 95 s; the gain bench 69 s). That is more than twice the
 30-minute aim for CI (pending list).
 
-Recorded runs outside CI, each with its commit. None of them is on the circuit of this
-commit, whose benches also read the SAR plates later than the records' did:
+Recorded runs outside CI, each with its commit. Apart from the row record, which runs
+the model, none of them is on the circuit of this commit, whose benches also read the SAR
+plates later than the records' did:
 
 | record | what | result |
 |---|---|---|
@@ -160,6 +161,7 @@ commit, whose benches also read the SAR plates later than the records' did:
 | records/offset_mismatch_ss_cold.md | the same, ten samples at ss_cold (fc21577, the same circuit) | -0.75 to +1.02 mV, all met |
 | records/frame_mismatch_tt.md | frame bench, ten mismatch samples at tt (9ca33d7) | every sample met (error at most 11.7 mV) |
 | records/frame_mismatch_ff_hot.md | frame bench, ten mismatch samples at ff_hot (000f4c4, before the StrongARM and cal path changes) | sample 9 at 17.24 mV against 17; 16.91 mV on 660713c in a run of that sample alone (pending list) |
+| records/row_4096.md | 4096 columns through the model, each calibrated by cal_search, mismatch from ten block samples at tt (b76304a, block terms on b6ecfbe, from the model) | trimmed offset -1.22 to +1.35 mV, gain 3.985 to 4.017, 6 cycles, column fixed-pattern noise 0.53 mV, all met |
 | benches/crossed/README.rst | block benches at the crossed corners, frame and inl at the hot low-supply ones | ramp slope change over its 1% allocation at 1.08 V and 85 C (pending); inl there 1.50 and 1.09 mV |
 
 ## Use
