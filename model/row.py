@@ -249,6 +249,11 @@ def record(settings, blocks, nominal, terms, result, cpu_s, wall_s):
     return "\n".join(lines) + "\n"
 
 
+def model_name(path):
+    path = Path(path).resolve()
+    return path.relative_to(ROOT) if path.is_relative_to(ROOT) else path
+
+
 def read_source(folder):
     path = Path(folder) / "source.txt"
     if not path.is_file():
@@ -316,7 +321,7 @@ def main():
     print(f"wall_s = {wall_s:.0f}")
     if args.record:
         settings = {"command": args.command, "source": source, "columns": args.columns, "rows": args.rows,
-                    "seed": args.seed, "model": Path(args.model).resolve().relative_to(ROOT)}
+                    "seed": args.seed, "model": model_name(args.model)}
         Path(args.record).write_text(record(settings, blocks, nominal, terms, result, cpu_s, wall_s))
 
     # the record keeps the columns outside a limit, and the target fails on them
