@@ -42,12 +42,22 @@ offset (switch injection and the cal path). With cal high, ``vin`` is ignored an
 ``cal_offset`` takes the place of G vin + V0.
 
 Near the crossing, xp - xn follows the output as (Vd - Vd,cross) / k, where k is
-Cx/C2 with the detector pair's gates on x. The detector trips a delay td after xp - xn
-passes its static threshold Vth, so the trip happens at the first time at which
+Cx/C2 with the detector pair's gates on x. The detector's threshold on xp - xn is not
+fixed through the ramp. The tail's turn-on pulls x's common mode down by about 80 mV,
+and x then follows the outputs' common mode through C2, and the threshold moves with
+x's common mode. Over the ramp that is a drift with the time t since ph_t rose, which we
+carry as Vth + Dth t. The output reaches the static threshold at the first time ts at
+which
 
-    outp(t) - outn(t) = Vd,cross + k (Vth + sum of the enabled bits' steps + zcd_offset)
+    outp(ts) - outn(ts) = Vd,cross + k (Vth + Dth ts + sum of the enabled bits' steps + zcd_offset)
 
-plus td. Each output moves at I(v)/C(v) from its start level, where I is the source's
+and the detector trips a delay td later. The drift is what makes the stage's gain about
+4.02 where the capacitors give 4.00 (at tt, Dth of about 4 uV/ns on xp - xn moves the
+trip by about 4.7 mV at the output from one end of the range to the other). The delay
+turns a change of the ramp rate (scale_p, scale_n) into a change of the output at the
+trip, about 0.8 mV per 1 % at tt.
+
+Each output moves at I(v)/C(v) from its start level, where I is the source's
 current into its load and C the load that the source sees in the stage. The model
 integrates dt = C/I dv by the trapezoid rule on a vdd/24 grid of each output's travel
 from its rail, and finds the time of the crossing by bisection on the two travel tables.
@@ -72,7 +82,13 @@ high when sarp - sarn, which is minus what is kept, is above the StrongARM's off
 
 A column's own mismatch goes into its file as ``gain`` (capacitor ratio),
 ``zcd_offset`` (detector offset on xp - xn, in volts) and ``scale_p`` and ``scale_n``
-(the two source currents, 1 at the nominal draw).
+(the two source currents, 1 at the nominal draw). A testbench can also set these, the
+bank steps, ``share`` and ``strongarm_offset`` hierarchically. The ramp tables depend on
+``scale_p`` and ``scale_n``, so a testbench that changes either must then call the
+model's task ``rebuild()``, for example::
+
+    model.scale_p = 1.01;
+    model.rebuild();
 
 Parameters
 ----------
@@ -86,32 +102,49 @@ The bank steps add bit by bit, so a code's threshold is the sum of its bits' ste
 =================== ============================= ==================================================
 deck                parameters                    how
 =================== ============================= ==================================================
-zcd_slow.sp         threshold, force_delay,       x driven through 450 fF, vbn decoupled as in
-                    pair gates                    ramp_source; the gate capacitance from how much of
-                                                  the drive reaches x, the static threshold on a
-                                                  0.05 mV/ns ramp, and the forced trip's delay after
-                                                  ph_t falls in a conversion that never crosses
+zcd_slow.sp         force_delay, pair gates       x driven through 450 fF, vbn decoupled as in
+                                                  ramp_source; the gate capacitance from how much of
+                                                  the drive reaches x, and the forced trip's delay
+                                                  after ph_t falls in a conversion that never crosses
 charge.sp           gain, cross_offset,           the output difference at xp = xn, from ideal
-                    cal_offset, x_ratio,          ramps at the stage's timing and pixel source, at
-                    load_p_*, load_n_*            -125, 0 and +125 mV and with cal high; k from the
-                                                  output 20 mV of xp - xn before the crossing; the
-                                                  load from the ramps' current (SAR capacitors,
-                                                  wiring and the pair's gates included)
+                    cal_offset, load_p_*,         ramps at the stage's timing and pixel source, at
+                    load_n_*, x common mode       -125, 0 and +125 mV and with cal high; the load
+                                                  from the ramps' current (SAR capacitors, wiring and
+                                                  the pair's gates included); x's common mode once
+                                                  the plates are joined
 sources.sp          current_p_*, current_n_*,     both sources into the mean load from the sampler
                     start_p, start_n,             deck, current over 5/6 of the swing, and a trip
                     stop_p, stop_n                mid-range: what each output moves in each 0.5 ns
                                                   after it, over its current before the trip
+zcd.sp              threshold, threshold_drift,   the detector on a capacitor copy of the sampler's
+                    delay, x_ratio                x network, x floating from the sampler deck's
+                                                  common mode, outputs ramped from the sources'
+                                                  start levels at their mid-range rates; three trips
+                                                  (early, late, and mid-range at 1.15 times the
+                                                  rate) give Vth, Dth and td from the output
+                                                  difference at the trip; k from the output and
+                                                  xp - xn 25 to 15 ns before the trip
+zcd_steps.sp        step_a_*, step_b_*,           one DC sweep over code 0 and each bit alone, the
+                    step_half_*                   threshold where the preamplifier's output crosses
+                                                  the mirror gate
 share.sp            kept_held_*, kept_*, share,   out_switch and strongarm (cal low) with the SAR
                     held_pedestal, the stop's     capacitors, outputs ramped to seven held levels
                     instant                       from -1.1 to +1.1 V, read at 470 ns of the next
                                                   period; the delay from the trip to the opening
                                                   of the joining devices picks the stop
-zcd.sp              delay, step_a_*, step_b_*,    threshold at the trip at the stage's rate on
-                    step_half_*                   xp - xn (the sources' mid-range slope over k), code
-                                                  0 and each bit alone; the delay is this threshold
-                                                  less the static one, over the rate
-strongarm_offset.sp strongarm_offset              the strongarm_offset row's own deck (benches/blocks)
+strongarm.sp        strongarm_offset              the strongarm_offset row's staircase from -3 to
+                                                  +3 mV, enough for the nominal devices
 =================== ============================= ==================================================
+
+The three trips are fitted as Vd,trip - Vd,cross = k (Vth + Dth (t - td)) + r td, with t
+the trip time and r the output difference's rate at the trip. Vth is therefore the
+threshold that a straight line through the stage's rates gives at t = 0, not the
+detector's DC threshold, which sits about 4 mV lower at tt because the delay grows at
+slow rates. The x network in the zcd deck must float. A resistor to a level, even of
+100 MOhm, carries nA into x over the ramp and moves the trip by mV at the output, so x
+and the plates start from ``.ic`` instead. The trip latch starts tripped, as the stage
+leaves it, because a latch left in either state by the operating point moved the trip
+by up to 2 mV at the output.
 
 The ramp deck loads the sources with a linear capacitor equal to the mean of the load
 that the sampler deck measured, so the sources' own drain capacitance takes the same

@@ -26,11 +26,11 @@ module hilt_ramp_model (
 
   // charge transfer and detector
   real vdd, window, gain, cross_offset, cal_offset, x_ratio;
-  real threshold, delay, force_delay, zcd_offset;
+  real threshold, threshold_drift, delay, force_delay, zcd_offset;
   real step_a[4], step_b[4], step_half_a, step_half_b;
 
   // ramp sources, P then N, tables by travel from each precharge rail
-  real start[2], stop[2], scale[2];
+  real start[2], stop[2], scale_p, scale_n;
   real current[2][POINTS], load[2][POINTS];
 
   // output switch and SAR plates
@@ -68,6 +68,7 @@ module hilt_ramp_model (
     else if (name == "cal_offset") cal_offset = value;
     else if (name == "x_ratio") x_ratio = value;
     else if (name == "threshold") threshold = value;
+    else if (name == "threshold_drift") threshold_drift = value;
     else if (name == "delay") delay = value;
     else if (name == "force_delay") force_delay = value;
     else if (name == "zcd_offset") zcd_offset = value;
@@ -77,8 +78,8 @@ module hilt_ramp_model (
     else if (name == "start_n") start[N] = value;
     else if (name == "stop_p") stop[P] = value;
     else if (name == "stop_n") stop[N] = value;
-    else if (name == "scale_p") scale[P] = value;
-    else if (name == "scale_n") scale[N] = value;
+    else if (name == "scale_p") scale_p = value;
+    else if (name == "scale_n") scale_n = value;
     else if (name == "held_pedestal") held_pedestal = value;
     else if (name == "share") share = value;
     else if (name == "strongarm_offset") strongarm_offset = value;
@@ -100,8 +101,8 @@ module hilt_ramp_model (
 
   task automatic check_all();
     int missing;
-    string scalars[21];
-    scalars = '{"vdd", "window", "gain", "cross_offset", "cal_offset", "x_ratio", "threshold", "delay",
+    string scalars[22];
+    scalars = '{"vdd", "window", "gain", "cross_offset", "cal_offset", "x_ratio", "threshold", "threshold_drift", "delay",
                 "force_delay", "zcd_offset", "step_half_a", "step_half_b", "start_p", "start_n", "stop_p",
                 "stop_n", "scale_p", "scale_n", "held_pedestal", "share", "strongarm_offset"};
     missing = 0;
@@ -154,7 +155,7 @@ module hilt_ramp_model (
     if (fraction > 1) fraction = 1;
     amps = current[side][low] + fraction * (current[side][low + 1] - current[side][low]);
     farads = load[side][low] + fraction * (load[side][low + 1] - load[side][low]);
-    return scale[side] * amps / farads;
+    return (side == P ? scale_p : scale_n) * amps / farads;
   endfunction
 
   // time to each grid level by the trapezoid rule over the output voltage
@@ -199,20 +200,33 @@ module hilt_ramp_model (
     return travel_after(P, time_s) + travel_after(N, time_s) - vdd;
   endfunction
 
-  // time at which outp - outn first reaches the target, or -1 if not within the window
+  // The detector's threshold drifts with the time since the ramps started, because x's
+  // common mode follows the outputs' and the tail's turn-on.
+  function automatic real short_of(input real time_s, input real target);
+    return differential_at(time_s) - target - x_ratio * threshold_drift * time_s;
+  endfunction
+
+  // time at which outp - outn first reaches the drifting target, or -1 if not within the window
   function automatic real crossing(input real target);
     real early, late, middle;
     early = 0;
     late = window;
-    if (differential_at(early) >= target) return 0;
-    if (differential_at(late) < target) return -1;
+    if (short_of(early, target) >= 0) return 0;
+    if (short_of(late, target) < 0) return -1;
     repeat (40) begin
       middle = 0.5 * (early + late);
-      if (differential_at(middle) < target) early = middle;
+      if (short_of(middle, target) < 0) early = middle;
       else late = middle;
     end
     return late;
   endfunction
+
+  // Recomputes the ramp tables, which scale_p and scale_n enter. A testbench that sets
+  // either one hierarchically must call this afterwards.
+  task automatic rebuild();
+    build_side(P, start[P]);
+    build_side(N, vdd - start[N]);
+  endtask
 
   function automatic real code_threshold(input logic [3:0] a, input logic [3:0] b, input logic ha, input logic hb);
     real sum;
@@ -240,8 +254,7 @@ module hilt_ramp_model (
     for (int k = 1; k < KEPT; k++)
       if (kept_held[k] <= kept_held[k - 1]) fail("kept_held is not rising");
     if (share <= 0 || x_ratio <= 0 || window <= 0) fail("share, x_ratio or window is not positive");
-    build_side(P, start[P]);
-    build_side(N, vdd - start[N]);
+    rebuild();
     held = 0;
     sar = 0;
     common_mode = vdd / 2;

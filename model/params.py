@@ -2,10 +2,10 @@
 
 Each block deck of benches/model runs alone on the run's header and netlist, and the
 functions below turn what it prints into the parameters that model/hilt_ramp.sv reads.
-The decks run in an order that lets each one use the figures before it: the detector
+The decks run in an order that lets each one use the figures before it. The detector
 gives its gate capacitance to the sampler, the sampler gives the output load to the
-ramp sources, and the sources and the sampler give the detector its rate at xp - xn
-and the output switch its ramps.
+ramp sources and x's common mode to the detector's trip deck, and the sources give that
+deck and the output switch their ramps.
 """
 
 import math
@@ -32,29 +32,56 @@ def positive(name, value):
     return value
 
 
-def detector(fast, slow):
-    """Threshold on xp - xn (static, code 0), the delay at the deck's rate, each bit's step,
-    the forced trip's delay and the pair's gate capacitance on each side."""
-    dynamic = need(fast, "threshold_1") * 1e-3
-    static = need(slow, "static_mv") * 1e-3
-    rate = positive("x_rate", need(fast, "x_rate"))
+def solve3(rows, right):
+    """Cramer's rule for three linear equations."""
+    def det(m):
+        return (m[0][0] * (m[1][1] * m[2][2] - m[1][2] * m[2][1])
+                - m[0][1] * (m[1][0] * m[2][2] - m[1][2] * m[2][0])
+                + m[0][2] * (m[1][0] * m[2][1] - m[1][1] * m[2][0]))
+    whole = det(rows)
+    if abs(whole) < 1e-30:
+        raise BenchError("the detector's three trips do not separate time, rate and offset")
+    result = []
+    for column in range(3):
+        swapped = [[right[row] if index == column else rows[row][index] for index in range(3)] for row in range(3)]
+        result.append(det(swapped) / whole)
+    return result
+
+
+def detector(trips, slow):
+    """Threshold on xp - xn at the start of the ramp, its drift with trip time, the delay,
+    the x ratio at the trip, the forced trip's delay and the pair's gate capacitance on
+    each side.
+
+    Each of the three trips of the zcd deck gives the output difference at the trip as
+    edge = k (threshold + drift (t - delay)) + rate delay, which is linear in
+    k threshold - k drift delay, k drift and delay."""
+    edges = [need(trips, f"edge_mv_{run}") * 1e-3 for run in range(3)]
+    times = [need(trips, f"trip_ns_{run}") * 1e-9 for run in range(3)]
+    rates = [positive(f"slope_{run}", need(trips, f"slope_{run}")) for run in range(3)]
+    ratio = sum(positive(f"x_ratio_{run}", need(trips, f"x_ratio_{run}")) for run in range(2)) / 2
+    constant, moving, delay = solve3([[1.0, times[run], rates[run]] for run in range(3)], edges)
+    if not 0 < delay < 100e-9:
+        raise BenchError(f"the detector's delay of {delay * 1e9:.3g} ns is outside 0 to 100 ns")
     share = need(slow, "x_share")
     if not 0.5 < share <= 1.0:
         raise BenchError(f"x_share = {share:g} is outside 0.5 to 1")
-    delay = (dynamic - static) / rate
-    if not 0 < delay < 100e-9:
-        raise BenchError(f"the detector's delay of {delay * 1e9:.3g} ns is outside 0 to 100 ns")
 
-    params = {"threshold": static, "delay": delay,
+    params = {"threshold": (constant + moving * delay) / ratio, "threshold_drift": moving / ratio,
+              "delay": delay, "x_ratio": ratio,
               "force_delay": positive("force_ns", need(slow, "force_ns")) * 1e-9}
-    for index, name in enumerate(BITS):
-        params[name] = need(fast, f"threshold_{index + 2}") * 1e-3 - dynamic
     gate = DETECTOR_DRIVE * (1.0 / share - 1.0)
     return params, gate
 
 
+def banks(steps):
+    """Each bit's step on xp - xn, against code 0."""
+    base = need(steps, "code_mv_0") * 1e-3
+    return {name: need(steps, f"code_mv_{index + 1}") * 1e-3 - base for index, name in enumerate(BITS)}
+
+
 def sampler(values):
-    """C1/C2 and the offset of the charge transfer, the x ratio and the output load by travel."""
+    """C1/C2 and the offset of the charge transfer, the output load by travel and the x common mode."""
     crossings = [need(values, f"cross_{index + 1}") for index in range(3)]
     count = len(SAMPLER_LEVELS)
     mean_in = sum(SAMPLER_LEVELS) / count
@@ -63,14 +90,14 @@ def sampler(values):
     gain = sum((level - mean_in) * (out - mean_out) for level, out in zip(SAMPLER_LEVELS, crossings)) / spread
     if not 3.0 < gain < 5.0:
         raise BenchError(f"the sampler's gain of {gain:.4g} is outside 3 to 5")
-    ratios = [positive(f"x_ratio_{index + 1}", need(values, f"x_ratio_{index + 1}")) for index in range(3)]
 
     loads = {}
     for side in ("p", "n"):
         loads[side] = [positive(f"load_{side}_{index}", need(values, f"load_{side}_{index}")) * 1e-15
                        for index in range(9)]
-    params = {"gain": gain, "cross_offset": mean_out - gain * mean_in,
-              "cal_offset": need(values, "cross_4"), "x_ratio": sum(ratios) / len(ratios)}
+    params = {"gain": gain, "cross_offset": mean_out - gain * mean_in, "cal_offset": need(values, "cross_4")}
+    # x common mode once the plates are joined, at the low and the high end of the range
+    loads["x_common"] = [need(values, f"x_common_{index + 1}") for index in range(2)]
     return params, loads
 
 
@@ -127,11 +154,15 @@ def stops(params, freeze_ns):
     return result
 
 
+def mid_slopes(params):
+    """Each output's slope at mid-swing."""
+    middle = POINTS // 2
+    return [params[f"current_{side}_{middle}"] / params[f"load_{side}_{middle}"] for side in ("p", "n")]
+
+
 def mid_slope(params):
     """Mean output slope at mid-swing, for the output switch deck's ramps."""
-    middle = POINTS // 2
-    rates = [params[f"current_{side}_{middle}"] / params[f"load_{side}_{middle}"] for side in ("p", "n")]
-    return sum(rates) / 2
+    return sum(mid_slopes(params)) / 2
 
 
 def plates(values):
@@ -188,20 +219,27 @@ def extract(folder, vdd, run):
     slow = simulate("model/zcd_slow.sp")
     gate = DETECTOR_DRIVE * (1.0 / need(slow, "x_share") - 1.0)
     charge, loads = sampler(simulate("model/charge.sp", {"gate": gate}))
+    x_common = loads.pop("x_common")
     mean_load = sum(loads["p"] + loads["n"]) / (2 * len(loads["p"]))
     params = ramp(simulate("model/sources.sp", {"load": mean_load}), loads, vdd)
 
-    # the detector at the stage's rate on xp - xn, mid-range
-    x_rate = 2 * mid_slope(params) / charge["x_ratio"]
-    fast = simulate("model/zcd.sp", {"rate": x_rate / need(slow, "x_share")})
-    detected, _ = detector(fast, slow)
+    # the detector on the sampler's x network, driven as the sources drive the outputs
+    rate_p, rate_n = mid_slopes(params)
+    trips = simulate("model/zcd.sp", {"rate_p": rate_p, "rate_n": rate_n, "start_p": params["start_p"],
+                                      "start_n": params["start_n"], "xcm_low": x_common[0],
+                                      "xcm_high": x_common[1]})
+    detected, _ = detector(trips, slow)
     params.update(detected)
+    middle = detected["threshold"] + detected["threshold_drift"] * WINDOW / 2
+    steps = simulate("model/zcd_steps.sp", {"xcm": (need(trips, "x_common_0") + need(trips, "x_common_1")) / 2,
+                                            "centre": middle})
+    params.update(banks(steps))
     params.update(charge)
 
     held = simulate("model/share.sp", {"slope": mid_slope(params)})
     params.update(plates(held))
     params.update(stops(params, need(held, "freeze_ns")))
-    params.update(strongarm(simulate("blocks/strongarm_offset.sp")))
+    params.update(strongarm(simulate("model/strongarm.sp")))
 
     params.update({"vdd": vdd, "window": WINDOW, "zcd_offset": 0.0, "scale_p": 1.0, "scale_n": 1.0})
     return params, cpu

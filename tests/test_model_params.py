@@ -24,9 +24,11 @@ def values(name, old=None, new=None):
 
 
 def all_params():
-    detector, gate = model_params.detector(values("zcd_fast"), values("zcd_slow"))
+    detector, gate = model_params.detector(values("zcd_trips"), values("zcd_slow"))
     charge, loads = model_params.sampler(values("sampler"))
+    loads.pop("x_common")
     params = dict(detector)
+    params.update(model_params.banks(values("zcd_steps")))
     params.update(charge)
     params.update(model_params.ramp(values("ramp"), loads, 1.2))
     params.update(model_params.plates(values("share")))
@@ -37,14 +39,32 @@ def all_params():
 
 
 def test_detector_known_answer():
-    params, gate = model_params.detector(values("zcd_fast"), values("zcd_slow"))
-    assert params["threshold"] == pytest.approx(-22e-3)
-    assert params["delay"] == pytest.approx(10e-9)
+    # the trips were made from a threshold of -12 mV drifting 4 uV/ns, 12 ns and k = 8
+    params, gate = model_params.detector(values("zcd_trips"), values("zcd_slow"))
+    assert params["threshold"] == pytest.approx(-12e-3)
+    assert params["threshold_drift"] == pytest.approx(4000)
+    assert params["delay"] == pytest.approx(12e-9)
+    assert params["x_ratio"] == pytest.approx(8.0)
     assert params["force_delay"] == pytest.approx(0.8e-9)
+    assert gate == pytest.approx(50e-15)
+
+
+def test_bank_steps_known_answer():
+    params = model_params.banks(values("zcd_steps"))
     assert params["step_a_3"] == pytest.approx(-8e-3)
     assert params["step_b_0"] == pytest.approx(1e-3)
     assert params["step_half_b"] == pytest.approx(0.5e-3)
-    assert gate == pytest.approx(50e-15)
+
+
+def test_trips_at_one_time_and_rate_fail():
+    same = values("zcd_trips", "trip_ns_1 = 250\nslope_1 = 6.6e6", "trip_ns_1 = 100\nslope_1 = 6.6e6")
+    with pytest.raises(BenchError):
+        model_params.detector(same, values("zcd_slow"))
+
+
+def test_bank_step_outside_its_window_fails():
+    with pytest.raises(BenchError):
+        model_params.banks(values("zcd_steps", "code_mv_4 = -23.0", "code_mv_4 = outside"))
 
 
 def test_sampler_known_answer():
@@ -52,8 +72,8 @@ def test_sampler_known_answer():
     assert params["gain"] == pytest.approx(4.02)
     assert params["cross_offset"] == pytest.approx(3e-3)
     assert params["cal_offset"] == pytest.approx(4.5e-3)
-    assert params["x_ratio"] == pytest.approx(7.45)
     assert loads["p"][0] == pytest.approx(360e-15)
+    assert loads["x_common"] == pytest.approx([0.597, 0.596])
 
 
 def test_swapped_sign_of_the_input_is_caught():
@@ -110,13 +130,13 @@ def test_doubled_share_is_caught():
 
 
 @pytest.mark.parametrize("old,new", [
-    ("static_mv = -22.0\n", ""),
-    ("static_mv = -22.0", "static_mv = -2x2.0"),
-    ("static_mv = -22.0", "static_mv = nan"),
+    ("edge_mv_1 = -9.184\n", ""),
+    ("edge_mv_1 = -9.184", "edge_mv_1 = -9x.184"),
+    ("edge_mv_1 = -9.184", "edge_mv_1 = nan"),
 ])
 def test_missing_or_garbled_detector_figure_fails(old, new):
     with pytest.raises(BenchError):
-        model_params.detector(values("zcd_fast"), values("zcd_slow", old, new))
+        model_params.detector(values("zcd_trips", old, new), values("zcd_slow"))
 
 
 def test_strongarm_without_a_flip_fails():
@@ -198,3 +218,45 @@ def test_model_stops_on_a_bad_parameter_file(model_binary, tmp_path, change):
         path = tmp_path / "none.txt"
     done = run_model(model_binary, path)
     assert done.returncode != 0
+
+
+REBUILD_BENCH = """
+`timescale 1ns / 1ps
+module rebuild_tb;
+  logic convert = 0;
+  real held, sar, common_mode;
+  logic cmp;
+  real first_held;
+  hilt_ramp_model model (
+      .convert(convert), .vin(0.05), .cal(1'b0), .off_a(4'd0), .off_b(4'd0), .half_a(1'b0), .half_b(1'b0),
+      .held(held), .sar(sar), .common_mode(common_mode), .cmp(cmp));
+  initial begin
+    #10 convert = 1;
+    #10 convert = 0;
+    first_held = held;
+    model.scale_p = 1.1;
+    model.rebuild();
+    #10 convert = 1;
+    #10 convert = 0;
+    $display("held_before = %.9f", first_held);
+    $display("held_after = %.9f", held);
+    $finish;
+  end
+endmodule
+"""
+
+
+def test_rebuild_follows_a_source_scale(tmp_path):
+    bench = tmp_path / "rebuild_tb.sv"
+    bench.write_text(REBUILD_BENCH)
+    binary = tmp_path / "rebuild.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(binary), str(ROOT / "model" / "hilt_ramp.sv"), str(bench)],
+                   check=True)
+    params, _ = all_params()
+    path = tmp_path / "params.txt"
+    model_params.write(params, path)
+    done = run_model(binary, path)
+    assert done.returncode == 0, done.stdout
+    figures = read_values(done.stdout)
+    # a faster P source reaches the crossing sooner and overshoots further before the stop
+    assert figures["held_after"] != pytest.approx(figures["held_before"], abs=1e-5)

@@ -1,65 +1,123 @@
-Hilt-Ramp model: zcd threshold at the trip for code 0 and for each bank bit, at the stage's rate
+Hilt-Ramp model: zcd trip on a capacitor copy of the sampler's x network, at the stage's ramps
 .option method=gear reltol=1e-4
-.param rate=1.3e6
-.include $ROOT/benches/model/zcd.inc
+.param cpx=6.4f cvb=56.6f xcm_low=0.595 xcm_high=0.594 plates=0.65
+.param start_p=0 start_n=1.2 rate_p=3.3e6 rate_n=3.3e6 load=335f tmax=1n
+.param sampled=0 scale=1 xcm={xcm_low}
+.csparam vdd={vdd}
+.csparam tmax={tmax}
+.csparam rate_p={rate_p}
+.csparam rate_n={rate_n}
+.csparam xcm_low={xcm_low}
+.csparam xcm_high={xcm_high}
 
-* phases through kit buffers, ph_t ending 15 ns before ph_z as in the stage
-Vph_p ph_p_src 0 PULSE(0 {vdd} 490n 100p 100p 29.9n 1u)
-Vph_t ph_t_src 0 PULSE(0 {vdd} 520n 100p 100p 369.9n 1u)
-Xbuf_ph_p ph_p ph_p_src vdd vss sg13g2_buf_1
-Xbuf_ph_t ph_t ph_t_src vdd vss sg13g2_buf_1
+* The stage's phases 450 ns early: ph_p at 40 ns, ph_t at 70 ns
+Vdd vdd 0 {vdd}
+Vph_p ph_p_src 0 pulse(0 {vdd} 40n 0.1n 0.1n 30n 2u)
+Vph_t ph_t_src 0 pulse(0 {vdd} 70n 0.1n 0.1n 900n 2u)
+Xbuf_p ph_p ph_p_src vdd 0 sg13g2_buf_2
+Xbuf_t ph_t ph_t_src vdd 0 sg13g2_buf_2
 
-* Conversions 0 and 1 at code 0, then one bit a conversion: a0 to a3, b0 to b3,
-* half_a, half_b. Each bit is set at 950 ns of the conversion before.
-Voff_a0 a0_src 0 PULSE(0 {vdd} 1950n 1n 1n 999n 100u)
-Voff_a1 a1_src 0 PULSE(0 {vdd} 2950n 1n 1n 999n 100u)
-Voff_a2 a2_src 0 PULSE(0 {vdd} 3950n 1n 1n 999n 100u)
-Voff_a3 a3_src 0 PULSE(0 {vdd} 4950n 1n 1n 999n 100u)
-Voff_b0 b0_src 0 PULSE(0 {vdd} 5950n 1n 1n 999n 100u)
-Voff_b1 b1_src 0 PULSE(0 {vdd} 6950n 1n 1n 999n 100u)
-Voff_b2 b2_src 0 PULSE(0 {vdd} 7950n 1n 1n 999n 100u)
-Voff_b3 b3_src 0 PULSE(0 {vdd} 8950n 1n 1n 999n 100u)
-Vhalf_a ha_src 0 PULSE(0 {vdd} 9950n 1n 1n 999n 100u)
-Vhalf_b hb_src 0 PULSE(0 {vdd} 10950n 1n 1n 999n 100u)
-Xbuf_a0 off_a0 a0_src vdd vss sg13g2_buf_1
-Xbuf_a1 off_a1 a1_src vdd vss sg13g2_buf_1
-Xbuf_a2 off_a2 a2_src vdd vss sg13g2_buf_1
-Xbuf_a3 off_a3 a3_src vdd vss sg13g2_buf_1
-Xbuf_b0 off_b0 b0_src vdd vss sg13g2_buf_1
-Xbuf_b1 off_b1 b1_src vdd vss sg13g2_buf_1
-Xbuf_b2 off_b2 b2_src vdd vss sg13g2_buf_1
-Xbuf_b3 off_b3 b3_src vdd vss sg13g2_buf_1
-Xbuf_ha half_a ha_src vdd vss sg13g2_buf_1
-Xbuf_hb half_b hb_src vdd vss sg13g2_buf_1
+* A ramp_source makes vbn, its outputs on the stage's load, so that its currents and the
+* kick of the tail's turn-on on vbn are those of the stage.
+Ibias vdd ibias 250n
+Xbias ibias rail_p rail_n ph_p ph_t trip vbn vdd 0 ramp_source
+Cload_p rail_p 0 {load}
+Cload_n rail_n 0 {load}
 
-* The drive runs from -200 mV at the rate given, from 520 ns; model/params.py sets it so that
-* xp - xn moves at the stage's rate once the pair's gates have taken their share.
-Vdrive_p drive_p 0 PULSE(0.5 {0.5+rate*190n} 520n 380n 1n 1p 1u)
-Vdrive_n drive_n 0 PULSE(0.7 {0.7-rate*190n} 520n 380n 1n 1p 1u)
+* Outputs at vcmi until the precharge, then at their start levels less half the sampled
+* difference, then ramping at the sources' mid-range rates. Since x starts balanced with
+* the outputs at vcmi, xp crosses xn where outp - outn is zero, and the sampled
+* difference only sets the trip time.
+Vout_p outp 0 pwl(0 0.6 40n 0.6 40.5n {start_p - sampled/2} 70n {start_p - sampled/2}
++ 900n {start_p - sampled/2 + rate_p*scale*830n})
+Vout_n outn 0 pwl(0 0.6 40n 0.6 40.5n {start_n + sampled/2} 70n {start_n + sampled/2}
++ 900n {start_n + sampled/2 - rate_n*scale*830n})
 
-* Maximum step 0.5 ns, as the zcd core bench. Its check against 0.25 ns has not been run yet.
+* x network of the sampler: C2 from each output, C1 to the joined bottom plates and their
+* capacitance to ground, and the x nodes' own junctions and wiring. cvb and cpx are the
+* sampler's switch junctions and plate and wiring loads at tt (cpx includes the stage's
+* 3 fF of wiring on x); they only set how x's common mode divides.
+XC2p xp outp cap_cmim w=7.07u l=7.07u
+XC2n xn outn cap_cmim w=7.07u l=7.07u
+XC1p xp plates cap_cmim w=7.07u l=7.07u m=4
+XC1n xn plates cap_cmim w=7.07u l=7.07u m=4
+Cplates plates 0 {cvb}
+Cpx_p xp 0 {cpx}
+Cpx_n xn 0 {cpx}
+
+* x and the plates float, as in the stage. A resistor to a level, even 100 MOhm, carries
+* nA of differential current over the ramp and moves the trip by mV at the output.
+.ic v(xp)={xcm} v(xn)={xcm} v(plates)={plates}
+
+* The operating point leaves the trip latch in either state, and the state before ph_p
+* moves vbn, and so x's common mode at the trip, by up to 2 mV at the output. The latch
+* starts tripped, as the stage leaves it after the previous conversion.
+.ic v(trip)={vdd} v(tripb)=0
+
+Xdut xp xn vbn ph_p ph_t 0 0 0 0 0 0 0 0 0 0 trip tripb vdd 0 zcd
+* the rest of the stage's trip net: out_switch and wiring
+Ctrip trip 0 7f
+
+* Three trips: early and late at the stage's rates, each from the x common mode of its end
+* of the range, and mid-range with both rates 15 % higher.
+* Maximum step 1 ns: against 0.5 ns the output difference at the trip moved by at most
+* 0.05 mV (tt).
 .control
 set num_threads=1
-save v(trip) v(xp) v(xn) v(half)
-tran 0.1n 12u 0 0.5n
-
-let diff = v(xp) - v(xn)
-let k = 1
-while k < 12
-  let from = k*1u + 495n
-  let to = k*1u + 960n
-  meas tran xk find diff when v(trip)=v(half) rise=1 from=$&from to=$&to
-  let threshold_mv = 1000*xk
-  echo "threshold_$&k = $&threshold_mv"
-  let k = k + 1
+save outp outn xp xn trip
+let half = vdd/2
+let run = 0
+while run < 3
+  if run = 0
+    alterparam sampled = -0.5
+    alterparam scale = 1
+    alterparam xcm = $&xcm_low
+    let sampled = -0.5
+    let scale = 1
+  end
+  if run = 1
+    alterparam sampled = 0.5
+    alterparam xcm = $&xcm_high
+    let sampled = 0.5
+  end
+  if run = 2
+    alterparam sampled = 0
+    alterparam scale = 1.15
+    let xcm_mid = (xcm_low + xcm_high)/2
+    alterparam xcm = $&xcm_mid
+    let sampled = 0
+    let scale = 1.15
+  end
+  reset
+  let stop = 110n + (vdd + sampled)/(scale*(rate_p + rate_n))
+  tran 0.2n $&stop 0 $&tmax
+  let out = v(outp) - v(outn)
+  let xdiff = v(xp) - v(xn)
+  let x_mean = (v(xp) + v(xn))/2
+  meas tran trip_at when v(trip)=$&half rise=1 from=71n
+  meas tran out_trip find out at=$&trip_at
+  meas tran x_trip find xdiff at=$&trip_at
+  meas tran x_common find x_mean at=$&trip_at
+  let early = trip_at - 25n
+  let late = trip_at - 15n
+  meas tran out_early find out at=$&early
+  meas tran out_late find out at=$&late
+  meas tran x_early find xdiff at=$&early
+  meas tran x_late find xdiff at=$&late
+  let edge_mv = 1000*out_trip
+  let trip_ns = 1e9*(trip_at - 70n)
+  let slope = (out_late - out_early)/10n
+  let ratio = (out_late - out_early)/(x_late - x_early)
+  echo "edge_mv_$&run = $&edge_mv"
+  echo "trip_ns_$&run = $&trip_ns"
+  echo "slope_$&run = $&slope"
+  echo "x_ratio_$&run = $&ratio"
+  let x_mv = 1000*x_trip
+  echo "x_trip_mv_$&run = $&x_mv"
+  echo "x_common_$&run = $&x_common"
+  let run = run + 1
 end
-
-* the rate that reached x below the threshold
-meas tran early when diff=-0.04 rise=1 from=1520n to=1900n
-meas tran late when diff=-0.02 rise=1 from=1520n to=1900n
-let rate_x = 0.02/(late - early)
-echo "x_rate = $&rate_x"
-echo "conversions = 12"
+echo "conversions = 3"
 shell sh $ROOT/benches/harness/cputime.sh
 .endc
 .end
