@@ -77,8 +77,8 @@ signoff/hilt_ramp.toml), except where a row says otherwise. The circuit and benc
 that commit are those of this one; the commits after it change only documents and the
 pending list. zcd, ramp_source and out_switch are simulated from their extracted layouts
 (capacitance only); cds_sampler and strongarm are still schematics with estimated wire
-and plate loads, so every stage figure is from the stage with its core extracted. The
-model is not built, so no figure comes from the model. Offset rows take five fixed-seed
+and plate loads, so every stage figure is from the stage with its core extracted. No
+figure of the stage comes from the model. Offset rows take five fixed-seed
 mismatch samples at each corner, the StrongARM's row ten. Corners are tt (1.2 V, 27 C),
 ss_cold (1.08 V, -20 C) and ff_hot (1.32 V, 85 C). Every stage bench reads what the SAR
 keeps at the end of its hold (470 ns of the next period).
@@ -103,7 +103,8 @@ keeps at the end of its hold (470 ns of the next period).
 | startup (conversions to discard after a supply ramp) | at most 4 | 4 | 4 | 3 | met |
 | strongarm_offset (on the SAR plates, ten samples) | -3.3 to 3.3 mV | -2.88 to +2.13 | -3.38 to +1.88 | -2.63 to +2.63 | missed at ss_cold sample 8, pending |
 | logic_reset (Icarus) | 0 unknown outputs | 0 | | | met |
-| model, logic_bench | | not built | | | pending |
+| model (what the SAR keeps, the model against the stage with its core extracted; model bench alone, tt only) | at most 1.5 mV | 0.96 | | | met |
+| logic_bench | | not built | | | pending |
 | flow_violations, flow_setup, flow_hold (cal_search, slow and fast corners, 5% derate; `make flow` on the working tree of this change, with cmp valid 5 ns before the clock edge) | 0, at least 0 ns, at least 0 ns | 0, 2.96, 0.108 | | | met |
 | gain_2ms, inl_2ms (stretch) | 3.96 to 4.04 V/V, at most 2 mV | 4.0050, 1.47 | | | met |
 | power_8uw (stretch) | at most 8 uW | 14.64 | | | missed |
