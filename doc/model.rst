@@ -144,7 +144,7 @@ slow rates. The x network in the zcd deck must float. A resistor to a level, eve
 100 MOhm, carries nA into x over the ramp and moves the trip by mV at the output, so x
 and the plates start from ``.ic`` instead. The trip latch starts tripped, as the stage
 leaves it, because a latch left in either state by the operating point moved the trip
-by up to 2 mV at the output.
+by 2.4 mV at the output.
 
 The ramp deck loads the sources with a linear capacitor equal to the mean of the load
 that the sampler deck measured, so the sources' own drain capacitance takes the same

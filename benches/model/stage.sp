@@ -16,6 +16,7 @@ Vvin vin 0 pwl(0 0 {settle-1n} 0 {settle+0*period} -0.125 {settle+1*period-1n} -
 + {settle+7*period} 0.05 {settle+8*period-1n} 0.05 {settle+8*period} 0.075 {settle+9*period-1n} 0.075
 + {settle+9*period} 0.1 {settle+10*period-1n} 0.1 {settle+10*period} 0.125)
 
+* Maximum step 0.5 ns, the stage benches' own, chosen by their convergence run (1 ns stopped runs)
 .control
 set num_threads=1
 save outp outn sarp sarn xstage.trip xstage.xp xstage.xn

@@ -17,8 +17,8 @@ Vph_t ph_t_src 0 pulse(0 {vdd} 70n 0.1n 0.1n 900n 2u)
 Xbuf_p ph_p ph_p_src vdd 0 sg13g2_buf_2
 Xbuf_t ph_t ph_t_src vdd 0 sg13g2_buf_2
 
-* A ramp_source makes vbn, its outputs on the stage's load, so that its currents and the
-* kick of the tail's turn-on on vbn are those of the stage.
+* A ramp_source makes vbn as in the stage, its outputs on about the stage's load, so that
+* the tail's turn-on kicks vbn as it does there.
 Ibias vdd ibias 250n
 Xbias ibias rail_p rail_n ph_p ph_t trip vbn vdd 0 ramp_source
 Cload_p rail_p 0 {load}
@@ -49,9 +49,9 @@ Cpx_n xn 0 {cpx}
 * nA of differential current over the ramp and moves the trip by mV at the output.
 .ic v(xp)={xcm} v(xn)={xcm} v(plates)={plates}
 
-* The operating point leaves the trip latch in either state, and the state before ph_p
-* moves vbn, and so x's common mode at the trip, by up to 2 mV at the output. The latch
-* starts tripped, as the stage leaves it after the previous conversion.
+* The operating point leaves the trip latch in either state, and that state moved the
+* trip by 2.4 mV at the output, through vbn and x's common mode. The latch starts
+* tripped, as the stage leaves it after the previous conversion.
 .ic v(trip)={vdd} v(tripb)=0
 
 Xdut xp xn vbn ph_p ph_t 0 0 0 0 0 0 0 0 0 0 trip tripb vdd 0 zcd
