@@ -626,10 +626,10 @@ detector). Every miss was a search on bank b. cal_search turns on bank a's half-
 device during bank b's trials, so that device sets the midpoint of every bank b
 decision, but it had been sized to half of bank a's own step. The block deck read it
 at 0.64 of bank b's step, which moved each midpoint by 0.14 LSB. half_a is now 2.6 um
-long instead of 2 um and reads 0.51 of bank b's step. With the noise off, 3 of the 882
-searches still end 0.507 LSB from their target, all at one offset of bank a, because
-that bank's bits are not binary (its MSB reads 7.3 LSBs), and the comparator's noise
-adds 37 more (logic bench at tt, listed under the logic_bench row).
+long instead of 2 um and reads 0.51 of bank b's step. With the model's reworked
+detector decks every search then ends within half a step when the noise is off, and
+the comparator's noise still leaves 27 of 888 just beyond it (logic bench at tt,
+listed under the logic_bench row).
 
 Detector bench stopped at a crossed corner
 ------------------------------------------
