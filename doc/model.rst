@@ -163,6 +163,35 @@ share of a line fitted to kept against held, as in the inl bench. It prints each
 ``error_mv`` (the worst difference on what the SAR keeps), ``held_error_mv``,
 ``cm_error_mv``, ``conversions`` and ``cpu_s``.
 
+Logic bench
+-----------
+
+The ``logic`` bench (``python3 -m model.logic``) checks cal_search against the model.
+It first runs the Icarus reset test, then the block decks above and one more,
+``strongarm_gate.sp``, which reads the capacitance on each of the StrongARM's input
+gates while they track the plates (42.7 fF at tt). The gates are held on that
+capacitance when ph_c rises, so each decision carries kT/C noise of
+sqrt(2kT/C) on sarp - sarn, 0.44 mV rms at tt. This is an estimate, since ngspice
+devices make no noise in a transient.
+
+``model/search_tb.sv`` then connects cal_search to the model. It finds the
+``zcd_offset`` at which code 0 is exactly trimmed, and from there sets untrimmed
+offsets over both banks' measured span (code +/-15 and half an LSB beyond) in tenths of
+an LSB. Each offset is searched from start codes -15, 0 and +15, with the StrongARM's
+offset from its deck and a seeded normal draw of the noise on every decision. A case
+fails when the search takes more than 12 conversions, ends more than half an LSB from
+the offset it had to cancel, or leaves a trimmed offset, read by a column conversion
+at 0 V, outside 2.5 mV. The bench runs the search once with the noise off
+(``quiet_failures``, the project's logic_quiet row) and once with it (``failures``, the
+logic_bench row), and lists every failing case.
+
+At tt (logic bench on commit 7b3d0af, core extracted) the quiet search ends every one
+of its 888 cases within half an LSB, in 6 conversions. With the noise, 27 cases end
+0.51 to 0.65 LSB away. Each of them has its target within a few tenths of an LSB of a
+trial's midpoint, where the noise can flip that decision. No trimmed offset
+leaves 2.5 mV (worst 1.40 mV). The logic_bench row stays on the pending list until
+the search votes in its spare cycles or the comparator's gates get more capacitance.
+
 Row record
 ----------
 

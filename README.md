@@ -150,20 +150,21 @@ core each on average with eight simulations sharing the eight cores (the offset 
 with the logic in d_cosim, 95 s; the gain bench 69 s). That is more than twice the
 30-minute aim for CI (pending list).
 
-Recorded runs outside CI, each with its commit. Apart from the row record, which runs
-the model, none of them is on the circuit of this commit, whose benches also read the SAR
-plates later than the records' did:
+Recorded runs outside CI, each with its commit. The two sweeps of 5c27727 are on the
+repaired circuit, but calibrate with half_a at its earlier length (changed in 64ccbe0);
+the older sweeps are of earlier circuits, and the row record predates the model's
+reworked detector decks (pending list):
 
 | record | what | result |
 |---|---|---|
+| records/offset_mismatch_ff_hot.md | offset bench on the SAR plates, ten samples at ff_hot (5c27727) | -0.62 to +1.65 mV trimmed, -4.64 to +3.88 mV untrimmed, all met |
+| records/frame_mismatch_ff_hot.md | frame bench, ten mismatch samples at ff_hot (5c27727) | function 1.80 to 8.53 mV, handoff 42.5 to 60.0 mV, all met |
 | records/gain_mismatch_tt_ss_cold_ff_hot.md | gain bench, twenty mismatch samples at each corner (de008bb, before the cal switches were widened) | 3.986 to 4.018, all met |
-| records/offset_mismatch_ff_hot.md | offset bench on the SAR plates, twenty samples at ff_hot (aef04d7) | -1.09 to +2.04 mV, all met |
-| records/offset_mismatch_tt.md | the same, ten samples at tt (fc21577, the same circuit) | -0.77 to +0.77 mV, all met |
-| records/offset_mismatch_ss_cold.md | the same, ten samples at ss_cold (fc21577, the same circuit) | -0.75 to +1.02 mV, all met |
+| records/offset_mismatch_tt.md | the same offset bench, ten samples at tt (fc21577) | -0.77 to +0.77 mV, all met |
+| records/offset_mismatch_ss_cold.md | the same, ten samples at ss_cold (fc21577) | -0.75 to +1.02 mV, all met |
 | records/frame_mismatch_tt.md | frame bench, ten mismatch samples at tt (9ca33d7) | every sample met (error at most 11.7 mV) |
-| records/frame_mismatch_ff_hot.md | frame bench, ten mismatch samples at ff_hot (000f4c4, before the StrongARM and cal path changes) | sample 9 at 17.24 mV against 17; 16.91 mV on 660713c in a run of that sample alone (pending list) |
 | records/row_4096.md | 4096 columns through the model, each calibrated by cal_search, mismatch from ten block samples at tt (b76304a, block terms on b6ecfbe, from the model) | trimmed offset -1.22 to +1.35 mV, gain 3.985 to 4.017, 6 cycles, column fixed-pattern noise 0.53 mV, all met |
-| benches/crossed/README.rst | block benches at the crossed corners, frame and inl at the hot low-supply ones | ramp slope change over its 1% allocation at 1.08 V and 85 C (pending); inl there 1.50 and 1.09 mV |
+| benches/crossed/README.rst | block benches at every crossed corner, and the linearity and frame benches at 85 C and 1.08 V, on 5c27727 | ramp slope 4.75 and 5.48 % against 1 %, output switch delay 4.12 and 1.49 ns outside 2 to 4 ns, clipped pixels 23 and 136 mV off their line on the SAR plates at 85 C and 1.08 V (pending); inl there 1.91 and 1.47 mV |
 
 ## Use
 
