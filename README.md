@@ -104,10 +104,22 @@ keeps at the end of its hold (470 ns of the next period).
 | strongarm_offset (on the SAR plates, ten samples) | -3.3 to 3.3 mV | -2.88 to +2.13 | -3.38 to +1.88 | -2.63 to +2.63 | missed at ss_cold sample 8, pending |
 | logic_reset (Icarus) | 0 unknown outputs | 0 | | | met |
 | model (what the SAR keeps, the model against the stage with its core extracted; model bench alone, tt only) | at most 1.5 mV | 0.96 | | | met |
-| logic_bench | | not built | | | pending |
-| flow_violations, flow_setup, flow_hold (cal_search, slow and fast corners, 5% derate; `make flow` on the working tree of this change, with cmp valid 5 ns before the clock edge) | 0, at least 0 ns, at least 0 ns | 0, 2.96, 0.108 | | | met |
+| logic_bench (searches around the model, StrongARM noise on) | 0 failures | 27 of 888 | | | missed, pending |
+| logic_quiet (the same searches, noise off) | 0 failures | 0 | | | met |
+| flow_violations, flow_setup, flow_hold (cal_search, slow and fast corners, 5% derate) | 0, at least 0 ns, at least 0 ns | 0, 2.96, 0.108 | | | met |
 | gain_2ms, inl_2ms (stretch) | 3.96 to 4.04 V/V, at most 2 mV | 4.0050, 1.47 | | | met |
 | power_8uw (stretch) | at most 8 uW | 14.64 | | | missed |
+
+The model (doc/model.rst) takes its parameters from block decks that the model bench
+runs in the same run, and the logic bench runs cal_search around it: every untrimmed
+offset over both banks' span in tenths of an LSB, from start codes -15, 0 and +15,
+with the StrongARM's offset and its kT/C noise on each decision (0.44 mV rms, an
+estimate from its gate capacitance). With the noise off every search ends within half
+an LSB (logic_quiet, a row of the project's own); with it, a few searches whose target
+lies near a trial's midpoint end just beyond half an LSB, so the logic_bench row is
+missed and listed. The two planted faults of the logic bench (the half step of the
+bank under trial in cal_search, and bank b's half-step device drawn at a full step)
+are aimed at logic_quiet.
 
 cal_search goes through the stock OpenROAD flow (`make flow`) in about three minutes
 of one core. Its SDC times the 2 MS/s stretch with a 500 ns clock, cmp valid 15 ns
