@@ -25,7 +25,16 @@ TITLES = {
     "hilt_ramp": "Stage",
     "hilt_ramp_core": "Drawn core, each block alone on its own bench",
 }
-COMMAND_SOURCES = {"logic": "RTL in Icarus"}
+COMMAND_SOURCES = {
+    "model": "model against the stage",
+    "logic": "RTL around the model",
+    "flow": "OpenROAD flow",
+}
+COMMAND_NOTES = {
+    "model against the stage": "the model with parameters from block decks (core extracted) against the stage with its core extracted",
+    "RTL around the model": "cal_search's RTL in Icarus around the model, with parameters from block decks (core extracted)",
+    "OpenROAD flow": "cal_search through the stock flow, slow and fast Liberty corners",
+}
 PARASITICS = {"c": "capacitance only", "rc": "resistance and capacitance"}
 
 FIGURES = [
@@ -201,8 +210,9 @@ def legend_lines(legend, configuration):
             parts.append(f"{listed(schematic)} as {kind} with estimated wire loads")
         if not parts:
             benches = {b["name"]: b for b in configuration.get("bench", [])}
-            commands = sorted(b["command"] for b in benches.values() if "command" in b)
-            parts.append(listed(f"`{c}`" for c in commands) + ", no netlist")
+            commands = sorted(b["command"] for bench, b in benches.items()
+                              if "command" in b and COMMAND_SOURCES.get(bench, "command bench") == name)
+            parts.append(listed(f"`{c}`" for c in commands) + f", {COMMAND_NOTES.get(name, 'no netlist')}")
         lines.append(f"- {name}: {', '.join(parts)}.")
     return lines
 

@@ -72,13 +72,13 @@ pedestal.
 ## Results
 
 Every figure in the two tables below comes from one run of `.ci/run` on a clean clone
-of commit 530768f on 2026-12-21 (`signoff run` on signoff/hilt_ramp_core.toml and then
+of commit 384f6aa on 2026-12-21 (`signoff run` on signoff/hilt_ramp_core.toml and then
 signoff/hilt_ramp.toml), except where a row says otherwise. The circuit and benches of
-that commit are those of this one; the commits after it change only documents and the
-pending list. zcd, ramp_source and out_switch are simulated from their extracted layouts
+that commit are those of this one; the commits after it change documents, the
+datasheet's script and the pending list. zcd, ramp_source and out_switch are simulated from their extracted layouts
 (capacitance only); cds_sampler and strongarm are still schematics with estimated wire
 and plate loads, so every stage figure is from the stage with its core extracted. No
-figure of the stage comes from the model. Offset rows take five fixed-seed
+figure of the stage comes from the model; the model row compares it with the stage. Offset rows take five fixed-seed
 mismatch samples at each corner, the StrongARM's row ten. Corners are tt (1.2 V, 27 C),
 ss_cold (1.08 V, -20 C) and ff_hot (1.32 V, 85 C). Every stage bench reads what the SAR
 keeps at the end of its hold (470 ns of the next period).
@@ -86,29 +86,29 @@ keeps at the end of its hold (470 ns of the next period).
 | row | limit | tt | ss_cold | ff_hot | status |
 | --- | --- | --- | --- | --- | --- |
 | gain | 3.96 to 4.04 V/V | 4.0198 | 4.0220 | 4.0192 | met |
-| inl (what the SAR keeps) | at most 2 mV | 0.19 | 0.34 | 0.13 | met |
-| memory (spread of 0 V after both ends and both clipped pixels) | at most 0.5 mV | 0.38 | 0.59 | 0.25 | missed at ss_cold, pending |
-| offset, trimmed (on the SAR plates, five samples) | -2.5 to 2.5 mV | -0.81 to +1.19 | -0.76 to +0.73 | -0.62 to +1.04 | met |
-| offset, untrimmed (reported, last conversion before the search) | none | -0.5 to +3.3 | +3.9 to +7.6 | -3.4 to +0.4 | reported |
+| inl (what the SAR keeps) | at most 2 mV | 0.20 | 0.34 | 0.12 | met |
+| memory (spread of 0 V after both ends and both clipped pixels) | at most 0.5 mV | 0.36 | 0.58 | 0.25 | missed at ss_cold, pending |
+| offset, trimmed (on the SAR plates, five samples) | -2.5 to 2.5 mV | -0.23 to +0.05 | -0.21 to +0.77 | -1.08 to +1.24 | met |
+| offset, untrimmed (reported, last conversion before the search) | none | +0.0 to +3.7 | +4.4 to +8.0 | -2.9 to +0.9 | reported |
 | noise (estimate from .noise and kT/C) | at most 450 uVrms | 299 (27 C), 369 (85 C) |  |  | met |
-| power, 1.2 V, 27 C, 1 MS/s | at most 15 uW | 14.64 |  |  | met |
+| power, 1.2 V, 27 C, 1 MS/s, after the discarded conversions | at most 15 uW | 14.34 |  |  | met |
 | power_saturated (a row of clipped pixels) | at most 15 uW | 10.31 |  |  | met |
 | calibration (codes reached from -15 and +15) | at most 12 cycles | 6 | 6 | 6 | met |
-| function_tt, function (frame error on the SAR plates) | at most 17 mV | 2.56 | 3.36 | 2.96 | met |
+| function_tt, function (frame error on the SAR plates) | at most 17 mV | 2.55 | 3.36 | 2.95 | met |
 | kept_off (worst sample off the plates' line, reported) | 5 mV gate | 2.45 | 2.11 | 2.45 | within the gate |
-| held_error (frame error on the held result before ph_z, reported) | none | 4.79 | 4.29 | 4.92 | reported |
+| held_error (frame error on the held result before ph_z, reported) | none | 4.80 | 4.29 | 4.93 | reported |
 | handoff (common mode at the hold and on the SAR plates) | at most 120 mV | 36.3 | 64.8 | 46.2 | met |
 | hold_margin (output switch open before ph_z) | at least 2 ns | 11.9 | 10.7 | 18.3 | met |
 | sar_share (frame bench) | at least 0.90 | 0.950 | 0.953 | 0.946 | met |
 | startup (conversions to discard after a supply ramp) | at most 4 | 4 | 4 | 3 | met |
 | strongarm_offset (on the SAR plates, ten samples) | -3.3 to 3.3 mV | -2.88 to +2.13 | -3.38 to +1.88 | -2.63 to +2.63 | missed at ss_cold sample 8, pending |
 | logic_reset (Icarus) | 0 unknown outputs | 0 | | | met |
-| model (what the SAR keeps, the model against the stage with its core extracted; model bench alone, tt only) | at most 1.5 mV | 0.96 | | | met |
+| model (what the SAR keeps, the model against the stage with its core extracted, tt only; 0.96 in the model bench alone on fb9dad6) | at most 1.5 mV | 1.55 | | | missed, pending |
 | logic_bench (searches around the model, StrongARM noise on) | 0 failures | 27 of 888 | | | missed, pending |
 | logic_quiet (the same searches, noise off) | 0 failures | 0 | | | met |
 | flow_violations, flow_setup, flow_hold (cal_search, slow and fast corners, 5% derate) | 0, at least 0 ns, at least 0 ns | 0, 2.96, 0.108 | | | met |
 | gain_2ms, inl_2ms (stretch) | 3.96 to 4.04 V/V, at most 2 mV | 4.0050, 1.47 | | | met |
-| power_8uw (stretch) | at most 8 uW | 14.64 | | | missed |
+| power_8uw (stretch) | at most 8 uW | 14.34 | | | missed |
 
 The model (doc/model.rst) takes its parameters from block decks that the model bench
 runs in the same run, and the logic bench runs cal_search around it: every untrimmed
