@@ -5,7 +5,6 @@ the model over the staircase, ngspice runs the stage with its core extracted ove
 same staircase, and each step's figures are compared on what the SAR keeps.
 """
 
-import os
 import resource
 import subprocess
 import sys
@@ -14,7 +13,7 @@ from pathlib import Path
 
 from measure.runlog import BenchError, need, read_values
 from model import params as model_params
-from model.spice import ROOT, environment, run
+from model.spice import environment, icarus, run
 
 STEPS = 11
 LEVELS = [-0.125 + 0.025 * step for step in range(STEPS)]
@@ -26,18 +25,8 @@ def child_cpu():
 
 
 def run_model(folder, params_path):
-    binary = folder / "staircase.vvp"
-    sources = [ROOT / "model" / "hilt_ramp.sv", ROOT / "model" / "staircase_tb.sv"]
-    compiled = subprocess.run(["iverilog", "-g2012", "-o", str(binary)] + [str(path) for path in sources],
-                              capture_output=True, text=True)
-    if compiled.returncode != 0:
-        raise BenchError(f"iverilog failed: {compiled.stderr.strip()}")
-    done = subprocess.run(["vvp", "-n", str(binary), f"+params={params_path}"], capture_output=True, text=True,
-                          timeout=600)
-    log = done.stdout + done.stderr
-    (folder / "staircase.log").write_text(log)
-    if done.returncode != 0 or "FATAL" in log or "ERROR" in log:
-        raise BenchError(f"the model's run failed:\n{log.strip()}")
+    log = icarus(folder, "staircase", ["model/hilt_ramp.sv", "model/staircase_tb.sv"], [f"+params={params_path}"],
+                 timeout=600)
     return read_values(log)
 
 

@@ -10,24 +10,9 @@ from pathlib import Path
 
 from measure.runlog import BenchError, need, read_values
 from model import params as model_params
-from model.spice import ROOT, environment, run
+from model.spice import environment, icarus, run
 
 BOLTZMANN = 1.380649e-23
-
-
-def icarus(folder, name, sources, plusargs=(), timeout=1200):
-    binary = folder / f"{name}.vvp"
-    compiled = subprocess.run(["iverilog", "-g2012", "-o", str(binary)] + [str(ROOT / path) for path in sources],
-                              capture_output=True, text=True)
-    if compiled.returncode != 0:
-        raise BenchError(f"iverilog failed on {name}: {compiled.stderr.strip()}")
-    done = subprocess.run(["vvp", "-n", str(binary)] + list(plusargs), capture_output=True, text=True,
-                          timeout=timeout)
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
-    if done.returncode != 0 or "FATAL" in log or "ERROR" in log:
-        raise BenchError(f"{name} failed:\n{log.strip()}")
-    return log
 
 
 def comparator_noise(gate_farads, kelvin):

@@ -67,3 +67,19 @@ def run(deck, folder, params=None, timeout=3600):
     if failure:
         raise BenchError(f"{deck}: {failure.group(0).strip()}")
     return read_values(log), log
+
+
+def icarus(folder, name, sources, plusargs=(), timeout=1200):
+    """Compiles project sources with Icarus, runs them in folder and returns the log."""
+    binary = folder / f"{name}.vvp"
+    compiled = subprocess.run(["iverilog", "-g2012", "-o", str(binary)] + [str(ROOT / path) for path in sources],
+                              capture_output=True, text=True)
+    if compiled.returncode != 0:
+        raise BenchError(f"iverilog failed on {name}: {compiled.stderr.strip()}")
+    done = subprocess.run(["vvp", "-n", str(binary)] + list(plusargs), capture_output=True, text=True,
+                          timeout=timeout)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    if done.returncode != 0 or "FATAL" in log or "ERROR" in log:
+        raise BenchError(f"{name} failed:\n{log.strip()}")
+    return log
