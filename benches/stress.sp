@@ -1,0 +1,41 @@
+Hilt-Ramp device stress: every cds_sampler device over conversions with col at 0.35 V and at 0.95 V
+.param period=1u ibias=250n vrst=0.35
+.include $ROOT/benches/harness/stage.inc
+.include $ROOT/benches/harness/powerup.inc
+.include $ROOT/benches/harness/tied.inc
+.csparam period={period}
+.csparam discard={discard}
+
+* col holds vrst through both samples, at one end of its range in each transient
+Vvin vin 0 0
+
+* every net that a sampler device touches, kept through the reset;
+* measure.stress fails on one left out
+.save cal col outn outp ph_r ph_rd ph_s ph_sd ph_t ph_z vcmi vdd xstage.xn xstage.xp
++ xstage.xsampler.bn xstage.xsampler.bp xstage.xsampler.boot_bot xstage.xsampler.boot_ctl
++ xstage.xsampler.boot_ctl_m xstage.xsampler.boot_gate xstage.xsampler.boot_off_m
++ xstage.xsampler.boot_top xstage.xsampler.cal_b xstage.xsampler.idle xstage.xsampler.idle_m
++ xstage.xsampler.join xstage.xsampler.join_b xstage.xsampler.join_m xstage.xsampler.r
++ xstage.xsampler.r_b xstage.xsampler.rd_b xstage.xsampler.rd_cm xstage.xsampler.rd_cm_b
++ xstage.xsampler.rd_cm_m xstage.xsampler.rd_col xstage.xsampler.rd_col_b
++ xstage.xsampler.rd_col_m xstage.xsampler.s xstage.xsampler.s_b xstage.xsampler.s_m
++ xstage.xsampler.sd_b xstage.xsampler.sd_cm xstage.xsampler.sd_cm_b xstage.xsampler.sd_cm_m
++ xstage.xsampler.sd_col xstage.xsampler.sd_col_b xstage.xsampler.sd_col_m xstage.xsampler.z
++ xstage.xsampler.z_b
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+let tstop = (discard + 1) * period
+tran 0.2n $&tstop 0 0.5n
+wrdata stress_low.dat all
+alterparam vrst=0.95
+reset
+tran 0.2n $&tstop 0 0.5n
+wrdata stress_high.dat all
+let conversions = 2 * (discard + 1)
+echo "conversions = $&conversions"
+shell sh $ROOT/benches/harness/cputime.sh
+.endc
+.end
