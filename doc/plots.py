@@ -45,8 +45,8 @@ FIGURES = [
      "and kT/C"),
     ("trip.png", "frame", "Trip time against input in the calibrated frame, the clipped pixels at "
      "-300 and +300 mV included"),
-    ("startup.png", "startup", "SAR plates against their settled value after a supply ramp with no forced "
-     "reset, and the count of conversions to discard at each corner"),
+    ("startup.png", "startup", "SAR plates against their settled value after vdd alone ramps up over "
+     "500 ns with no forced reset, and the count of conversions to discard at each corner"),
     ("power.png", "power", "Supply power of the whole stage at tt as the power bench measures it"),
 ]
 SOURCE_WORDS = {"core extracted": "stage with its core extracted", "extracted": "extracted layout",

@@ -23,9 +23,12 @@ margin are in the datasheet, [doc/datasheet.md](doc/datasheet.md).
 A conversion is one period of the bench clock. The outputs are precharged to
 -vdd differential, then the P source ramps outp up and the N source ramps outn down
 until xp equals xn, where the differential output is (C1/C2)(Vrst - Vsig) plus the
-detector's offset. The detector's offset, with the ramp overshoot, is trimmed once at
+detector's offset. The detector's offset, with the ramp overshoot, is trimmed at
 start-up by a binary search in `rtl/cal_search.sv`, with the input shorted and a
-StrongARM reading the SAR plates after ph_z. The review findings and how they are
+StrongARM reading the SAR plates after ph_z. The code nulls the offset at the temperature
+and supply of its search. The offset moves with the die temperature, so a code found at
+one end of the temperature range and held at the other fails the offset row, and start
+must be raised again after the die temperature has moved. The review findings and how they are
 covered are in `doc/design_review.rst`, and the design failures met on the way are in
 `doc/failures.rst`.
 
@@ -46,9 +49,12 @@ ph_t must end at least 15 ns before ph_z rises, so that a trip forced at its fal
 opened the output switch (3.5 ns later at ss_cold) well before ph_z moves the outputs.
 The sources' sampled bottom gates follow the mirror while ph_t is low. From the
 benches' operating point the held result is within 0.1 mV of its settled value from the
-second conversion, and every stage bench discards two. From a supply ramped up with no
-forced reset it takes 4, 4 and 3 conversions at tt, ss_cold and ff_hot (startup bench,
-core extracted, each run alone on 60b2db2), within the startup row's 4. A small
+second conversion, and every stage bench discards two. When vdd alone is ramped from
+0 V over 500 ns, with ibias, vcmi and vcmo present from the start and no forced reset,
+it takes 4, 4 and 3 conversions at tt, ss_cold and ff_hot (startup bench, core
+extracted, each run alone on 60b2db2), within the startup row's 4. The count holds for
+that ramp only. With the supply, the bias and the references ramped together in 0.1 us
+at ff_hot, four discarded conversions were not enough. A small
 comparator lifts the N output cascodes' line after power-up, which its own 62.5 nA would
 take about 4 us to charge.
 
@@ -100,7 +106,7 @@ keeps at the end of its hold (470 ns of the next period).
 | handoff (common mode at the hold and on the SAR plates) | at most 120 mV | 36.3 | 64.8 | 46.2 | met |
 | hold_margin (output switch open before ph_z) | at least 2 ns | 11.9 | 10.7 | 18.3 | met |
 | sar_share (frame bench) | at least 0.90 | 0.950 | 0.953 | 0.946 | met |
-| startup (conversions to discard after a supply ramp) | at most 4 | 4 | 4 | 3 | met |
+| startup (conversions to discard after vdd alone ramps over 500 ns) | at most 4 | 4 | 4 | 3 | met |
 | strongarm_offset (on the SAR plates, ten samples) | -3.3 to 3.3 mV | -2.88 to +2.13 | -3.38 to +1.88 | -2.63 to +2.63 | missed at ss_cold sample 8, pending |
 | logic_reset (Icarus) | 0 unknown outputs | 0 | | | met |
 | model (what the SAR keeps, the model against the stage with its core extracted, tt only; 0.96 in the model bench alone on fb9dad6) | at most 1.5 mV | 1.55 | | | missed, pending |

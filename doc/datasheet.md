@@ -53,13 +53,23 @@ detector has not tripped, so a pixel beyond the range gives a clipped full-scale
 and the tail never runs past ph_t. ph_z then returns outp and outn to vcmi, and the SAR
 keeps its sample on sarp and sarn until ph_z falls at 475 ns of the next period.
 
-The detector's offset and the ramp overshoot are trimmed once after power-up. cal_search
+The detector's offset and the ramp overshoot are trimmed after power-up. cal_search
 raises cal, which makes both C1 bottom plates sample vcmi so the input is shorted, and
 decides the sign and then four magnitude bits, one conversion each, from the StrongARM's
 reading of the SAR plates at ph_c. A search takes six conversions from start at every
 corner (calibration row) and holds its code until the next start or reset. trim_load with
-trim_in restores a stored code. After a supply ramp the first conversions must be discarded while the held gates of
-the ramp sources settle, at most four (startup row).
+trim_in restores a stored code.
+
+The code nulls the offset at the temperature and supply of its search. The offset moves
+with the die temperature, so a code found at one end of the temperature range and held at
+the other fails the offset row. start must be raised again after the die temperature has
+moved.
+
+After power-up the first conversions must be discarded while the held gates of the ramp
+sources settle. When vdd alone is ramped from 0 V over 500 ns, with ibias, vcmi and vcmo
+present from the start, at most four are needed (startup row). The count holds for that
+ramp only. With the supply, the bias and the references ramped together in 0.1 us at
+ff_hot, four discarded conversions were not enough.
 
 ## Pins
 
@@ -245,7 +255,7 @@ Trip time against input in the calibrated frame, the clipped pixels at -300 and 
 
 ![startup.png](startup.png)
 
-SAR plates against their settled value after a supply ramp with no forced reset, and the count of conversions to discard at each corner (startup bench, stage with its core extracted, the clean-clone CI run of commit 384f6aa on 2026-12-21).
+SAR plates against their settled value after vdd alone ramps up over 500 ns with no forced reset, and the count of conversions to discard at each corner (startup bench, stage with its core extracted, the clean-clone CI run of commit 384f6aa on 2026-12-21).
 
 ![power.png](power.png)
 
