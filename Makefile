@@ -4,7 +4,7 @@ CONFIG := signoff/hilt_ramp.toml
 CONFIGS := signoff/hilt_ramp_core.toml signoff/hilt_ramp.toml
 CORNER ?= tt
 PDK_ROOT ?= /opt/pdk
-BENCHES := gain inl offset noise power calibration frame fast startup logic model
+BENCHES := gain inl offset noise power calibration frame fast startup stress logic model
 
 .PHONY: all rtl test pytest signoff record $(BENCHES) flow clean
 

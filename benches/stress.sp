@@ -9,11 +9,16 @@ Hilt-Ramp device stress: every cds_sampler device over conversions with col at 0
 * col holds vrst through both samples, at one end of its range in each transient
 Vvin vin 0 0
 
+* The operating point is meant to be that of a running chip after ph_p, but there the
+* floating top plates settle near ground, and the first ph_z then drives xn to -0.24 V
+* at ss_cold, which no conversion of a running chip does. They start at vcmi instead.
+.ic v(xstage.xp)=0.6 v(xstage.xn)=0.6
+
 * every net that a sampler device touches, kept through the reset;
 * measure.stress fails on one left out
 .save cal col outn outp ph_r ph_rd ph_s ph_sd ph_t ph_z vcmi vdd xstage.xn xstage.xp
 + xstage.xsampler.bn xstage.xsampler.bp xstage.xsampler.boot_bot xstage.xsampler.boot_ctl
-+ xstage.xsampler.boot_ctl_m xstage.xsampler.boot_gate xstage.xsampler.boot_off_m
++ xstage.xsampler.boot_gate xstage.xsampler.boot_off_m
 + xstage.xsampler.boot_top xstage.xsampler.cal_b xstage.xsampler.idle xstage.xsampler.idle_m
 + xstage.xsampler.join xstage.xsampler.join_b xstage.xsampler.join_m xstage.xsampler.r
 + xstage.xsampler.r_b xstage.xsampler.rd_b xstage.xsampler.rd_cm xstage.xsampler.rd_cm_b
@@ -27,6 +32,7 @@ Vvin vin 0 0
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+* 0.5 ns at most; at 0.25 ns the peaks at tt read 3 to 4 mV lower
 let tstop = (discard + 1) * period
 tran 0.2n $&tstop 0 0.5n
 wrdata stress_low.dat all

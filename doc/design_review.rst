@@ -365,3 +365,9 @@ the part of the work that will bring the check.
        stage now runs with 3e11 Ohm, which leaks about 2 pA from a node at 0.6 V, about
        0.008 mV a microsecond on a SAR plate (0.005 mV over the SAR's hold).
      - every stage bench.
+   * - F1
+     - The sampler's bootstrap put vdd + bp, 2.16 V, across lv devices at ss_cold and
+       1.32 V.
+     - serious
+     - boot_ctl follows the boot capacitor's bottom plate; worst device now 1.49 V.
+     - stress bench (sampler_vds, sampler_vgs, sampler_vgd rows).

@@ -637,3 +637,40 @@ The zcd block bench stopped at ff, -20 C and 1.32 V with a time step too small o
 tail bias node, at a maximum step of 1 ns. At 0.5 ns it runs at every corner, and the
 locked corners' trim steps agree within 0.012 mV between the two steps, so the bench
 now uses 0.5 ns.
+
+Bootstrap put more than 1.5 V across lv devices
+-----------------------------------------------
+While join was high, boot_ctl was pulled to ground, and boot_top stood at vdd above the
+joined plates. XMboot_top's gate and source and XMboot_ctlu's drain and source then
+carried vdd + bp, 2.13, 2.16 and 2.08 V at tt, ss_cold and ff_hot with the supply at
+1.32 V and col at 0.95 V (stress bench, core extracted, on bad209b), against the 1.5 V
+that the kit's lv MOS model gives as its maximum. boot_ctl is now pulled through a
+transmission gate to the boot capacitor's bottom plate, which is at ground when join
+rises and at bp once the switch is on.
+
+The stress bench then found four smaller excesses, each mended in the sampler:
+
+- With boot_ctl on the bottom plate, the dip of that floating plate at the start of join
+  (0.25 V below ground at ss_cold) reached the transmission gate's nMOS and boot_ctlp,
+  1.57 V. boot_chg is now 2 um wide, so that it holds boot_top at vdd while boot_gate
+  takes its first charge, and boot_bot is 6 um.
+- boot_off carried 1.57 V at the fall of join, when its pull-down lowered boot_off_m
+  faster than boot_gate fell. The pull-down is now 0.5 um long, the cascode 2 um wide,
+  and boot_dis 3 um, so that boot_top drops by bp first.
+- The middle nodes of the series pMOS stacks that gate rd_cm and sd_cm with cal floated
+  while cal was low and were lifted 0.24 V above vdd by every rd_b and sd_b edge (1.56 V
+  across XMrm2p and XMsm2p). A small pMOS now holds each such middle node at vdd while the
+  lower device is off, on the rd_col and sd_col stacks too. In the join_b stack, idle is
+  now on top, so that the middle node is low when ph_t rises.
+- The benches' operating point leaves the floating top plates near ground, and the first
+  ph_z then took xn to -0.24 V (1.63 V across XMtop_np at ss_cold), which no conversion of
+  a running chip does. The stress bench starts xp and xn at vcmi.
+
+The changes cost boost, because the charge that the bottom-plate pull-down brings to the
+capacitor at the start of join is lost through boot_chg, and the wider devices add gate
+and well capacitance. The boot capacitor is now 14.5 um square instead of 10 um. On the
+sampler alone (schematic, ss, -20 C, 1.08 V) the joining switch measures 133 Ohm with col
+at 0.65 V and 155 Ohm at 0.95 V, where it measured 139 and 170 Ohm before. The largest
+voltage across any sampler device is now 1.471, 1.488 and 1.447 V at tt, ss_cold and
+ff_hot at 1.32 V (stress bench, core extracted, run alone), the ph_s edge's overshoot on
+s_b; the bootstrap's own devices stay under 1.47 V.

@@ -65,20 +65,31 @@ XMcal_np bn sd_cm_b vcmi vdd sg13_lv_pmos w=8u l=0.13u ng=4
 XMjoin bp boot_gate bn vss sg13_lv_nmos w=10u l=0.13u ng=4
 
 * bootstrap
-* about 6 times the gate load, so boot_gate - bp reaches 0.94 V at ss_cold
-XCboot boot_top boot_bot cap_cmim w=10u l=10u
+* Sized for boot_gate - bp of 0.95 V at ss_cold with col at 0.95 V. The charge that the
+* bottom-plate pull-down of boot_ctl brings at the start of join is lost through
+* boot_chg, and takes about 3% of the swing.
+XCboot boot_top boot_bot cap_cmim w=14.5u l=14.5u
 * estimated plate load
-Cplate_boot boot_bot vss 3f
-XMboot_dis boot_bot join_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+Cplate_boot boot_bot vss 6f
+* lowers boot_top by bp at the fall of join, ahead of boot_off
+XMboot_dis boot_bot join_b vss vss sg13_lv_nmos w=3u l=0.13u ng=1
 * n-wells on boot_top, which never falls below vdd
-XMboot_chg boot_top boot_gate vdd boot_top sg13_lv_pmos w=1u l=0.13u ng=1
+* boot_chg is wide so that it holds boot_top at vdd while boot_gate takes its first
+* charge. boot_bot floats then, and a narrower device lets it fall 0.2 V below ground.
+XMboot_chg boot_top boot_gate vdd boot_top sg13_lv_pmos w=2u l=0.13u ng=1
 XMboot_top boot_gate boot_ctl boot_top boot_top sg13_lv_pmos w=1u l=0.13u ng=1
-XMboot_bot boot_bot boot_gate bp vss sg13_lv_nmos w=1u l=0.13u ng=1
-* cascodes keep boot_gate and boot_ctl, up to about 1.9 V, off the pull-down drains
-XMboot_off boot_gate vdd boot_off_m vss sg13_lv_nmos w=1u l=0.13u ng=1
-XMboot_offd boot_off_m join_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-XMboot_ctl boot_ctl vdd boot_ctl_m vss sg13_lv_nmos w=1u l=0.13u ng=1
-XMboot_ctld boot_ctl_m join vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+* wide, so that the bottom plate joins bp soon after the start of join
+XMboot_bot boot_bot boot_gate bp vss sg13_lv_nmos w=6u l=0.13u ng=2
+* Cascode keeps boot_gate, up to vdd + bp, off the pull-down drain. It is wider than
+* the long pull-down so that boot_off_m stays up while boot_gate falls.
+XMboot_off boot_gate vdd boot_off_m vss sg13_lv_nmos w=2u l=0.13u ng=1
+XMboot_offd boot_off_m join_b vss vss sg13_lv_nmos w=1u l=0.5u ng=1
+* boot_ctl is pulled to the capacitor's bottom plate, which is at ground when join rises
+* and at bp once the switch is on, so no pair of terminals sees much more than vdd. A
+* transmission gate, so that boot_ctl follows bp over the whole column range and is let
+* go with join, before boot_ctlp raises it.
+XMboot_ctl boot_ctl join boot_bot vss sg13_lv_nmos w=1u l=0.13u ng=1
+XMboot_ctlq boot_ctl join_b boot_bot vdd sg13_lv_pmos w=1u l=0.13u ng=1
 * weak, so that the pull-down wins at the start of join
 XMboot_ctlu boot_ctl boot_gate boot_top boot_top sg13_lv_pmos w=0.3u l=0.13u ng=1
 * boot_ctl rises with the fall of join, so that boot_top is cut off the gate before
@@ -126,6 +137,8 @@ XMrc1n rd_col rd_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMrc2n rd_col cal vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMrc1p rd_col_m rd_b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 XMrc2p rd_col cal rd_col_m vdd sg13_lv_pmos w=2u l=0.13u ng=1
+* keeps the middle of the stack at vdd while cal holds the lower device off
+XMrc4p rd_col_m cal_b vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 XMrc3n rd_col_b rd_col vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMrc3p rd_col_b rd_col vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 
@@ -134,6 +147,8 @@ XMrm1n rd_cm rd_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMrm2n rd_cm cal_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMrm1p rd_cm_m rd_b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 XMrm2p rd_cm cal_b rd_cm_m vdd sg13_lv_pmos w=2u l=0.13u ng=1
+* keeps the middle of the stack at vdd while cal_b holds the lower device off
+XMrm4p rd_cm_m cal vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 XMrm3n rd_cm_b rd_cm vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMrm3p rd_cm_b rd_cm vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 
@@ -142,6 +157,8 @@ XMsc1n sd_col sd_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMsc2n sd_col cal vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMsc1p sd_col_m sd_b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 XMsc2p sd_col cal sd_col_m vdd sg13_lv_pmos w=2u l=0.13u ng=1
+* keeps the middle of the stack at vdd while cal holds the lower device off
+XMsc4p sd_col_m cal_b vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 XMsc3n sd_col_b sd_col vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMsc3p sd_col_b sd_col vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 
@@ -150,6 +167,8 @@ XMsm1n sd_cm sd_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMsm2n sd_cm cal_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMsm1p sd_cm_m sd_b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 XMsm2p sd_cm cal_b sd_cm_m vdd sg13_lv_pmos w=2u l=0.13u ng=1
+* keeps the middle of the stack at vdd while cal_b holds the lower device off
+XMsm4p sd_cm_m cal vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 XMsm3n sd_cm_b sd_cm vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMsm3p sd_cm_b sd_cm vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 
@@ -163,8 +182,10 @@ XMj1p idle_m ph_z vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 XMj2p idle ph_sd idle_m vdd sg13_lv_pmos w=2u l=0.13u ng=1
 XMj3n join_b ph_t vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMj4n join_b idle vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMj3p join_m ph_t vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-XMj4p join_b idle join_m vdd sg13_lv_pmos w=2u l=0.13u ng=1
+* Idle at the top of the stack, so that the middle is low when ph_t rises. Floating at
+* vdd there, it is lifted about 0.3 V above vdd by the edge.
+XMj3p join_m idle vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+XMj4p join_b ph_t join_m vdd sg13_lv_pmos w=2u l=0.13u ng=1
 XMj5n join join_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 XMj5p join join_b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 
