@@ -672,5 +672,5 @@ and well capacitance. The boot capacitor is now 14.5 um square instead of 10 um.
 sampler alone (schematic, ss, -20 C, 1.08 V) the joining switch measures 133 Ohm with col
 at 0.65 V and 155 Ohm at 0.95 V, where it measured 139 and 170 Ohm before. The largest
 voltage across any sampler device is now 1.471, 1.488 and 1.447 V at tt, ss_cold and
-ff_hot at 1.32 V (stress bench, core extracted, run alone), the ph_s edge's overshoot on
+ff_hot at 1.32 V (stress bench, core extracted, on b994ab2), the ph_s edge's overshoot on
 s_b; the bootstrap's own devices stay under 1.47 V.
