@@ -652,8 +652,10 @@ The stress bench then found four smaller excesses, each mended in the sampler:
 
 - With boot_ctl on the bottom plate, the dip of that floating plate at the start of join
   (0.25 V below ground at ss_cold) reached the transmission gate's nMOS and boot_ctlp,
-  1.57 V. boot_chg is now 2 um wide, so that it holds boot_top at vdd while boot_gate
-  takes its first charge, and boot_bot is 6 um.
+  1.57 V. boot_chg is now 6 um wide, so that it holds boot_top at vdd while boot_gate
+  takes its first charge. Widening boot_bot to 6 um instead also cut the dip, but the
+  sampler's block bench then read out_error_mv -1.30 mV at ff, 85 C, 1.08 V and
+  -1.09 mV at fs, 85 C, where 1 um reads -0.21 and -0.14 mV, so boot_bot stays at 1 um.
 - boot_off carried 1.57 V at the fall of join, when its pull-down lowered boot_off_m
   faster than boot_gate fell. The pull-down is now 0.5 um long, the cascode 2 um wide,
   and boot_dis 3 um, so that boot_top drops by bp first.
@@ -666,11 +668,11 @@ The stress bench then found four smaller excesses, each mended in the sampler:
   ph_z then took xn to -0.24 V (1.63 V across XMtop_np at ss_cold), which no conversion of
   a running chip does. The stress bench starts xp and xn at vcmi.
 
-The changes cost boost, because the charge that the bottom-plate pull-down brings to the
-capacitor at the start of join is lost through boot_chg, and the wider devices add gate
-and well capacitance. The boot capacitor is now 14.5 um square instead of 10 um. On the
-sampler alone (schematic, ss, -20 C, 1.08 V) the joining switch measures 133 Ohm with col
-at 0.65 V and 155 Ohm at 0.95 V, where it measured 139 and 170 Ohm before. The largest
-voltage across any sampler device is now 1.471, 1.488 and 1.447 V at tt, ss_cold and
-ff_hot at 1.32 V (stress bench, core extracted, on b994ab2), the ph_s edge's overshoot on
-s_b; the bootstrap's own devices stay under 1.47 V.
+The new pull-down costs boost, because the charge that it brings to the capacitor at the
+start of join is lost through boot_chg, and the wider devices load boot_gate. The boot
+capacitor is now 12.5 um square instead of 10 um. On the sampler alone (schematic, ss,
+-20 C, 1.08 V) the joining switch measures 138 Ohm with col at 0.65 V and 165 Ohm at
+0.95 V, where it measured 139 and 170 Ohm before.
+The largest voltage across any sampler device is now 1.471, 1.488 and 1.447 V at tt,
+ss_cold and ff_hot at 1.32 V (stress bench, core extracted), the ph_s edge's overshoot on
+s_b. The bootstrap's own devices stay under 1.42 V.

@@ -65,21 +65,22 @@ XMcal_np bn sd_cm_b vcmi vdd sg13_lv_pmos w=8u l=0.13u ng=4
 XMjoin bp boot_gate bn vss sg13_lv_nmos w=10u l=0.13u ng=4
 
 * bootstrap
-* Sized for boot_gate - bp of 0.95 V at ss_cold with col at 0.95 V. The charge that the
+* Sized for boot_gate - bp of 0.94 V at ss_cold with col at 0.95 V. The charge that the
 * bottom-plate pull-down of boot_ctl brings at the start of join is lost through
-* boot_chg, and takes about 3% of the swing.
-XCboot boot_top boot_bot cap_cmim w=14.5u l=14.5u
+* boot_chg and costs about 3% of the swing.
+XCboot boot_top boot_bot cap_cmim w=12.5u l=12.5u
 * estimated plate load
-Cplate_boot boot_bot vss 6f
+Cplate_boot boot_bot vss 5f
 * lowers boot_top by bp at the fall of join, ahead of boot_off
 XMboot_dis boot_bot join_b vss vss sg13_lv_nmos w=3u l=0.13u ng=1
 * n-wells on boot_top, which never falls below vdd
 * boot_chg is wide so that it holds boot_top at vdd while boot_gate takes its first
-* charge. boot_bot floats then, and a narrower device lets it fall 0.2 V below ground.
-XMboot_chg boot_top boot_gate vdd boot_top sg13_lv_pmos w=2u l=0.13u ng=1
+* charge. boot_bot floats then, and at 1 um it fell 0.25 V below ground.
+XMboot_chg boot_top boot_gate vdd boot_top sg13_lv_pmos w=6u l=0.13u ng=2
 XMboot_top boot_gate boot_ctl boot_top boot_top sg13_lv_pmos w=1u l=0.13u ng=1
-* wide, so that the bottom plate joins bp soon after the start of join
-XMboot_bot boot_bot boot_gate bp vss sg13_lv_nmos w=6u l=0.13u ng=2
+* Small. At 6 um the sampler's block bench read out_error_mv -1.3 mV at ff, 85 C and
+* 1.08 V, against -0.2 mV at 1 um.
+XMboot_bot boot_bot boot_gate bp vss sg13_lv_nmos w=1u l=0.13u ng=1
 * Cascode keeps boot_gate, up to vdd + bp, off the pull-down drain. It is wider than
 * the long pull-down so that boot_off_m stays up while boot_gate falls.
 XMboot_off boot_gate vdd boot_off_m vss sg13_lv_nmos w=2u l=0.13u ng=1
