@@ -674,5 +674,5 @@ capacitor is now 12.5 um square instead of 10 um. On the sampler alone (schemati
 -20 C, 1.08 V) the joining switch measures 138 Ohm with col at 0.65 V and 165 Ohm at
 0.95 V, where it measured 139 and 170 Ohm before.
 The largest voltage across any sampler device is now 1.471, 1.488 and 1.447 V at tt,
-ss_cold and ff_hot at 1.32 V (stress bench, core extracted), the ph_s edge's overshoot on
+ss_cold and ff_hot at 1.32 V (stress bench, core extracted, on fc6c1d9), the ph_s edge's overshoot on
 s_b. The bootstrap's own devices stay under 1.42 V.
