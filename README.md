@@ -27,8 +27,8 @@ detector's offset. The detector's offset, with the ramp overshoot, is trimmed at
 start-up by a binary search in `rtl/cal_search.sv`, with the input shorted and a
 StrongARM reading the SAR plates after ph_z. The code nulls the offset at the temperature
 and supply of its search. The offset moves with the die temperature, so a code found at
-one end of the temperature range and held at the other fails the offset row, and start
-must be raised again after the die temperature has moved. The review findings and how they are
+one end of the temperature range and held at the other fails the offset row, so the
+search must be run again (start raised) after the die temperature has moved. The review findings and how they are
 covered are in `doc/design_review.rst`, and the design failures met on the way are in
 `doc/failures.rst`.
 

@@ -62,8 +62,8 @@ trim_in restores a stored code.
 
 The code nulls the offset at the temperature and supply of its search. The offset moves
 with the die temperature, so a code found at one end of the temperature range and held at
-the other fails the offset row. start must be raised again after the die temperature has
-moved.
+the other fails the offset row, so the search must be run again (start raised) after the
+die temperature has moved.
 
 After power-up the first conversions must be discarded while the held gates of the ramp
 sources settle. When vdd alone is ramped from 0 V over 500 ns, with ibias, vcmi and vcmo
