@@ -270,10 +270,12 @@ def split_where(where):
 
 def expected_corners(spec, configuration):
     corners = spec.get("corners") or [c["name"] for c in configuration.get("corner", [])]
-    temperatures = spec.get("at", {}).get("temp")
-    if temperatures:
-        return [(corner, f"{number(t)} C") for corner in corners for t in temperatures]
-    return [(corner, "") for corner in corners]
+    qualifiers = [""]
+    for key, values in spec.get("at", {}).items():
+        values = values if isinstance(values, list) else [values]
+        words = [f"{number(v)} C" if key == "temp" else f"{key}={v:g}" for v in values]
+        qualifiers = [" ".join(filter(None, (q, w))) for q in qualifiers for w in words]
+    return [(corner, qualifier) for corner in corners for qualifier in qualifiers]
 
 
 def status_text(spec, line_margin, pending_key, pending):

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from doc.plots import level_order, margin, read_values_csv, transfer, worst_margin
+from doc.plots import expected_corners, level_order, margin, read_values_csv, transfer, worst_margin
 from measure.runlog import BenchError, read_values
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -76,3 +76,12 @@ def test_garbled_values_csv_exits_nonzero(tmp_path):
     result = run_plots(CASES / "garbled_run", tmp_path)
     assert result.returncode != 0
     assert "4.0.22" in result.stderr
+
+
+def test_corners_of_a_row_run_at_a_supply_and_temperatures():
+    configuration = {"corner": [{"name": "tt"}, {"name": "ss_cold"}]}
+    assert expected_corners({"at": {"vdd": 1.32}}, configuration) == [
+        ("tt", "vdd=1.32"), ("ss_cold", "vdd=1.32")]
+    assert expected_corners({"corners": ["tt"], "at": {"temp": [27, 85]}}, configuration) == [
+        ("tt", "27 C"), ("tt", "85 C")]
+    assert expected_corners({}, configuration) == [("tt", ""), ("ss_cold", "")]

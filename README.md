@@ -78,10 +78,10 @@ pedestal.
 ## Results
 
 Every figure in the two tables below comes from one run of `.ci/run` on a clean clone
-of commit 384f6aa on 2026-12-21 (`signoff run` on signoff/hilt_ramp_core.toml and then
+of commit cca99d8 on 2026-12-22 (`signoff run` on signoff/hilt_ramp_core.toml and then
 signoff/hilt_ramp.toml), except where a row says otherwise. The circuit and benches of
 that commit are those of this one; the commits after it change documents, the
-datasheet's script and the pending list. zcd, ramp_source and out_switch are simulated from their extracted layouts
+datasheet and the pending list. zcd, ramp_source and out_switch are simulated from their extracted layouts
 (capacitance only); cds_sampler and strongarm are still schematics with estimated wire
 and plate loads, so every stage figure is from the stage with its core extracted. No
 figure of the stage comes from the model; the model row compares it with the stage. Offset rows take five fixed-seed
@@ -91,30 +91,31 @@ keeps at the end of its hold (470 ns of the next period).
 
 | row | limit | tt | ss_cold | ff_hot | status |
 | --- | --- | --- | --- | --- | --- |
-| gain | 3.96 to 4.04 V/V | 4.0198 | 4.0220 | 4.0192 | met |
-| inl (what the SAR keeps) | at most 2 mV | 0.20 | 0.34 | 0.12 | met |
-| memory (spread of 0 V after both ends and both clipped pixels) | at most 0.5 mV | 0.36 | 0.58 | 0.25 | missed at ss_cold, pending |
-| offset, trimmed (on the SAR plates, five samples) | -2.5 to 2.5 mV | -0.23 to +0.05 | -0.21 to +0.77 | -1.08 to +1.24 | met |
-| offset, untrimmed (reported, last conversion before the search) | none | +0.0 to +3.7 | +4.4 to +8.0 | -2.9 to +0.9 | reported |
+| gain | 3.96 to 4.04 V/V | 4.0168 | 4.0188 | 4.0217 | met |
+| inl (what the SAR keeps) | at most 2 mV | 0.21 | 0.41 | 0.12 | met |
+| memory (spread of 0 V after both ends and both clipped pixels) | at most 0.5 mV | 0.34 | 0.55 | 0.24 | missed at ss_cold, pending |
+| offset, trimmed (on the SAR plates, five samples) | -2.5 to 2.5 mV | -0.58 to +1.42 | -0.54 to +0.94 | -0.57 to +0.67 | met |
+| offset, untrimmed (reported, last conversion before the search) | none | +2.7 to +6.1 | +7.2 to +10.5 | +0.1 to +3.7 | reported |
 | noise (estimate from .noise and kT/C) | at most 450 uVrms | 299 (27 C), 369 (85 C) |  |  | met |
-| power, 1.2 V, 27 C, 1 MS/s, after the discarded conversions | at most 15 uW | 14.34 |  |  | met |
-| power_saturated (a row of clipped pixels) | at most 15 uW | 10.31 |  |  | met |
+| power, 1.2 V, 27 C, 1 MS/s, after the discarded conversions | at most 15 uW | 14.20 |  |  | met |
+| power_saturated (a row of clipped pixels) | at most 15 uW | 10.29 |  |  | met |
 | calibration (codes reached from -15 and +15) | at most 12 cycles | 6 | 6 | 6 | met |
-| function_tt, function (frame error on the SAR plates) | at most 17 mV | 2.55 | 3.36 | 2.95 | met |
-| kept_off (worst sample off the plates' line, reported) | 5 mV gate | 2.45 | 2.11 | 2.45 | within the gate |
-| held_error (frame error on the held result before ph_z, reported) | none | 4.80 | 4.29 | 4.93 | reported |
-| handoff (common mode at the hold and on the SAR plates) | at most 120 mV | 36.3 | 64.8 | 46.2 | met |
-| hold_margin (output switch open before ph_z) | at least 2 ns | 11.9 | 10.7 | 18.3 | met |
+| function_tt, function (frame error on the SAR plates) | at most 17 mV | 4.85 | 2.71 | 6.22 | met |
+| kept_off (worst sample off the plates' line, reported) | 5 mV gate | 2.46 | 2.11 | 2.23 | within the gate |
+| held_error (frame error on the held result before ph_z, reported) | none | 7.26 | 4.18 | 9.54 | reported |
+| handoff (common mode at the hold and on the SAR plates) | at most 120 mV | 35.5 | 65.2 | 45.6 | met |
+| hold_margin (output switch open before ph_z) | at least 2 ns | 11.9 | 10.7 | 17.3 | met |
 | sar_share (frame bench) | at least 0.90 | 0.950 | 0.953 | 0.946 | met |
 | startup (conversions to discard after vdd alone ramps over 500 ns) | at most 4 | 4 | 4 | 3 | met |
 | strongarm_offset (on the SAR plates, ten samples) | -3.3 to 3.3 mV | -2.88 to +2.13 | -3.38 to +1.88 | -2.63 to +2.63 | missed at ss_cold sample 8, pending |
+| sampler_vds, sampler_vgs, sampler_vgd (largest voltage across any cds_sampler device, supply at 1.32 V, col at 0.35 and 0.95 V) | at most 1.5 V | 1.471, 1.471, 1.470 | 1.488, 1.488, 1.486 | 1.447, 1.447, 1.446 | met |
 | logic_reset (Icarus) | 0 unknown outputs | 0 | | | met |
-| model (what the SAR keeps, the model against the stage with its core extracted, tt only; 0.96 in the model bench alone on fb9dad6) | at most 1.5 mV | 1.55 | | | missed, pending |
-| logic_bench (searches around the model, StrongARM noise on) | 0 failures | 27 of 888 | | | missed, pending |
+| model (what the SAR keeps, the model against the stage with its core extracted, tt only; 0.96 in the model bench alone on fb9dad6) | at most 1.5 mV | 3.01 | | | missed, pending |
+| logic_bench (searches around the model, StrongARM noise on) | 0 failures | 28 of 888 | | | missed, pending |
 | logic_quiet (the same searches, noise off) | 0 failures | 0 | | | met |
 | flow_violations, flow_setup, flow_hold (cal_search, slow and fast corners, 5% derate) | 0, at least 0 ns, at least 0 ns | 0, 2.96, 0.108 | | | met |
-| gain_2ms, inl_2ms (stretch) | 3.96 to 4.04 V/V, at most 2 mV | 4.0050, 1.47 | | | met |
-| power_8uw (stretch) | at most 8 uW | 14.34 | | | missed |
+| gain_2ms, inl_2ms (stretch) | 3.96 to 4.04 V/V, at most 2 mV | 4.0011, 1.46 | | | met |
+| power_8uw (stretch) | at most 8 uW | 14.20 | | | missed |
 
 The model (doc/model.rst) takes its parameters from block decks that the model bench
 runs in the same run, and the logic bench runs cal_search around it: every untrimmed
@@ -161,17 +162,14 @@ Every planted fault was caught in that run: the join gate track beside sarp
 (tests/faults/out_switch_join_beside_sarp.patch) by the hold_injection row of the drawn
 core, C2 drawn as two units by the gain row, and, through the logic bench around the
 model with the comparator's noise off (logic_quiet), cal_search enabling the half step
-of the bank under trial (834 of 888 searches failed) and bank b's half-step device
-drawn at a full step, which moves the model's step_half_b (177 failed).
+of the bank under trial and bank b's half-step device drawn at a full step, which moves
+the model's step_half_b.
 
-The run took 103 minutes of wall time (14:55 to 16:38 UTC), with the machine otherwise
-nearly idle. Its verdict was SIGNOFF FAIL on the model row alone (1.55 mV against 1.5),
-which was met in an earlier model bench run and is now on the pending list with the
-memory, StrongARM offset and logic bench rows, so the same circuit and benches give
-SIGNOFF OPEN. The bench list now starts with its longest serial runs (the model's
-staircase, then calibration and frame), because in that run the model bench started
-an hour in and ran last. That is still more than three times the 30-minute aim for CI
-(pending list).
+The run took 95 minutes of wall time (02:35 to 04:10 UTC), with the machine otherwise
+idle. Its verdict was SIGNOFF PASS for the drawn core and SIGNOFF OPEN for the stage:
+the four rows it missed (model, logic_bench, memory and strongarm_offset) are all on the
+pending list. That is still more than three times the 30-minute aim for CI (pending
+list).
 
 Recorded runs outside CI, each with its commit. The two sweeps of 5c27727 are on the
 repaired circuit, but calibrate with half_a at its earlier length (changed in 64ccbe0);
