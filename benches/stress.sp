@@ -9,11 +9,6 @@ Hilt-Ramp device stress: every cds_sampler device over conversions with col at 0
 * col holds vrst through both samples, at one end of its range in each transient
 Vvin vin 0 0
 
-* The operating point is meant to be that of a running chip after ph_p, but there the
-* floating top plates settle near ground, and the first ph_z then drives xn to -0.24 V
-* at ss_cold, which no conversion of a running chip does. They start at vcmi instead.
-.ic v(xstage.xp)=0.6 v(xstage.xn)=0.6
-
 * every net that a sampler device touches, kept through the reset;
 * measure.stress fails on one left out
 .save cal col outn outp ph_r ph_rd ph_s ph_sd ph_t ph_z vcmi vdd xstage.xn xstage.xp

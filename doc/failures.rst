@@ -648,7 +648,7 @@ that the kit's lv MOS model gives as its maximum. boot_ctl is now pulled through
 transmission gate to the boot capacitor's bottom plate, which is at ground when join
 rises and at bp once the switch is on.
 
-The stress bench then found four smaller excesses, each mended in the sampler:
+The stress bench then found four smaller excesses:
 
 - With boot_ctl on the bottom plate, the dip of that floating plate at the start of join
   (0.25 V below ground at ss_cold) reached the transmission gate's nMOS and boot_ctlp,
@@ -664,15 +664,18 @@ The stress bench then found four smaller excesses, each mended in the sampler:
   across XMrm2p and XMsm2p). A small pMOS now holds each such middle node at vdd while the
   lower device is off, on the rd_col and sd_col stacks too. In the join_b stack, idle is
   now on top, so that the middle node is low when ph_t rises.
-- The benches' operating point leaves the floating top plates near ground, and the first
-  ph_z then took xn to -0.24 V (1.63 V across XMtop_np at ss_cold), which no conversion of
-  a running chip does. The stress bench starts xp and xn at vcmi.
+- Not mended: the benches' operating point leaves the floating top plates near ground,
+  and the first ph_z then takes xn to -0.28 V, 1.67 V across XMtop_np's gate and drain at
+  ss_cold until ph_r at 10 ns. Starting the top plates at vcmi in the bench hid it, and was
+  taken out again because it changed the bench after it failed. The sampler_vgd row is
+  listed as missed.
 
 The new pull-down costs boost, because the charge that it brings to the capacitor at the
 start of join is lost through boot_chg, and the wider devices load boot_gate. The boot
 capacitor is now 12.5 um square instead of 10 um. On the sampler alone (schematic, ss,
 -20 C, 1.08 V) the joining switch measures 138 Ohm with col at 0.65 V and 165 Ohm at
 0.95 V, where it measured 139 and 170 Ohm before.
-The largest voltage across any sampler device is now 1.471, 1.488 and 1.447 V at tt,
-ss_cold and ff_hot at 1.32 V (stress bench, core extracted, on fc6c1d9), the ph_s edge's overshoot on
-s_b. The bootstrap's own devices stay under 1.42 V.
+From the second conversion on, the largest voltage across any sampler device is now
+1.471, 1.488 and 1.447 V at tt, ss_cold and ff_hot at 1.32 V (stress bench, core
+extracted, on fc6c1d9), the ph_s edge's overshoot on s_b. The bootstrap's own devices
+stay under 1.42 V.

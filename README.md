@@ -108,7 +108,7 @@ keeps at the end of its hold (470 ns of the next period).
 | sar_share (frame bench) | at least 0.90 | 0.950 | 0.953 | 0.946 | met |
 | startup (conversions to discard after vdd alone ramps over 500 ns) | at most 4 | 4 | 4 | 3 | met |
 | strongarm_offset (on the SAR plates, ten samples) | -3.3 to 3.3 mV | -2.88 to +2.13 | -3.38 to +1.88 | -2.63 to +2.63 | missed at ss_cold sample 8, pending |
-| sampler_vds, sampler_vgs, sampler_vgd (largest voltage across any cds_sampler device, supply at 1.32 V, col at 0.35 and 0.95 V) | at most 1.5 V | 1.471, 1.471, 1.470 | 1.488, 1.488, 1.486 | 1.447, 1.447, 1.446 | met |
+| sampler_vds, sampler_vgs, sampler_vgd (largest voltage across any cds_sampler device, supply at 1.32 V, col at 0.35 and 0.95 V) | at most 1.5 V | 1.471, 1.471, 1.479 | 1.488, 1.488, 1.665 | 1.447, 1.447, 1.446 | sampler_vgd missed at ss_cold in the first conversion, pending; stress bench alone after the CI run (see below) |
 | logic_reset (Icarus) | 0 unknown outputs | 0 | | | met |
 | model (what the SAR keeps, the model against the stage with its core extracted, tt only; 0.96 in the model bench alone on fb9dad6) | at most 1.5 mV | 3.01 | | | missed, pending |
 | logic_bench (searches around the model, StrongARM noise on) | 0 failures | 28 of 888 | | | missed, pending |
@@ -165,10 +165,16 @@ model with the comparator's noise off (logic_quiet), cal_search enabling the hal
 of the bank under trial and bank b's half-step device drawn at a full step, which moves
 the model's step_half_b.
 
+The sampler stress figures are the exception. In the CI run the stress bench started
+the top plates at vcmi and read sampler_vgd 1.470, 1.486 and 1.446 V. That start was then
+taken out, because it was added after the bench failed, and the row comes from the stress
+bench alone on the commit after the run, which reads 1.665 V at ss_cold in the first
+conversion after the operating point (pending list).
+
 The run took 95 minutes of wall time (02:35 to 04:10 UTC), with the machine otherwise
 idle. Its verdict was SIGNOFF PASS for the drawn core and SIGNOFF OPEN for the stage:
 the four rows it missed (model, logic_bench, memory and strongarm_offset) are all on the
-pending list. That is still more than three times the 30-minute aim for CI (pending
+pending list, and sampler_vgd has been listed since. That is still more than three times the 30-minute aim for CI (pending
 list).
 
 Recorded runs outside CI, each with its commit. The two sweeps of 5c27727 are on the
