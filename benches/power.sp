@@ -8,12 +8,11 @@ Hilt-Ramp power: three conversions at 1 MS/s with calibration idle, the last bey
 
 * Discarded conversions at 0 V first, as in the other stage benches, so that the
 * average is taken from the state the stage keeps (0.3 uW less than from the start).
-* A row with highlights then keeps the tail on until the end of ph_t in every conversion.
+* Then a row of bright pixels beyond the range, three at +0.3 V, none of which crosses.
 .csparam discard={discard}
 .param settle={discard*period}
 Vvin vin 0 pwl(0 0 {settle+period-1n} 0 {settle+period} 0.1 {settle+2*period-1n} 0.1 {settle+2*period} 0.3
-+ {settle+3*period-1n} 0.3 {settle+3*period} -0.3 {settle+4*period-1n} -0.3 {settle+4*period} 0.3
-+ {settle+5*period-1n} 0.3 {settle+5*period} -0.3)
++ {settle+6*period} 0.3)
 
 .control
 set num_threads=1
