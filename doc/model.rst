@@ -142,9 +142,12 @@ threshold that a straight line through the stage's rates gives at t = 0, not the
 detector's DC threshold, which sits about 4 mV lower at tt because the delay grows at
 slow rates. The x network in the zcd deck must float. A resistor to a level, even of
 100 MOhm, carries nA into x over the ramp and moves the trip by mV at the output, so x
-and the plates start from ``.ic`` instead. The trip latch starts tripped, as the stage
-leaves it, because a latch left in either state by the operating point moved the trip
-by 2.4 mV at the output.
+and the plates start from ``.ic`` instead. The trip latch starts tripped and the arm
+latch armed, as the stage leaves them after every conversion, in both detector decks.
+The operating point can leave either latch in either state. The trip latch's state moved
+the trip by 2.4 mV at the output. The arm latch flipped with less than 1 mV of change in
+the starting x common mode, and left low it moved a trip 250 ns into the ramp by 0.4 mV
+on xp - xn. At tt that cut Dth from 3.7 to 1.5 uV/ns and the model's gain by 0.26 %.
 
 The ramp deck loads the sources with a linear capacitor equal to the mean of the load
 that the sampler deck measured, so the sources' own drain capacitance takes the same

@@ -11,7 +11,8 @@ ROOT = Path(__file__).resolve().parents[1]
 
 # words that ngspice prints for a run that cannot be trusted
 FAILURES = re.compile(r"(?im)^.*(error|timestep too small|singular matrix|no convergence|"
-                      r"simulation interrupted|measure .* failed|meas.*out of interval).*$")
+                      r"simulation interrupted|measure .* failed|meas.*out of interval|"
+                      r"ic on non-existent node).*$")
 
 
 def environment(name):

@@ -6,6 +6,7 @@ import pytest
 from measure.runlog import BenchError, read_values
 from model import params as model_params
 from model.bench import compare
+from model.spice import FAILURES
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -60,6 +61,20 @@ def test_trips_at_one_time_and_rate_fail():
     same = values("zcd_trips", "trip_ns_1 = 250\nslope_1 = 6.6e6", "trip_ns_1 = 100\nslope_1 = 6.6e6")
     with pytest.raises(BenchError):
         model_params.detector(same, values("zcd_slow"))
+
+
+@pytest.mark.parametrize("deck", ["zcd.sp", "zcd_slow.sp"])
+def test_detector_decks_start_both_latches_as_the_stage_leaves_them(deck):
+    # either latch left to the operating point flips with sub-mV changes of x
+    text = (ROOT / "benches" / "model" / deck).read_text()
+    starts = " ".join(line for line in text.splitlines() if line.lower().startswith(".ic"))
+    for node, level in (("trip", "{vdd}"), ("tripb", "0"), ("xdut.armed", "{vdd}"), ("xdut.armed_b", "0")):
+        assert f"v({node})={level}" in starts
+
+
+def test_initial_condition_on_a_missing_node_fails_the_deck():
+    assert FAILURES.search("x_share = 0.751319\nWarning : IC on non-existent node - xdut.armed, ignored\n")
+    assert not FAILURES.search("x_share = 0.751319\nforce_ns = 0.558\n")
 
 
 def test_bank_step_outside_its_window_fails():

@@ -54,6 +54,11 @@ Cpx_n xn 0 {cpx}
 * tripped, as the stage leaves it after the previous conversion.
 .ic v(trip)={vdd} v(tripb)=0
 
+* The arm latch is left in either state too, and less than 1 mV of change in xcm can flip
+* it. Left low, it moved a trip 250 ns into the ramp by 0.4 mV on xp - xn. It starts
+* armed, as every ph_t leaves it until ph_p.
+.ic v(xdut.armed)={vdd} v(xdut.armed_b)=0
+
 Xdut xp xn vbn ph_p ph_t 0 0 0 0 0 0 0 0 0 0 trip tripb vdd 0 zcd
 * the rest of the stage's trip net: out_switch and wiring
 Ctrip trip 0 7f

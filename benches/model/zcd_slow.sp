@@ -27,6 +27,10 @@ Rhb hb vss 1
 Vdrive_p drive_p 0 PWL(0 0.5 520n 0.5 890n {0.5+rate*185n} 891n 0.5)
 Vdrive_n drive_n 0 PWL(0 0.7 520n 0.7 890n {0.7-rate*185n} 891n 0.7)
 
+* Both latches start as the previous ph_t leaves them, tripped and armed, since the
+* operating point can leave them either way. Disarmed, x_share read 0.7468 against 0.7513.
+.ic v(trip)={vdd} v(tripb)=0 v(xdut.armed)={vdd} v(xdut.armed_b)=0
+
 * Maximum step 0.5 ns: against 0.25 ns x_share and force_ns did not move in their printed
 * digits (tt).
 .control
