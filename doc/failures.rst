@@ -679,3 +679,36 @@ From the second conversion on, the largest voltage across any sampler device is 
 1.471, 1.488 and 1.447 V at tt, ss_cold and ff_hot at 1.32 V (stress bench, core
 extracted, on fc6c1d9), the ph_s edge's overshoot on s_b. The bootstrap's own devices
 stay under 1.42 V.
+
+The model's gain followed a latch left by the operating point
+-------------------------------------------------------------
+When only the sampler changed, the model row went from 1.55 to 3.01 mV, with the model's
+gain moving by 0.5 % and the stage's by 0.07 %. The sampler's own deck gave the same
+gain and loads for both samplers. What moved was x's common mode after the join (0.597
+against 0.586 V), which the charge deck hands to the detector deck, and under 1 mV of
+change there flipped the zcd's arm latch in that deck's operating point. Left disarmed,
+the latch moved a trip 250 ns into the ramp by 0.4 mV on xp - xn and with it the
+threshold drift that sets the model's gain. The stage starts every conversion armed.
+Both detector decks now start the arm latch armed and the trip latch tripped, and a deck
+fails on an ``.ic`` for a node that does not exist. The model row then read 0.40 mV at tt
+(model bench alone, core extracted, on c6d83fb).
+
+A row of bright pixels beyond the range burned the tail to the end of ph_t
+--------------------------------------------------------------------------
+The power bench's row of clipped pixels alternated -300, +300 and -300 mV, and a -300 mV
+pixel trips as ph_t starts, so the row never showed a bright region of a scene. With
+three +300 mV pixels after another it reads 17.48 uW at tt against 15 uW (power bench
+alone, core extracted, on 025b4c6), because such a pixel never crosses and the tail and
+the sources run until the fall of ph_t forces the trip at 891 ns.
+
+A first attempt adds a range limit to the sampler: an inverter, autozeroed while ph_z
+holds outp at vcmi, lowers the detector's own ph_t once outp passes (vdd + vcmi)/2, and
+that fall forces the trip at about 807 ns. On the comparator alone it fires within 4 mV
+of (vdd + vcmi)/2 on outp at tt, ss_cold and ff_hot. In the stage at tt it gave 15.92 uW
+for the bright row and 13.95 uW for power_uw, the frame rows held at the three corners
+and memory read 0.31 mV at ss_cold, but the model row read 1.59 mV and the stress bench
+found 1.69 V across the comparator at ff_hot, so it is not in the design yet. What is left
+of the bright row's excess is the preamplifier tail, which runs at 16 to 28 uA and
+higher still when the input is far beyond the range: the bright pixel's ramp from 520 to
+700 ns costs 0.56 pJ more than a +125 mV pixel's (probe of the stage at tt, core
+extracted).
