@@ -98,7 +98,7 @@ keeps at the end of its hold (470 ns of the next period).
 | offset, untrimmed (reported, last conversion before the search) | none | +2.7 to +6.1 | +7.2 to +10.5 | +0.1 to +3.7 | reported |
 | noise (estimate from .noise and kT/C) | at most 450 uVrms | 299 (27 C), 369 (85 C) |  |  | met |
 | power, 1.2 V, 27 C, 1 MS/s, after the discarded conversions | at most 15 uW | 14.20 |  |  | met |
-| power_saturated (a row of clipped pixels) | at most 15 uW | 10.29 |  |  | met |
+| power_saturated (a row of bright pixels beyond the range, clean-clone CI run of ce05dbf) | at most 15 uW | 17.48 |  |  | missed, pending |
 | calibration (codes reached from -15 and +15) | at most 12 cycles | 6 | 6 | 6 | met |
 | function_tt, function (frame error on the SAR plates) | at most 17 mV | 4.85 | 2.71 | 6.22 | met |
 | kept_off (worst sample off the plates' line, reported) | 5 mV gate | 2.46 | 2.11 | 2.23 | within the gate |
@@ -110,7 +110,7 @@ keeps at the end of its hold (470 ns of the next period).
 | strongarm_offset (on the SAR plates, ten samples) | -3.3 to 3.3 mV | -2.88 to +2.13 | -3.38 to +1.88 | -2.63 to +2.63 | missed at ss_cold sample 8, pending |
 | sampler_vds, sampler_vgs, sampler_vgd (largest voltage across any cds_sampler device, supply at 1.32 V, col at 0.35 and 0.95 V) | at most 1.5 V | 1.471, 1.471, 1.479 | 1.488, 1.488, 1.665 | 1.447, 1.447, 1.446 | sampler_vgd missed at ss_cold in the first conversion, pending; stress bench alone after the CI run (see below) |
 | logic_reset (Icarus) | 0 unknown outputs | 0 | | | met |
-| model (what the SAR keeps, the model against the stage with its core extracted, tt only; 0.96 in the model bench alone on fb9dad6) | at most 1.5 mV | 3.01 | | | missed, pending |
+| model (what the SAR keeps, the model against the stage with its core extracted, tt only, clean-clone CI run of ce05dbf) | at most 1.5 mV | 0.40 | | | met |
 | logic_bench (searches around the model, StrongARM noise on) | 0 failures | 28 of 888 | | | missed, pending |
 | logic_quiet (the same searches, noise off) | 0 failures | 0 | | | met |
 | flow_violations, flow_setup, flow_hold (cal_search, slow and fast corners, 5% derate) | 0, at least 0 ns, at least 0 ns | 0, 2.96, 0.108 | | | met |

@@ -141,8 +141,9 @@ hold.
 
 Four rows are missed in this run, and each is on the pending list with what has been
 found so far. The memory row reads 0.55 mV at ss_cold against 0.5 mV, and the
-StrongARM's own offset -3.375 mV at ss_cold sample 8 against 3.3 mV. The model reads
-3.01 mV from the stage against 1.5 mV, and the logic bench ends 28 of its 888 searches
+StrongARM's own offset -3.375 mV at ss_cold sample 8 against 3.3 mV. A row of bright pixels
+beyond the range draws 17.48 uW at tt against 15 uW (power_saturated, clean-clone CI run
+of ce05dbf, core extracted), and the logic bench ends 28 of its 888 searches
 just beyond half an LSB, all from the comparator's noise (with the noise off, none).
 Of the stretch rows, power_8uw is missed (14.20 uW against 8 uW) and gates nothing.
 
@@ -186,7 +187,7 @@ The margin is the distance inside the nearest limit of the specification (negati
 | handoff | tt | 35.48 mV | at most 120 mV | 84.52 mV | core extracted | met |
 | handoff | ss_cold | 65.19 mV | at most 120 mV | 54.81 mV | core extracted | met |
 | handoff | ff_hot | 45.59 mV | at most 120 mV | 74.41 mV | core extracted | met |
-| model | tt | 3.012 mV | at most 1.5 mV | -1.512 mV | model against the stage | missed, on the pending list |
+| model | tt | 0.404 mV | at most 1.5 mV | 1.096 mV | model against the stage (clean-clone CI run of ce05dbf) | met |
 | logic_bench | tt | 28 failures | at most 0 failures | -28 failures | RTL around the model | missed, on the pending list |
 | logic_reset | tt | 0 outputs | at most 0 outputs | 0 outputs | RTL around the model | met |
 | flow_violations | tt | 0 violations | at most 0 violations | 0 violations | OpenROAD flow | met |
@@ -208,7 +209,7 @@ The margin is the distance inside the nearest limit of the specification (negati
 | sar_share | ss_cold | 0.9531 V/V | at least 0.9 V/V | 0.05313 V/V | core extracted | met |
 | sar_share | ff_hot | 0.9456 V/V | at least 0.9 V/V | 0.04556 V/V | core extracted | met |
 | logic_quiet | tt | 0 failures | at most 0 failures | 0 failures | RTL around the model | met |
-| power_saturated | tt | 10.29 uW | at most 15 uW | 4.710 uW | core extracted | met |
+| power_saturated | tt | 17.48 uW | at most 15 uW | -2.476 uW | core extracted (clean-clone CI run of ce05dbf) | missed, on the pending list |
 | strongarm_offset | tt | -2.875 to +2.125 mV (10 samples) | -3.3 to 3.3 mV | 0.4250 mV | schematic | met |
 | strongarm_offset | ss_cold | -3.375 to +1.875 mV (10 samples) | -3.3 to 3.3 mV | -0.07500 mV | schematic | missed, on the pending list |
 | strongarm_offset | ff_hot | -2.625 to +2.625 mV (10 samples) | -3.3 to 3.3 mV | 0.6750 mV | schematic | met |
@@ -290,9 +291,9 @@ from the layout that `make layout` writes.
 ## Power by block
 
 The stage has one supply, and no bench measures the power of a block, so power by block
-is not measured. The power bench gives the whole stage's supply power at tt: 14.64 uW
-averaged over its first three conversions (one of them clipped), 10.31 uW over a row of
-clipped pixels and 4.59 uW idle between conversions. The table below is the budget of the
+is not measured. The power bench gives the whole stage's supply power at tt: 14.20 uW
+averaged over its first three conversions (one of them clipped) and 17.48 uW over a row of
+bright pixels beyond the range (clean-clone CI run of ce05dbf, core extracted). The table below is the budget of the
 architecture's plan, an estimate made before the design. It leaves out the refresh of the
 ramp sources' held gates while ph_t is low (about 1.8 uW, Design review findings, E1) and
 does not account for the measured idle power.
