@@ -19,6 +19,7 @@ Vvin vin 0 0
 + xstage.xsampler.r_b xstage.xsampler.rd_b xstage.xsampler.rd_cm xstage.xsampler.rd_cm_b
 + xstage.xsampler.rd_cm_m xstage.xsampler.rd_col xstage.xsampler.rd_col_b
 + xstage.xsampler.rd_col_m xstage.xsampler.s xstage.xsampler.s_b xstage.xsampler.s_m
++ xstage.xsampler.s_m2 xstage.xsampler.zi xstage.xsampler.zi_m
 + xstage.xsampler.sd_b xstage.xsampler.sd_cm xstage.xsampler.sd_cm_b xstage.xsampler.sd_cm_m
 + xstage.xsampler.sd_col xstage.xsampler.sd_col_b xstage.xsampler.sd_col_m xstage.xsampler.z
 + xstage.xsampler.z_b

@@ -369,6 +369,6 @@ the part of the work that will bring the check.
      - The sampler's bootstrap put vdd + bp, 2.16 V, across lv devices at ss_cold and
        1.32 V.
      - serious
-     - boot_ctl follows the boot capacitor's bottom plate; bootstrap devices now under
-       1.42 V.
+     - boot_ctl follows the boot capacitor's bottom plate, and xn is held at vcmi from
+       the rise of ph_z; every sampler device now under 1.5 V.
      - stress bench (sampler_vds, sampler_vgs, sampler_vgd rows).

@@ -664,11 +664,18 @@ The stress bench then found four smaller excesses:
   across XMrm2p and XMsm2p). A small pMOS now holds each such middle node at vdd while the
   lower device is off, on the rd_col and sd_col stacks too. In the join_b stack, idle is
   now on top, so that the middle node is low when ph_t rises.
-- Not mended: the benches' operating point leaves the floating top plates near ground,
-  and the first ph_z then takes xn to -0.28 V, 1.67 V across XMtop_np's gate and drain at
-  ss_cold until ph_r at 10 ns. Starting the top plates at vcmi in the bench hid it, and was
-  taken out again because it changed the bench after it failed. The sampler_vgd row is
-  listed as missed.
+- The benches' operating point leaves xn near ground with outn at vdd from ph_p, and the
+  first ph_z took xn to -0.28 V, 1.67 V across XMtop_np's gate and drain at ss_cold
+  until ph_r at 10 ns. Starting the top plates at vcmi in the bench hid it, and was
+  taken out again because it changed the bench after it failed. xn is now held at vcmi
+  from the rise of ph_z (zi = ph_z and not ph_sd joins ph_r and ph_s on s_b), so it
+  no longer floats between conversions. The first cut of that gate left the middle of
+  its pMOS stack floating, and the fall of ph_z lifted it 0.22 V above vdd (1.54 V
+  across XMzi2p); a weak keeper now holds it while ph_sd is high. With zi in the middle
+  of s_b's stack, its rise lifted s_b 76 mV above vdd while xn still dipped 0.24 V
+  (1.535 V across XMtop_np); with zi at the top of the stack the stress bench reads
+  1.491, 1.448 and 1.431 V at ss_cold, tt and ff_hot (stress bench alone, core
+  extracted). memory at ss_cold went from 0.554 to 0.581 mV with it (inl bench alone).
 
 The new pull-down costs boost, because the charge that it brings to the capacitor at the
 start of join is lost through boot_chg, and the wider devices load boot_gate. The boot

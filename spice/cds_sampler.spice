@@ -114,10 +114,28 @@ XMr2p r r_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 * xn is held at vcmi from ph_r on, not only in ph_s. Left floating where the last conversion's
 * ph_z put it, xn stepped back to vcmi at the start of ph_s with xp already locked, and about
 * 1.5 fF between them in the drawn detector carried 0.2 mV of that step into xp - xn.
+* xn is also held from the rise of ph_z, once the result is in the SAR, so it is held
+* from then to the end of ph_s. Left floating there, xn followed outn down as ph_z pulled
+* outn to vcmi. With xn near ground, as after power-up or a long idle and at the benches'
+* operating point, and outn at vdd from ph_p, the first ph_z took xn 0.28 V below ground
+* with XMtop_np's gate at vdd, 1.67 V across them at ss_cold and 1.32 V.
+* zi = ph_z and not ph_sd
+XMzi1n zi z_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMzi2n zi ph_sd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMzi1p zi_m z_b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+XMzi2p zi ph_sd zi_m vdd sg13_lv_pmos w=2u l=0.13u ng=1
+* weak keeper: holds the middle of the stack at vdd while ph_sd holds the lower device
+* off. Floating there, it was lifted 0.22 V above vdd by the rise of z_b.
+XMzi3p zi_m sd_b vdd vdd sg13_lv_pmos w=0.5u l=1u ng=1
+* s_b = not (ph_r or ph_s or zi); the pMOS stack is three high, so each is 3 um.
+* zi is at the top of the stack: in the middle, its gate rising with ph_z lifted s_b
+* 76 mV above vdd through the stack as xn dipped, 1.535 V across XMtop_np at ss_cold.
 XMs1n s_b ph_s vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMs1r s_b ph_r vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMs1p s_m ph_r vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-XMs1q s_b ph_s s_m vdd sg13_lv_pmos w=2u l=0.13u ng=1
+XMs1z s_b zi vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMs1y s_m2 zi vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1
+XMs1p s_m ph_r s_m2 vdd sg13_lv_pmos w=3u l=0.13u ng=1
+XMs1q s_b ph_s s_m vdd sg13_lv_pmos w=3u l=0.13u ng=1
 XMs2n s s_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMs2p s s_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XMz1n z_b ph_z vss vss sg13_lv_nmos w=1u l=0.13u ng=1

@@ -38,7 +38,7 @@ stabilise.
 A conversion is one period of the conversion clock, and the chip provides every phase.
 During ph_r the top plate xp is held at vcmi while the C1+ bottom plate follows the column
 at its reset level, and xp is released first so its charge is locked at 230 ns. ph_s does
-the same for the signal level on the C1- side (xn is held at vcmi from the start of ph_r).
+the same for the signal level on the C1- side (xn is held at vcmi from the rise of ph_z in the conversion before).
 ph_p then precharges outp to ground and outn to vdd, which puts the differential output
 at -vdd, and resets the detector and turns its tail on.
 
