@@ -25,7 +25,7 @@ the part of the work that will bring the check.
      - Icarus test of cal_search (every tenth of a step, both signs, every carry);
        offset and calibration benches; the offset row over five mismatch samples a
        corner in CI, and the recorded offset sweeps in records/ (twenty samples at
-       ff_hot, ten at tt and at ss_cold).
+       tt, ten at ff_hot and at ss_cold, on earlier circuits there).
    * - R2
      - A pixel beyond the range never trips, burns the tail all cycle and reads as
        dark.
@@ -69,7 +69,7 @@ the part of the work that will bring the check.
      - minor
      - Units of 50 um2 (7.07 um square).
      - gain row; records/gain_mismatch_tt_ss_cold_ff_hot.md, twenty samples at every
-       corner on the extracted core of de008bb, 3.986 to 4.018.
+       corner with the core extracted, on ee89d17, 4.012 to 4.033.
    * - C1
      - One half-step device shifts the threshold the same way for both signs, so a
        search of negative sign ends one code short (-5.4 steps ends at -4).
@@ -224,11 +224,11 @@ the part of the work that will bring the check.
        failures, calibration path narrower than the column path).
      - offset row (five samples in CI) and strongarm_offset row (ten samples a
        corner in CI); make sweep-offset records twenty samples at a corner.
-       records/offset_mismatch_ff_hot.md (commit aef04d7, extracted core): all
-       twenty samples at ff_hot within -1.09 and +2.04 mV, where the sweep of 5f43b39
-       had three of twenty above 2.5 mV; ten samples at tt and at ss_cold
-       (records/, fc21577) within -0.77 and +1.02 mV. Samples 11 to 20 there are on
-       the pending list.
+       records/offset_mismatch_tt.md (ee89d17, core extracted): all twenty samples
+       at tt within -1.35 and +0.98 mV. Ten samples at ff_hot (5c27727) within -0.62
+       and +1.65 mV, where the sweep of 5f43b39 had three of twenty above 2.5 mV, and
+       ten at ss_cold (fc21577) within -0.75 and +1.02 mV, both on earlier circuits.
+       The sweeps not run on this circuit are on the pending list.
    * - E1
      - The drawn ramp source made a start-up creep that the schematic did not have:
        conversions at 0 V at tt rose 21.9, 25.9 ... 29.6 mV, keeping 0.70 of what was

@@ -78,10 +78,9 @@ pedestal.
 ## Results
 
 Every figure in the two tables below comes from one run of `.ci/run` on a clean clone
-of commit cca99d8 on 2026-12-22 (`signoff run` on signoff/hilt_ramp_core.toml and then
-signoff/hilt_ramp.toml), except where a row says otherwise. The circuit and benches of
-that commit are those of this one; the commits after it change documents, the
-datasheet and the pending list. zcd, ramp_source and out_switch are simulated from their extracted layouts
+of commit 613ac27 on 2026-12-22 (`signoff run` on signoff/hilt_ramp_core.toml and then
+signoff/hilt_ramp.toml). The circuit and benches of that commit are those of this one;
+the commits after it change documents, the datasheet and the pending list. zcd, ramp_source and out_switch are simulated from their extracted layouts
 (capacitance only); cds_sampler and strongarm are still schematics with estimated wire
 and plate loads, so every stage figure is from the stage with its core extracted. No
 figure of the stage comes from the model; the model row compares it with the stage. Offset rows take five fixed-seed
@@ -91,31 +90,31 @@ keeps at the end of its hold (470 ns of the next period).
 
 | row | limit | tt | ss_cold | ff_hot | status |
 | --- | --- | --- | --- | --- | --- |
-| gain | 3.96 to 4.04 V/V | 4.0168 | 4.0188 | 4.0217 | met |
-| inl (what the SAR keeps) | at most 2 mV | 0.21 | 0.41 | 0.12 | met |
-| memory (spread of 0 V after both ends and both clipped pixels) | at most 0.5 mV | 0.34 | 0.55 | 0.24 | missed at ss_cold, pending |
-| offset, trimmed (on the SAR plates, five samples) | -2.5 to 2.5 mV | -0.58 to +1.42 | -0.54 to +0.94 | -0.57 to +0.67 | met |
-| offset, untrimmed (reported, last conversion before the search) | none | +2.7 to +6.1 | +7.2 to +10.5 | +0.1 to +3.7 | reported |
+| gain | 3.96 to 4.04 V/V | 4.0168 | 4.0192 | 4.0216 | met |
+| inl (what the SAR keeps) | at most 2 mV | 0.22 | 0.41 | 0.15 | met |
+| memory (spread of 0 V after both ends and both clipped pixels) | at most 0.5 mV | 0.33 | 0.58 | 0.23 | missed at ss_cold, pending |
+| offset, trimmed (on the SAR plates, five samples) | -2.5 to 2.5 mV | -1.35 to +0.46 | -1.56 to +0.44 | -0.91 to +1.12 | met |
+| offset, untrimmed (reported, last conversion before the search) | none | +1.5 to +5.0 | +5.8 to +9.9 | -0.7 to +2.3 | reported |
 | noise (estimate from .noise and kT/C) | at most 450 uVrms | 299 (27 C), 369 (85 C) |  |  | met |
-| power, 1.2 V, 27 C, 1 MS/s, after the discarded conversions | at most 15 uW | 14.20 |  |  | met |
-| power_saturated (a row of bright pixels beyond the range, clean-clone CI run of ce05dbf) | at most 15 uW | 17.48 |  |  | missed, pending |
+| power, 1.2 V, 27 C, 1 MS/s, after the discarded conversions | at most 15 uW | 14.24 |  |  | met |
+| power_saturated (a row of bright pixels beyond the range) | at most 15 uW | 17.52 |  |  | missed, pending |
 | calibration (codes reached from -15 and +15) | at most 12 cycles | 6 | 6 | 6 | met |
-| function_tt, function (frame error on the SAR plates) | at most 17 mV | 4.85 | 2.71 | 6.22 | met |
+| function_tt, function (frame error on the SAR plates) | at most 17 mV | 4.86 | 2.72 | 6.17 | met |
 | kept_off (worst sample off the plates' line, reported) | 5 mV gate | 2.46 | 2.11 | 2.23 | within the gate |
-| held_error (frame error on the held result before ph_z, reported) | none | 7.26 | 4.18 | 9.54 | reported |
+| held_error (frame error on the held result before ph_z, reported) | none | 7.26 | 4.20 | 9.50 | reported |
 | handoff (common mode at the hold and on the SAR plates) | at most 120 mV | 35.5 | 65.2 | 45.6 | met |
 | hold_margin (output switch open before ph_z) | at least 2 ns | 11.9 | 10.7 | 17.3 | met |
 | sar_share (frame bench) | at least 0.90 | 0.950 | 0.953 | 0.946 | met |
-| startup (conversions to discard after vdd alone ramps over 500 ns) | at most 4 | 4 | 4 | 3 | met |
+| startup (conversions to discard after vdd alone ramps over 500 ns) | at most 4 | 3 | 4 | 3 | met |
 | strongarm_offset (on the SAR plates, ten samples) | -3.3 to 3.3 mV | -2.88 to +2.13 | -3.38 to +1.88 | -2.63 to +2.63 | missed at ss_cold sample 8, pending |
-| sampler_vds, sampler_vgs, sampler_vgd (largest voltage across any cds_sampler device, supply at 1.32 V, col at 0.35 and 0.95 V) | at most 1.5 V | 1.471, 1.471, 1.479 | 1.488, 1.488, 1.665 | 1.447, 1.447, 1.446 | sampler_vgd missed at ss_cold in the first conversion, pending; stress bench alone after the CI run (see below) |
+| sampler_vds, sampler_vgs, sampler_vgd (largest voltage across any cds_sampler device, supply at 1.32 V, col at 0.35 and 0.95 V) | at most 1.5 V | 1.448, 1.448, 1.446 | 1.462, 1.462, 1.490 | 1.431, 1.431, 1.429 | met |
 | logic_reset (Icarus) | 0 unknown outputs | 0 | | | met |
-| model (what the SAR keeps, the model against the stage with its core extracted, tt only, clean-clone CI run of ce05dbf) | at most 1.5 mV | 0.40 | | | met |
-| logic_bench (searches around the model, StrongARM noise on) | 0 failures | 28 of 888 | | | missed, pending |
+| model (what the SAR keeps, the model against the stage with its core extracted, tt only) | at most 1.5 mV | 0.38 | | | met |
+| logic_bench (searches around the model, StrongARM noise on) | 0 failures | 27 of 888 | | | missed, pending |
 | logic_quiet (the same searches, noise off) | 0 failures | 0 | | | met |
 | flow_violations, flow_setup, flow_hold (cal_search, slow and fast corners, 5% derate) | 0, at least 0 ns, at least 0 ns | 0, 2.96, 0.108 | | | met |
-| gain_2ms, inl_2ms (stretch) | 3.96 to 4.04 V/V, at most 2 mV | 4.0011, 1.46 | | | met |
-| power_8uw (stretch) | at most 8 uW | 14.20 | | | missed |
+| gain_2ms, inl_2ms (stretch) | 3.96 to 4.04 V/V, at most 2 mV | 4.0014, 1.42 | | | met |
+| power_8uw (stretch) | at most 8 uW | 14.24 | | | missed |
 
 The model (doc/model.rst) takes its parameters from block decks that the model bench
 runs in the same run, and the logic bench runs cal_search around it: every untrimmed
@@ -165,31 +164,25 @@ model with the comparator's noise off (logic_quiet), cal_search enabling the hal
 of the bank under trial and bank b's half-step device drawn at a full step, which moves
 the model's step_half_b.
 
-The sampler stress figures are the exception. In the CI run the stress bench started
-the top plates at vcmi and read sampler_vgd 1.470, 1.486 and 1.446 V. That start was then
-taken out, because it was added after the bench failed, and the row comes from the stress
-bench alone on the commit after the run, which reads 1.665 V at ss_cold in the first
-conversion after the operating point (pending list).
+The run took 45 minutes of wall time (2675 s, 20:45 to 21:30 UTC, empty HOME), with the
+machine otherwise idle. Its verdict was SIGNOFF PASS for the drawn core and SIGNOFF OPEN
+for the stage: the four rows it missed (memory, strongarm_offset, power_saturated and
+logic_bench) are all on the pending list. That is still half again the 30-minute aim for
+CI (pending list).
 
-The run took 95 minutes of wall time (02:35 to 04:10 UTC), with the machine otherwise
-idle. Its verdict was SIGNOFF PASS for the drawn core and SIGNOFF OPEN for the stage:
-the four rows it missed (model, logic_bench, memory and strongarm_offset) are all on the
-pending list, and sampler_vgd has been listed since. That is still more than three times the 30-minute aim for CI (pending
-list).
-
-Recorded runs outside CI, each with its commit. The two sweeps of 5c27727 are on the
-repaired circuit, but calibrate with half_a at its earlier length (changed in 64ccbe0);
-the older sweeps are of earlier circuits, and the row record predates the model's
+Recorded runs outside CI, each with its commit. The sweeps of ee89d17 are of this
+circuit; the others are of earlier circuits (the two of 5c27727 calibrate with half_a at
+its earlier length, changed in 64ccbe0), and the row record predates the model's
 reworked detector decks (pending list):
 
 | record | what | result |
 |---|---|---|
-| records/offset_mismatch_ff_hot.md | offset bench on the SAR plates, ten samples at ff_hot (5c27727) | -0.62 to +1.65 mV trimmed, -4.64 to +3.88 mV untrimmed, all met |
+| records/gain_mismatch_tt_ss_cold_ff_hot.md | gain bench, twenty mismatch samples at each corner (ee89d17, core extracted) | 4.0116 to 4.0270 at tt, 4.0129 to 4.0326 at ss_cold, 4.0174 to 4.0286 at ff_hot, all met |
+| records/offset_mismatch_tt.md | offset bench on the SAR plates, twenty samples at tt (ee89d17, core extracted) | -1.35 to +0.98 mV trimmed, -0.41 to +6.59 mV untrimmed, all met |
+| records/frame_mismatch_tt.md | frame bench, ten mismatch samples at tt (ee89d17, core extracted) | function 2.18 to 7.75 mV, handoff 28.5 to 44.7 mV, hold_margin 11.85 to 11.94 ns, all met |
+| records/offset_mismatch_ff_hot.md | the same offset bench, ten samples at ff_hot (5c27727) | -0.62 to +1.65 mV trimmed, -4.64 to +3.88 mV untrimmed, all met |
 | records/frame_mismatch_ff_hot.md | frame bench, ten mismatch samples at ff_hot (5c27727) | function 1.80 to 8.53 mV, handoff 42.5 to 60.0 mV, all met |
-| records/gain_mismatch_tt_ss_cold_ff_hot.md | gain bench, twenty mismatch samples at each corner (de008bb, before the cal switches were widened) | 3.986 to 4.018, all met |
-| records/offset_mismatch_tt.md | the same offset bench, ten samples at tt (fc21577) | -0.77 to +0.77 mV, all met |
-| records/offset_mismatch_ss_cold.md | the same, ten samples at ss_cold (fc21577) | -0.75 to +1.02 mV, all met |
-| records/frame_mismatch_tt.md | frame bench, ten mismatch samples at tt (9ca33d7) | every sample met (error at most 11.7 mV) |
+| records/offset_mismatch_ss_cold.md | the same offset bench, ten samples at ss_cold (fc21577) | -0.75 to +1.02 mV, all met |
 | records/row_4096.md | 4096 columns through the model, each calibrated by cal_search, mismatch from ten block samples at tt (b76304a, block terms on b6ecfbe, from the model) | trimmed offset -1.22 to +1.35 mV, gain 3.985 to 4.017, 6 cycles, column fixed-pattern noise 0.53 mV, all met |
 | benches/crossed/README.rst | block benches at every crossed corner, and the linearity and frame benches at 85 C and 1.08 V, on 5c27727 | ramp slope 4.75 and 5.48 % against 1 %, output switch delay 4.12 and 1.49 ns outside 2 to 4 ns, clipped pixels 23 and 136 mV off their line on the SAR plates at 85 C and 1.08 V (pending); inl there 1.91 and 1.47 mV |
 
