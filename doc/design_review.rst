@@ -25,7 +25,7 @@ the part of the work that will bring the check.
      - Icarus test of cal_search (every tenth of a step, both signs, every carry);
        offset and calibration benches; the offset row over five mismatch samples a
        corner in CI, and the recorded offset sweeps in records/ (twenty samples at
-       tt, ten at ff_hot and at ss_cold, on earlier circuits there).
+       tt and at ss_cold, ten at ff_hot on an earlier circuit).
    * - R2
      - A pixel beyond the range never trips, burns the tail all cycle and reads as
        dark.
@@ -224,11 +224,11 @@ the part of the work that will bring the check.
        failures, calibration path narrower than the column path).
      - offset row (five samples in CI) and strongarm_offset row (ten samples a
        corner in CI); make sweep-offset records twenty samples at a corner.
-       records/offset_mismatch_tt.md (ee89d17, core extracted): all twenty samples
-       at tt within -1.35 and +0.98 mV. Ten samples at ff_hot (5c27727) within -0.62
-       and +1.65 mV, where the sweep of 5f43b39 had three of twenty above 2.5 mV, and
-       ten at ss_cold (fc21577) within -0.75 and +1.02 mV, both on earlier circuits.
-       The sweeps not run on this circuit are on the pending list.
+       records/ (ee89d17 and bfd610a, core extracted): all twenty samples within
+       -1.35 and +0.98 mV at tt and within -1.56 and +0.44 mV at ss_cold. Ten samples
+       at ff_hot (5c27727, an earlier circuit) within -0.62 and +1.65 mV, where the
+       sweep of 5f43b39 had three of twenty above 2.5 mV. The sweep not run on this
+       circuit is on the pending list.
    * - E1
      - The drawn ramp source made a start-up creep that the schematic did not have:
        conversions at 0 V at tt rose 21.9, 25.9 ... 29.6 mV, keeping 0.70 of what was

@@ -170,8 +170,8 @@ for the stage: the four rows it missed (memory, strongarm_offset, power_saturate
 logic_bench) are all on the pending list. That is still half again the 30-minute aim for
 CI (pending list).
 
-Recorded runs outside CI, each with its commit. The sweeps of ee89d17 are of this
-circuit; the others are of earlier circuits (the two of 5c27727 calibrate with half_a at
+Recorded runs outside CI, each with its commit. The sweeps of ee89d17 and bfd610a are of
+this circuit; the others are of earlier circuits (the two of 5c27727 calibrate with half_a at
 its earlier length, changed in 64ccbe0), and the row record predates the model's
 reworked detector decks (pending list):
 
@@ -180,9 +180,10 @@ reworked detector decks (pending list):
 | records/gain_mismatch_tt_ss_cold_ff_hot.md | gain bench, twenty mismatch samples at each corner (ee89d17, core extracted) | 4.0116 to 4.0270 at tt, 4.0129 to 4.0326 at ss_cold, 4.0174 to 4.0286 at ff_hot, all met |
 | records/offset_mismatch_tt.md | offset bench on the SAR plates, twenty samples at tt (ee89d17, core extracted) | -1.35 to +0.98 mV trimmed, -0.41 to +6.59 mV untrimmed, all met |
 | records/frame_mismatch_tt.md | frame bench, ten mismatch samples at tt (ee89d17, core extracted) | function 2.18 to 7.75 mV, handoff 28.5 to 44.7 mV, hold_margin 11.85 to 11.94 ns, all met |
+| records/offset_mismatch_ss_cold.md | the same offset bench, twenty samples at ss_cold (bfd610a, the circuit of ee89d17, core extracted) | -1.56 to +0.44 mV trimmed, +4.02 to +11.15 mV untrimmed, all met |
+| records/frame_mismatch_ss_cold.md | frame bench, ten mismatch samples at ss_cold (bfd610a, core extracted) | function 2.72 to 9.09 mV, handoff 60.3 to 82.6 mV; sample 10 fails beyond_ok (5.22 uA after a clipped -0.3 V pixel against 4.76 uA), pending |
 | records/offset_mismatch_ff_hot.md | the same offset bench, ten samples at ff_hot (5c27727) | -0.62 to +1.65 mV trimmed, -4.64 to +3.88 mV untrimmed, all met |
 | records/frame_mismatch_ff_hot.md | frame bench, ten mismatch samples at ff_hot (5c27727) | function 1.80 to 8.53 mV, handoff 42.5 to 60.0 mV, all met |
-| records/offset_mismatch_ss_cold.md | the same offset bench, ten samples at ss_cold (fc21577) | -0.75 to +1.02 mV, all met |
 | records/row_4096.md | 4096 columns through the model, each calibrated by cal_search, mismatch from ten block samples at tt (b76304a, block terms on b6ecfbe, from the model) | trimmed offset -1.22 to +1.35 mV, gain 3.985 to 4.017, 6 cycles, column fixed-pattern noise 0.53 mV, all met |
 | benches/crossed/README.rst | block benches at every crossed corner, and the linearity and frame benches at 85 C and 1.08 V, on 5c27727 | ramp slope 4.75 and 5.48 % against 1 %, output switch delay 4.12 and 1.49 ns outside 2 to 4 ns, clipped pixels 23 and 136 mV off their line on the SAR plates at 85 C and 1.08 V (pending); inl there 1.91 and 1.47 mV |
 
