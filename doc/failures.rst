@@ -675,14 +675,15 @@ The stress bench then found four smaller excesses:
   of s_b's stack, its rise lifted s_b 76 mV above vdd while xn still dipped 0.24 V
   (1.535 V across XMtop_np); with zi at the top of the stack the stress bench reads
   1.491, 1.448 and 1.431 V at ss_cold, tt and ff_hot (stress bench alone, core
-  extracted). memory at ss_cold went from 0.554 to 0.581 mV with it (inl bench alone).
+  extracted, on ee89d17). memory at ss_cold went from 0.554 to 0.581 mV with it (inl
+  bench alone, the same commit; the clean-clone CI run of 613ac27 reads the same).
 
 The new pull-down costs boost, because the charge that it brings to the capacitor at the
 start of join is lost through boot_chg, and the wider devices load boot_gate. The boot
 capacitor is now 12.5 um square instead of 10 um. On the sampler alone (schematic, ss,
 -20 C, 1.08 V) the joining switch measures 138 Ohm with col at 0.65 V and 165 Ohm at
 0.95 V, where it measured 139 and 170 Ohm before.
-From the second conversion on, the largest voltage across any sampler device is now
+From the second conversion on, the largest voltage across any sampler device was then
 1.471, 1.488 and 1.447 V at tt, ss_cold and ff_hot at 1.32 V (stress bench, core
 extracted, on fc6c1d9), the ph_s edge's overshoot on s_b. The bootstrap's own devices
 stay under 1.42 V.
