@@ -13,7 +13,7 @@ Vbias_src bias_top 0 {vdd}
 
 * virtual-ground capacitance: the array's copy with the top plates open, every
 * bottom plate and output held, and the detector's pair on xp and xn
-Xcx_sampler colsrc cm xp_cx xn_cx cm cm low high low high low high low vdd 0 cds_sampler
+Xcx_sampler colsrc cm xp_cx xn_cx cm cm low high low high low high low high t_zcd_cx vdd 0 cds_sampler
 Xcx_zcd xp_cx xn_cx vbn_cx high low low low low low low low low low low low trip_cx tripb_cx vdd 0 zcd
 Xcx_ramp ibias_cx out_cx1 out_cx2 high low low vbn_cx vdd 0 ramp_source
 Icx_bias bias_top ibias_cx 250n

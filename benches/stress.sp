@@ -23,6 +23,12 @@ Vvin vin 0 0
 + xstage.xsampler.sd_b xstage.xsampler.sd_cm xstage.xsampler.sd_cm_b xstage.xsampler.sd_cm_m
 + xstage.xsampler.sd_col xstage.xsampler.sd_col_b xstage.xsampler.sd_col_m xstage.xsampler.z
 + xstage.xsampler.z_b
++ xstage.tripb xstage.ph_t_zcd xstage.xsampler.az xstage.xsampler.az_b xstage.xsampler.azd
++ xstage.xsampler.azd_b xstage.xsampler.lim_f xstage.xsampler.lim_in
++ xstage.xsampler.lim_in_d xstage.xsampler.lim_o xstage.xsampler.lim_step
++ xstage.xsampler.lim_t_b xstage.xsampler.lim_t_m xstage.xsampler.lim_ft_m
++ xstage.xsampler.lim_q xstage.xsampler.lim_q_b xstage.xsampler.lim_q_m xstage.xsampler.lim_qb_m
++ xstage.xsampler.az_m
 
 .control
 set num_threads=1

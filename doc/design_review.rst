@@ -372,3 +372,9 @@ the part of the work that will bring the check.
      - boot_ctl follows the boot capacitor's bottom plate, and xn is held at vcmi from
        the rise of ph_z; every sampler device now under 1.5 V.
      - stress bench (sampler_vds, sampler_vgs, sampler_vgd rows).
+   * - F2
+     - Bright pixels beyond the range never cross and run the tail until ph_t falls.
+     - serious
+     - A range limit forces the trip once outp passes (vdd + vcmi)/2. Still above
+       15 uW, listed.
+     - power bench, power_saturated row.

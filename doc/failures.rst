@@ -709,14 +709,44 @@ three +300 mV pixels after another it reads 17.48 uW at tt against 15 uW (power 
 alone, core extracted, on 025b4c6), because such a pixel never crosses and the tail and
 the sources run until the fall of ph_t forces the trip at 891 ns.
 
-A first attempt adds a range limit to the sampler: an inverter, autozeroed while ph_z
-holds outp at vcmi, lowers the detector's own ph_t once outp passes (vdd + vcmi)/2, and
-that fall forces the trip at about 807 ns. On the comparator alone it fires within 4 mV
-of (vdd + vcmi)/2 on outp at tt, ss_cold and ff_hot. In the stage at tt it gave 15.92 uW
-for the bright row and 13.95 uW for power_uw, the frame rows held at the three corners
-and memory read 0.31 mV at ss_cold, but the model row read 1.59 mV and the stress bench
-found 1.69 V across the comparator at ff_hot, so it is not in the design yet. What is left
-of the bright row's excess is the preamplifier tail, which runs at 16 to 28 uA and
-higher still when the input is far beyond the range: the bright pixel's ramp from 520 to
-700 ns costs 0.56 pJ more than a +125 mV pixel's (probe of the stage at tt, core
-extracted).
+The first attempt added a range limit to the sampler: an inverter, autozeroed while ph_z
+held outp at vcmi, lowered the detector's own ph_t once outp passed (vdd + vcmi)/2, and
+that fall forced the trip at about 807 ns. In the stage at tt it gave 15.92 uW for the
+bright row, but the model row read 1.59 mV and the stress bench found 1.69 V across the
+comparator at ff_hot. Its branch was lost, and the limit was drawn again from this
+description.
+
+The limit now in the sampler is the second attempt, and it took these turns (power bench
+with a probe of the supply, stage at tt, core extracted):
+
+- Autozeroed through the whole of ph_z, the inverter sat at its threshold for 570 ns and
+  power_uw rose from 14.24 to 14.88 uW.
+- Autozeroed between the ends of ph_r and ph_rd, it read 14.04 uW for power_uw and
+  16.19 uW for the bright row, but its switch and its step moved vcmi just as xp locks
+  and, in calibration, as the C1+ bottom plate locks.
+- Autozeroed in ph_p, with outp at ground, the step at the end of ph_p kicked the
+  outputs 29 mV past their rails as the ramps started. Every trip came 10 ns later and
+  power_uw read 15.33 uW.
+- An in-range pixel near the top of the range crossed the limit after its own trip,
+  because the outputs move up about 80 mV when the sources stop. The inverter and its
+  gate then drew up to 10 uA until the end of ph_t. The footer and the gate now act only
+  until the trip.
+- Stacks whose middle floated, and a latch whose nodes kicked each other, put up to
+  1.52 V across devices of the autozero window at ss_cold and 1.32 V (stress bench).
+- With a 0.3 by 2 um inverter the gate's capacitance, which grows as lim_in nears the
+  threshold, loaded the P ramp 0.7 % more at the top of the range than at the bottom.
+  The stage's gain rose by 0.13 % and the model row read 1.83 mV (model bench alone).
+  The inverter is now 0.15 by 1 um.
+
+A third attempt turned the detector's tail on with ph_t instead of ph_p, to save the
+1 pJ that the tail draws in ph_p. The tail gate was then held while the tail's own
+turn-on kicked it, the tail ran at a higher current through the whole ramp, and the
+bright row read 18.51 uW with power_uw at 15.34 uW (probe with the extracted detector's
+netlist edited, tt). It is not in the design.
+
+With the limit the bright row reads 16.61 uW at tt (power bench alone, core extracted). A +300 mV pixel is
+stopped at about 815 ns, 30 ns after the latest in-range pixel trips, and its tail runs at
+a higher current than an in-range pixel's while the input is far beyond the range (1 pJ
+more than a 0 V pixel's from 520 to 700 ns). Those two terms are what is left above
+15 uW. The second needs a tail whose current does not follow its drain, which is a new
+detector, and was not tried.

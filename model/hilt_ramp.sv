@@ -1,8 +1,9 @@
 // Real-number model of the Hilt-Ramp stage, evaluated once a conversion.
 // The CDS charge sets the differential output at which xp crosses xn, the detector
 // trips at its threshold for the applied code plus its delay, and each output has
-// ramped from its precharge rail at I(v)/C until the sources stop. The SAR plates keep
-// a share of the held result, which is referred back to the output as the benches do.
+// ramped from its precharge rail at I(v)/C until the sources stop. A pixel beyond the
+// bright end is stopped once outp reaches the range limit. The SAR plates keep a share
+// of the held result, which is referred back to the output as the benches do.
 `timescale 1ns / 1ps
 
 module hilt_ramp_model (
@@ -26,7 +27,7 @@ module hilt_ramp_model (
 
   // charge transfer and detector
   real vdd, window, gain, cross_offset, cal_offset, x_ratio;
-  real threshold, threshold_drift, delay, force_delay, zcd_offset;
+  real threshold, threshold_drift, delay, force_delay, zcd_offset, limit;
   real step_a[4], step_b[4], step_half_a, step_half_b;
 
   // ramp sources, P then N, tables by travel from each precharge rail
@@ -72,6 +73,7 @@ module hilt_ramp_model (
     else if (name == "delay") delay = value;
     else if (name == "force_delay") force_delay = value;
     else if (name == "zcd_offset") zcd_offset = value;
+    else if (name == "limit") limit = value;
     else if (name == "step_half_a") step_half_a = value;
     else if (name == "step_half_b") step_half_b = value;
     else if (name == "start_p") start[P] = value;
@@ -101,9 +103,9 @@ module hilt_ramp_model (
 
   task automatic check_all();
     int missing;
-    string scalars[22];
+    string scalars[23];
     scalars = '{"vdd", "window", "gain", "cross_offset", "cal_offset", "x_ratio", "threshold", "threshold_drift", "delay",
-                "force_delay", "zcd_offset", "step_half_a", "step_half_b", "start_p", "start_n", "stop_p",
+                "force_delay", "zcd_offset", "limit", "step_half_a", "step_half_b", "start_p", "start_n", "stop_p",
                 "stop_n", "scale_p", "scale_n", "held_pedestal", "share", "strongarm_offset"};
     missing = 0;
     foreach (scalars[k]) require(scalars[k], missing);
@@ -221,6 +223,20 @@ module hilt_ramp_model (
     return late;
   endfunction
 
+  // time at which outp reaches the range limit, or -1 if not within the window
+  function automatic real limit_reached();
+    real early, late, middle;
+    early = 0;
+    late = window;
+    if (travel_after(P, late) < limit) return -1;
+    repeat (40) begin
+      middle = 0.5 * (early + late);
+      if (travel_after(P, middle) < limit) early = middle;
+      else late = middle;
+    end
+    return late;
+  endfunction
+
   // Recomputes the ramp tables, which scale_p and scale_n enter. A testbench that sets
   // either one hierarchically must call this afterwards.
   task automatic rebuild();
@@ -262,13 +278,16 @@ module hilt_ramp_model (
   end
 
   always @(posedge convert) begin : conversion
-    real at_crossing, target, trip, outp, outn, kept_raw;
+    real at_crossing, target, forced, trip, outp, outn, kept_raw;
     at_crossing = cal ? cal_offset : gain * vin + cross_offset;
     target = at_crossing + x_ratio * code_threshold(off_a, off_b, half_a, half_b);
 
-    // the fall of ph_t forces a trip when the detector has not tripped by then
+    // The fall of the detector's ph_t forces a trip when the detector has not tripped by
+    // then. It falls at the end of the window, or earlier once outp reaches the limit.
+    forced = limit_reached();
+    if (forced < 0) forced = window;
     trip = crossing(target);
-    if (trip < 0 || trip + delay > window + force_delay) trip = window + force_delay;
+    if (trip < 0 || trip + delay > forced + force_delay) trip = forced + force_delay;
     else trip = trip + delay;
 
     outp = travel_after(P, trip + stop[P]);

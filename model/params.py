@@ -81,7 +81,8 @@ def banks(steps):
 
 
 def sampler(values):
-    """C1/C2 and the offset of the charge transfer, the output load by travel and the x common mode."""
+    """C1/C2 and the offset of the charge transfer, the range limit on outp, the output load by
+    travel and the x common mode."""
     crossings = [need(values, f"cross_{index + 1}") for index in range(3)]
     count = len(SAMPLER_LEVELS)
     mean_in = sum(SAMPLER_LEVELS) / count
@@ -95,7 +96,8 @@ def sampler(values):
     for side in ("p", "n"):
         loads[side] = [positive(f"load_{side}_{index}", need(values, f"load_{side}_{index}")) * 1e-15
                        for index in range(9)]
-    params = {"gain": gain, "cross_offset": mean_out - gain * mean_in, "cal_offset": need(values, "cross_4")}
+    params = {"gain": gain, "cross_offset": mean_out - gain * mean_in, "cal_offset": need(values, "cross_4"),
+              "limit": positive("limit_v", need(values, "limit_v"))}
     # x common mode once the plates are joined, at the low and the high end of the range
     loads["x_common"] = [need(values, f"x_common_{index + 1}") for index in range(2)]
     return params, loads

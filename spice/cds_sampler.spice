@@ -1,5 +1,5 @@
 * CDS sampler: bottom-plate sampled C1 = 4 Cu, C2 = 1 Cu on each side
-.subckt cds_sampler col vcmi xp xn outp outn cal ph_z ph_r ph_rd ph_s ph_sd ph_t vdd vss
+.subckt cds_sampler col vcmi xp xn outp outn cal ph_z ph_r ph_rd ph_s ph_sd ph_t tripb ph_t_zcd vdd vss
 
 * C1p, four units, top plate on xp
 XC1p1 xp bp cap_cmim w=7.07u l=7.07u
@@ -105,6 +105,103 @@ XMz_pn outp z vcmi vss sg13_lv_nmos w=8u l=0.13u ng=4
 XMz_pp outp z_b vcmi vdd sg13_lv_pmos w=16u l=0.13u ng=8
 XMz_nn outn z vcmi vss sg13_lv_nmos w=8u l=0.13u ng=4
 XMz_np outn z_b vcmi vdd sg13_lv_pmos w=16u l=0.13u ng=8
+
+* range limit
+* A pixel beyond the bright end never crosses, so the detector's tail and the ramp sources
+* would run until the fall of ph_t. The detector gets its own ph_t, which falls once outp
+* passes (vdd + vcmi)/2 and forces the trip there. While the ramps run, the range ends near
+* vdd/2 + 0.23 V on outp, 70 mV short of the limit at every supply. The inverter is
+* autozeroed from the rise of ph_z to the rise of ph_r, with outp at vcmi and nothing being
+* sampled, and its input is then lowered by vdd - vcmi through two units against the four
+* from outp.
+XClim_in1 lim_in outp cap_cmim w=1.84u l=1.84u
+XClim_in2 lim_in outp cap_cmim w=1.84u l=1.84u
+XClim_in3 lim_in outp cap_cmim w=1.84u l=1.84u
+XClim_in4 lim_in outp cap_cmim w=1.84u l=1.84u
+XClim_step1 lim_in lim_step cap_cmim w=1.84u l=1.84u
+XClim_step2 lim_in lim_step cap_cmim w=1.84u l=1.84u
+
+* autozero window, ph_z after ph_t until ph_r
+* The cross-coupled devices are the smallest, and each latch node carries a small load.
+* At 0.5 um the fall of one node pulled the other 0.2 V below ground through their
+* gate-drain capacitance.
+XMlq1n lim_q ph_r vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMlq2n lim_q lim_q_b vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+XMlq1p lim_q_m ph_r vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XMlq2p lim_q lim_q_b lim_q_m vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+XMlqb1n lim_q_b ph_t vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMlqb2n lim_q_b lim_q vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+XMlqb1p lim_qb_m ph_t vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XMlqb2p lim_q_b lim_q lim_qb_m vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+XClim_q lim_q vss cap_cmim w=1.84u l=1.84u
+XClim_q_b lim_q_b vss cap_cmim w=1.84u l=1.84u
+* lim_q_b at the top of the stack: with z_b there, its rise at the fall of ph_z lifted the
+* floating middle 0.2 V above vdd.
+XMaz1n az z_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMaz2n az lim_q_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMaz1p az_m lim_q_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XMaz2p az z_b az_m vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XMaz3n az_b az vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMaz3p az_b az vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+
+* limit inverter
+* The footer is on in the autozero window and in ph_t until the trip. Elsewhere the
+* inverter would sit near its threshold, with outp at vcmi or just past the limit.
+* The narrowest devices, so that the gate, whose capacitance changes as lim_in nears the
+* threshold, is a small part of the load that the limit puts on outp. With 0.3 by 2 um the
+* P ramp's load rose by 0.7 % over the range and the stage's gain by 0.13 %.
+XMlim_n lim_o lim_in lim_f vss sg13_lv_nmos w=0.15u l=1u ng=1
+XMlim_p lim_o lim_in vdd vdd sg13_lv_pmos w=0.15u l=1u ng=1
+XMlim_fz lim_f az vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMlim_ft lim_f ph_t lim_ft_m vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMlim_fr lim_ft_m tripb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMlim_zn lim_in az lim_o vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMlim_zp lim_in az_b lim_o vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+
+* step to vcmi, two inverters after the autozero switch opens
+XMlim_d1n azd az_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMlim_d1p azd az_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XMlim_d2n azd_b azd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMlim_d2p azd_b azd vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XMlim_sn lim_step azd_b vcmi vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMlim_sp lim_step azd_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+
+* ph_t_zcd = ph_t and lim_o
+* Skewed so that the gate switches while lim_o is still high, about 10 ns sooner than a
+* balanced gate on the slow fall of the inverter's output. After a forced trip the footer
+* lets lim_o rise again, and ph_t_zcd returns high for the rest of ph_t. The detector's
+* trip latch holds, and its tail stays off until ph_p.
+XMlim_a1n lim_t_b ph_t lim_t_m vss sg13_lv_nmos w=2u l=0.13u ng=1
+XMlim_a2n lim_t_m lim_o vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+XMlim_a1p lim_t_b ph_t vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XMlim_a2p lim_t_b lim_o vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+XMlim_tn ph_t_zcd lim_t_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+XMlim_tp ph_t_zcd lim_t_b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+
+* Dummy limit on outn, so that both outputs carry the same load and the same kicks. It is
+* autozeroed to the limit inverter's output, and two gates of the inverter's size stand in
+* for its input.
+XClim_in1_d lim_in_d outn cap_cmim w=1.84u l=1.84u
+XClim_in2_d lim_in_d outn cap_cmim w=1.84u l=1.84u
+XClim_in3_d lim_in_d outn cap_cmim w=1.84u l=1.84u
+XClim_in4_d lim_in_d outn cap_cmim w=1.84u l=1.84u
+XClim_step1_d lim_in_d lim_step cap_cmim w=1.84u l=1.84u
+XClim_step2_d lim_in_d lim_step cap_cmim w=1.84u l=1.84u
+XMlim_n_d vss lim_in_d vss vss sg13_lv_nmos w=0.15u l=1u ng=1
+XMlim_p_d vdd lim_in_d vdd vdd sg13_lv_pmos w=0.15u l=1u ng=1
+XMlim_zn_d lim_in_d az lim_o vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMlim_zp_d lim_in_d az_b lim_o vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+
+* Loads on the two nodes that float between stacked devices. Bare, the footer's node was
+* kicked 0.16 V below ground by the fall of ph_t and the gate's by the start of the
+* autozero, 1.495 V across the devices above them at ss_cold and 1.32 V.
+XClim_f lim_f vss cap_cmim w=1.84u l=1.84u
+XClim_t_m lim_t_m vss cap_cmim w=1.84u l=1.84u
+
+* estimated wire loads of the limit
+Cwire_lim_in lim_in vss 1f
+Cwire_lim_in_d lim_in_d vss 1f
+Cwire_ph_t_zcd ph_t_zcd vss 2f
 
 * phase buffers
 XMr1n r_b ph_r vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1

@@ -3,9 +3,9 @@
 + ph_z ph_r ph_rd ph_s ph_sd ph_p ph_t ph_c cal
 + off_a3 off_a2 off_a1 off_a0 off_b3 off_b2 off_b1 off_b0 half_a half_b cmp vdd vss
 
-Xsampler col vcmi xp xn outp outn cal ph_z ph_r ph_rd ph_s ph_sd ph_t vdd vss cds_sampler
+Xsampler col vcmi xp xn outp outn cal ph_z ph_r ph_rd ph_s ph_sd ph_t tripb ph_t_zcd vdd vss cds_sampler
 Xramp ibias outp outn ph_p ph_t trip vbn vdd vss ramp_source
-Xzcd xp xn vbn ph_p ph_t off_a3 off_a2 off_a1 off_a0 off_b3 off_b2 off_b1 off_b0
+Xzcd xp xn vbn ph_p ph_t_zcd off_a3 off_a2 off_a1 off_a0 off_b3 off_b2 off_b1 off_b0
 + half_a half_b trip tripb vdd vss zcd
 Xout sarp sarn vcmo ph_p trip vdd vss out_switch
 Xcmp sarp sarn vcmo ph_z ph_c cal cmp vdd vss strongarm

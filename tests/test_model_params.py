@@ -89,6 +89,12 @@ def test_sampler_known_answer():
     assert params["cal_offset"] == pytest.approx(4.5e-3)
     assert loads["p"][0] == pytest.approx(360e-15)
     assert loads["x_common"] == pytest.approx([0.597, 0.596])
+    assert params["limit"] == pytest.approx(0.93)
+
+
+def test_missing_range_limit_fails():
+    with pytest.raises(BenchError):
+        model_params.sampler(values("sampler", "limit_v = 0.93\n", ""))
 
 
 def test_swapped_sign_of_the_input_is_caught():
@@ -275,3 +281,45 @@ def test_rebuild_follows_a_source_scale(tmp_path):
     figures = read_values(done.stdout)
     # a faster P source reaches the crossing sooner and overshoots further before the stop
     assert figures["held_after"] != pytest.approx(figures["held_before"], abs=1e-5)
+
+
+BRIGHT_BENCH = """
+`timescale 1ns / 1ps
+module bright_tb;
+  logic convert = 0;
+  real held, sar, common_mode;
+  logic cmp;
+  hilt_ramp_model model (
+      .convert(convert), .vin(0.3), .cal(1'b0), .off_a(4'd0), .off_b(4'd0), .half_a(1'b0), .half_b(1'b0),
+      .held(held), .sar(sar), .common_mode(common_mode), .cmp(cmp));
+  initial begin
+    #10 convert = 1;
+    #10 convert = 0;
+    $display("outp = %.9f", common_mode + 0.5 * held);
+    $display("held = %.9f", held);
+    $finish;
+  end
+endmodule
+"""
+
+
+@pytest.mark.parametrize("limit", [0.85, 0.93])
+def test_bright_pixel_stops_at_the_range_limit(tmp_path, limit):
+    bench = tmp_path / "bright_tb.sv"
+    bench.write_text(BRIGHT_BENCH)
+    binary = tmp_path / "bright.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(binary), str(ROOT / "model" / "hilt_ramp.sv"), str(bench)],
+                   check=True)
+    figures = {}
+    for name, value in (("limited", limit), ("unreached", 1.5)):
+        params, _ = all_params()
+        params["limit"] = value
+        path = tmp_path / f"{name}.txt"
+        model_params.write(params, path)
+        done = run_model(binary, path)
+        assert done.returncode == 0, done.stdout
+        figures[name] = read_values(done.stdout)
+    # outp runs on past the limit only for the detector's forced trip and the sources' stop
+    assert limit < figures["limited"]["outp"] < limit + 0.05
+    # with the limit out of reach the ramps run to the end of the window
+    assert figures["unreached"]["held"] > figures["limited"]["held"] + 0.1

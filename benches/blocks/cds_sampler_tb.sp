@@ -51,7 +51,7 @@ Xbuf_cal cal cal_src vdd vss sg13g2_buf_1
 
 * sampler supply, sensed apart from the phase buffers
 Vsupply vdd vdd_sampler 0
-Xdut col vcmi xp xn outp outn cal ph_z ph_r ph_rd ph_s ph_sd ph_t vdd_sampler vss cds_sampler
+Xdut col vcmi xp xn outp outn cal ph_z ph_r ph_rd ph_s ph_sd ph_t vdd ph_t_zcd vdd_sampler vss cds_sampler
 
 * SAR capacitors
 Vsar sar_cm 0 0.6

@@ -35,7 +35,8 @@ Xbuf_sd ph_sd ph_sd_src vdd 0 sg13g2_buf_2
 Xbuf_t ph_t ph_t_src vdd 0 sg13g2_buf_2
 Xbuf_cal cal cal_src vdd 0 sg13g2_buf_2
 
-Xdut col vcmi xp xn outp outn cal ph_z ph_r ph_rd ph_s ph_sd ph_t vdd 0 cds_sampler
+* The detector never trips here, so tripb stays high.
+Xdut col vcmi xp xn outp outn cal ph_z ph_r ph_rd ph_s ph_sd ph_t vdd ph_t_zcd vdd 0 cds_sampler
 
 * The stage's wiring on x and on the outputs, and the detector pair's gates from the zcd
 * deck. The SAR capacitors go to a held vcmo, as the output switch holds them until the trip.
@@ -76,7 +77,7 @@ Vsense_n outn_r outn 0
 * mode by 0.03 mV (tt).
 .control
 set num_threads=1
-save v(xp) v(xn) v(outp) v(outn) v(xdut.bp) v(xdut.bn) i(Vsense_p) i(Vsense_n)
+save v(xp) v(xn) v(outp) v(outn) v(xdut.bp) v(xdut.bn) v(ph_t_zcd) i(Vsense_p) i(Vsense_n)
 tran 0.1n 5u 0 0.5n
 
 let xdiff = v(xp) - v(xn)
@@ -115,6 +116,12 @@ while k < 9
   echo "load_n_$&k = $&load_n"
   let k = k + 1
 end
+* range limit, outp where the detector's ph_t falls in the +125 mV conversion, whose ramp
+* runs on past the limit
+let half = vdd/2
+meas tran limit_at when v(ph_t_zcd)=$&half fall=1 from=2530n to=2890n
+meas tran limit find v(outp) at=$&limit_at
+echo "limit_v = $&limit"
 echo "conversions = 5"
 shell sh $ROOT/benches/harness/cputime.sh
 .endc

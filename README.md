@@ -67,7 +67,7 @@ pedestal.
 
 | cell | file | contents |
 |---|---|---|
-| cds_sampler | spice/cds_sampler.spice | 10 unit MIMs (7.07 um square), bottom-plate sampling, cal short through switches equal to the col switches, bootstrapped joining switch, output reset |
+| cds_sampler | spice/cds_sampler.spice | 10 unit MIMs (7.07 um square), bottom-plate sampling, cal short through switches equal to the col switches, bootstrapped joining switch, output reset, range limit that stops a pixel beyond the bright end |
 | ramp_source | spice/ramp_source.spice | cascoded P and N sources of about 1.15 uA (tt, core bench) steered by trip, held bottom gates refreshed while ph_t is low, output cascodes on bias lines of their own that cut themselves off at the stop, start-up comparator on the N cascode line, precharge, drain dummies with both diffusions on their output, vbn |
 | zcd | spice/zcd.spice | nMOS pair with mixed mirror load, 4-bit banks and a half step on each side, threshold stage, edge-armed trip latch |
 | out_switch | spice/out_switch.spice | SAR plates held at vcmo from ph_p until 2.3 to 3.6 ns after the trip, joining devices of 3 um a half, every device on the plates a pMOS |

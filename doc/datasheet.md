@@ -26,7 +26,7 @@ stabilise.
 
 | block | contents |
 |---|---|
-| cds_sampler | ten unit MIM capacitors (C1 = 4 Cu and C2 = 1 Cu on each side), bottom-plate sampling, the bootstrapped switch that joins the C1 bottom plates, the calibration short and the output reset |
+| cds_sampler | ten unit MIM capacitors (C1 = 4 Cu and C2 = 1 Cu on each side), bottom-plate sampling, the bootstrapped switch that joins the C1 bottom plates, the calibration short, the output reset and the range limit |
 | ramp_source | cascoded P and N sources of about 1.2 uA mirrored from ibias, steered off by trip, with precharge and drain dummies |
 | zcd | nMOS pair with a mirror load that carries two 4-bit offset banks and a half step on each side, a threshold stage and an edge-armed trip latch |
 | out_switch | holds the SAR plates at vcmo from ph_p until about 3 ns after the trip |
