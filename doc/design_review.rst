@@ -69,7 +69,8 @@ the part of the work that will bring the check.
      - minor
      - Units of 50 um2 (7.07 um square).
      - gain row; records/gain_mismatch_tt_ss_cold_ff_hot.md, twenty samples at every
-       corner with the core extracted, on ee89d17, 4.012 to 4.033.
+       corner with the core extracted, on ea5e846, 4.006 to 4.041 (ss_cold sample 17
+       above 4.04 and tt sample 7 without an operating point, both listed).
    * - C1
      - One half-step device shifts the threshold the same way for both signs, so a
        search of negative sign ends one code short (-5.4 steps ends at -4).
@@ -224,11 +225,11 @@ the part of the work that will bring the check.
        failures, calibration path narrower than the column path).
      - offset row (five samples in CI) and strongarm_offset row (ten samples a
        corner in CI); make sweep-offset records twenty samples at a corner.
-       records/ (ee89d17 and bfd610a, core extracted): all twenty samples within
-       -1.35 and +0.98 mV at tt and within -1.56 and +0.44 mV at ss_cold. Ten samples
-       at ff_hot (5c27727, an earlier circuit) within -0.62 and +1.65 mV, where the
-       sweep of 5f43b39 had three of twenty above 2.5 mV. The sweep not run on this
-       circuit is on the pending list.
+       records/ (ee89d17 and bfd610a, core extracted, before the range limit): all
+       twenty samples within -1.35 and +0.98 mV at tt and within -1.56 and +0.44 mV at
+       ss_cold. Ten samples at ff_hot (5c27727, an earlier circuit) within -0.62 and
+       +1.65 mV, where the sweep of 5f43b39 had three of twenty above 2.5 mV. The
+       offset has not been swept on the circuit with the range limit (pending list).
    * - E1
      - The drawn ramp source made a start-up creep that the schematic did not have:
        conversions at 0 V at tt rose 21.9, 25.9 ... 29.6 mV, keeping 0.70 of what was

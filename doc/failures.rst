@@ -618,6 +618,12 @@ while xp is locked. In the same probe xp - xn at 489 ns then agrees within 0.003
 the three histories (memory probe, tt, core extracted), and the inl bench at tt reads
 memory_mv 0.31 mV against 2.78 mV (core extracted, run alone on 60b2db2).
 
+At ss_cold memory still read 0.55 to 0.58 mV, and about half of it stayed in the sampled
+input after the two clipped pixels. With the range limit a +300 mV pixel stops with outp
+near 0.9 V instead of running outp toward vdd, and memory reads 0.23, 0.33 and 0.17 mV at
+tt, ss_cold and ff_hot (clean-clone CI run of ea5e846, core extracted). Which device
+carried the rest of the earlier figure was not traced.
+
 Half step of bank a sized against its own bank
 ----------------------------------------------
 The logic bench around the model ended 63 of its 882 searches more than half an LSB
@@ -744,8 +750,9 @@ turn-on kicked it, the tail ran at a higher current through the whole ramp, and 
 bright row read 18.51 uW with power_uw at 15.34 uW (probe with the extracted detector's
 netlist edited, tt). It is not in the design.
 
-With the limit the bright row reads 16.61 uW at tt (power bench alone, core extracted). A +300 mV pixel is
-stopped at about 815 ns, 30 ns after the latest in-range pixel trips, and its tail runs at
+With the limit the bright row reads 16.63 uW at tt (clean-clone CI run of ea5e846, core
+extracted). A +300 mV pixel is stopped at 823 ns, 34 ns after the latest in-range pixel
+trips, and its tail runs at
 a higher current than an in-range pixel's while the input is far beyond the range (1 pJ
 more than a 0 V pixel's from 520 to 700 ns). Those two terms are what is left above
 15 uW. The second needs a tail whose current does not follow its drain, which is a new

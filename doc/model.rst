@@ -64,9 +64,12 @@ from its rail, and finds the time of the crossing by bisection on the two travel
 Beyond the last grid level an output closes on the far rail exponentially, with the
 current falling with the room left, which is where the cascoded sources run out.
 
-If the trip would come after the fall of ph_t (370 ns after the ramps start, plus the
-latch's forced delay), the fall forces it, which gives the clipped results at both
-ends of the range. The sources do not stop at once, and the held result is fixed when
+The detector's own ph_t falls at the end of ph_t (370 ns after the ramps start), or
+earlier once outp reaches the sampler's range limit Vlim, and its fall forces a trip
+the latch's forced delay later. A trip that would come after that is replaced by the
+forced one, which gives the clipped results at both ends of the range. A pixel beyond
+the bright end is stopped at the limit where outp can reach it, and at the end of ph_t
+where it cannot. The sources do not stop at once, and the held result is fixed when
 the output switch's joining devices open (about 3.4 ns after the trip at tt), because
 after that the plates float together and every later move of an output reaches both
 sides of its SAR capacitor. Each source's stop time tstop is what its output moves from
@@ -108,10 +111,12 @@ zcd_slow.sp         force_delay, pair gates       x driven through 450 fF, vbn d
                                                   after ph_t falls in a conversion that never crosses
 charge.sp           gain, cross_offset,           the output difference at xp = xn, from ideal
                     cal_offset, load_p_*,         ramps at the stage's timing and pixel source, at
-                    load_n_*, x common mode       -125, 0 and +125 mV and with cal high; the load
-                                                  from the ramps' current (SAR capacitors, wiring and
-                                                  the pair's gates included); x's common mode once
-                                                  the plates are joined
+                    load_n_*, x common mode,      -125, 0 and +125 mV and with cal high; the load
+                    limit                         from the ramps' current (SAR capacitors, wiring,
+                                                  the range limit and the pair's gates included);
+                                                  x's common mode once the plates are joined; outp
+                                                  where the detector's ph_t falls in the +125 mV
+                                                  conversion, whose ramp runs on past the limit
 sources.sp          current_p_*, current_n_*,     both sources into the mean load from the sampler
                     start_p, start_n,             deck, current over 5/6 of the swing, and a trip
                     stop_p, stop_n                mid-range: what each output moves in each 0.5 ns

@@ -23,7 +23,9 @@ margin are in the datasheet, [doc/datasheet.md](doc/datasheet.md).
 A conversion is one period of the bench clock. The outputs are precharged to
 -vdd differential, then the P source ramps outp up and the N source ramps outn down
 until xp equals xn, where the differential output is (C1/C2)(Vrst - Vsig) plus the
-detector's offset. The detector's offset, with the ramp overshoot, is trimmed at
+detector's offset. A pixel beyond the bright end never crosses, and a range limit in the
+sampler forces its trip once outp passes (vdd + vcmi)/2. The detector's offset, with the
+ramp overshoot, is trimmed at
 start-up by a binary search in `rtl/cal_search.sv`, with the input shorted and a
 StrongARM reading the SAR plates after ph_z. The code nulls the offset at the temperature
 and supply of its search. The offset moves with the die temperature, so a code found at
@@ -78,9 +80,9 @@ pedestal.
 ## Results
 
 Every figure in the two tables below comes from one run of `.ci/run` on a clean clone
-of commit 613ac27 on 2026-12-22 (`signoff run` on signoff/hilt_ramp_core.toml and then
+of commit ea5e846 on 2026-12-23 (`signoff run` on signoff/hilt_ramp_core.toml and then
 signoff/hilt_ramp.toml). The circuit and benches of that commit are those of this one;
-the commits after it change documents, the datasheet and the pending list. zcd, ramp_source and out_switch are simulated from their extracted layouts
+the commits after it change documents, records, the datasheet and the pending list. zcd, ramp_source and out_switch are simulated from their extracted layouts
 (capacitance only); cds_sampler and strongarm are still schematics with estimated wire
 and plate loads, so every stage figure is from the stage with its core extracted. No
 figure of the stage comes from the model; the model row compares it with the stage. Offset rows take five fixed-seed
@@ -90,30 +92,30 @@ keeps at the end of its hold (470 ns of the next period).
 
 | row | limit | tt | ss_cold | ff_hot | status |
 | --- | --- | --- | --- | --- | --- |
-| gain | 3.96 to 4.04 V/V | 4.0168 | 4.0192 | 4.0216 | met |
-| inl (what the SAR keeps) | at most 2 mV | 0.22 | 0.41 | 0.15 | met |
-| memory (spread of 0 V after both ends and both clipped pixels) | at most 0.5 mV | 0.33 | 0.58 | 0.23 | missed at ss_cold, pending |
-| offset, trimmed (on the SAR plates, five samples) | -2.5 to 2.5 mV | -1.35 to +0.46 | -1.56 to +0.44 | -0.91 to +1.12 | met |
-| offset, untrimmed (reported, last conversion before the search) | none | +1.5 to +5.0 | +5.8 to +9.9 | -0.7 to +2.3 | reported |
+| gain | 3.96 to 4.04 V/V | 4.0177 | 4.0197 | 4.0241 | met |
+| inl (what the SAR keeps) | at most 2 mV | 0.27 | 0.35 | 0.11 | met |
+| memory (spread of 0 V after both ends and both clipped pixels) | at most 0.5 mV | 0.23 | 0.33 | 0.17 | met |
+| offset, trimmed (on the SAR plates, five samples) | -2.5 to 2.5 mV | -0.93 to +0.95 | -0.93 to +0.49 | -1.49 to +1.40 | met |
+| offset, untrimmed (reported, last conversion before the search) | none | -1.6 to +7.1 | +3.1 to +11.8 | -4.0 to +4.5 | reported |
 | noise (estimate from .noise and kT/C) | at most 450 uVrms | 299 (27 C), 369 (85 C) |  |  | met |
 | power, 1.2 V, 27 C, 1 MS/s, after the discarded conversions | at most 15 uW | 14.24 |  |  | met |
-| power_saturated (a row of bright pixels beyond the range) | at most 15 uW | 17.52 |  |  | missed, pending |
+| power_saturated (a row of bright pixels beyond the range, each stopped by the range limit) | at most 15 uW | 16.63 |  |  | missed, pending |
 | calibration (codes reached from -15 and +15) | at most 12 cycles | 6 | 6 | 6 | met |
-| function_tt, function (frame error on the SAR plates) | at most 17 mV | 4.86 | 2.72 | 6.17 | met |
-| kept_off (worst sample off the plates' line, reported) | 5 mV gate | 2.46 | 2.11 | 2.23 | within the gate |
-| held_error (frame error on the held result before ph_z, reported) | none | 7.26 | 4.20 | 9.50 | reported |
-| handoff (common mode at the hold and on the SAR plates) | at most 120 mV | 35.5 | 65.2 | 45.6 | met |
-| hold_margin (output switch open before ph_z) | at least 2 ns | 11.9 | 10.7 | 17.3 | met |
+| function_tt, function (frame error on the SAR plates) | at most 17 mV | 2.97 | 4.78 | 4.65 | met |
+| kept_off (worst sample off the plates' line, reported) | 5 mV gate | 2.12 | 1.97 | 2.52 | within the gate |
+| held_error (frame error on the held result before ph_z, reported) | none | 5.26 | 3.20 | 7.82 | reported |
+| handoff (common mode at the hold and on the SAR plates) | at most 120 mV | 34.8 | 66.7 | 45.4 | met |
+| hold_margin (output switch open before ph_z) | at least 2 ns | 79.8 | 71.8 | 104 | met |
 | sar_share (frame bench) | at least 0.90 | 0.950 | 0.953 | 0.946 | met |
 | startup (conversions to discard after vdd alone ramps over 500 ns) | at most 4 | 3 | 4 | 3 | met |
 | strongarm_offset (on the SAR plates, ten samples) | -3.3 to 3.3 mV | -2.88 to +2.13 | -3.38 to +1.88 | -2.63 to +2.63 | missed at ss_cold sample 8, pending |
-| sampler_vds, sampler_vgs, sampler_vgd (largest voltage across any cds_sampler device, supply at 1.32 V, col at 0.35 and 0.95 V) | at most 1.5 V | 1.448, 1.448, 1.446 | 1.462, 1.462, 1.490 | 1.431, 1.431, 1.429 | met |
+| sampler_vds, sampler_vgs, sampler_vgd (largest voltage across any cds_sampler device, supply at 1.32 V, col at 0.35 and 0.95 V) | at most 1.5 V | 1.448, 1.448, 1.446 | 1.462, 1.462, 1.473 | 1.431, 1.431, 1.429 | met |
 | logic_reset (Icarus) | 0 unknown outputs | 0 | | | met |
-| model (what the SAR keeps, the model against the stage with its core extracted, tt only) | at most 1.5 mV | 0.38 | | | met |
+| model (what the SAR keeps, the model against the stage with its core extracted, tt only) | at most 1.5 mV | 0.83 | | | met |
 | logic_bench (searches around the model, StrongARM noise on) | 0 failures | 27 of 888 | | | missed, pending |
 | logic_quiet (the same searches, noise off) | 0 failures | 0 | | | met |
 | flow_violations, flow_setup, flow_hold (cal_search, slow and fast corners, 5% derate) | 0, at least 0 ns, at least 0 ns | 0, 2.96, 0.108 | | | met |
-| gain_2ms, inl_2ms (stretch) | 3.96 to 4.04 V/V, at most 2 mV | 4.0014, 1.42 | | | met |
+| gain_2ms, inl_2ms (stretch) | 3.96 to 4.04 V/V, at most 2 mV | 4.0030, 1.29 | | | met |
 | power_8uw (stretch) | at most 8 uW | 14.24 | | | missed |
 
 The model (doc/model.rst) takes its parameters from block decks that the model bench
@@ -164,22 +166,24 @@ model with the comparator's noise off (logic_quiet), cal_search enabling the hal
 of the bank under trial and bank b's half-step device drawn at a full step, which moves
 the model's step_half_b.
 
-The run took 45 minutes of wall time (2675 s, 20:45 to 21:30 UTC, empty HOME), with the
-machine otherwise idle. Its verdict was SIGNOFF PASS for the drawn core and SIGNOFF OPEN
-for the stage: the four rows it missed (memory, strongarm_offset, power_saturated and
-logic_bench) are all on the pending list. That is still half again the 30-minute aim for
+The run took 49 minutes of wall time (2921 s, 00:55 to 01:44 UTC, empty HOME), with the
+machine otherwise idle. Its verdict was SIGNOFF PASS for the drawn core and SIGNOFF FAIL
+for the stage, for one reason only: the memory row, met at every corner since the range
+limit, still stood on the pending list, and signoff fails a pending row under which
+nothing fails. The row is off the list since. The three rows it missed
+(strongarm_offset, power_saturated and logic_bench) are all on the pending list. That is still half again the 30-minute aim for
 CI (pending list).
 
-Recorded runs outside CI, each with its commit. The sweeps of ee89d17 and bfd610a are of
-this circuit; the others are of earlier circuits (the two of 5c27727 calibrate with half_a at
-its earlier length, changed in 64ccbe0), and the row record predates the model's
+Recorded runs outside CI, each with its commit. The sweeps of ea5e846 are of this circuit;
+the others are of earlier circuits, before the range limit (the two of 5c27727 calibrate with
+half_a at its earlier length, changed in 64ccbe0), and the row record predates the model's
 reworked detector decks (pending list):
 
 | record | what | result |
 |---|---|---|
-| records/gain_mismatch_tt_ss_cold_ff_hot.md | gain bench, twenty mismatch samples at each corner (ee89d17, core extracted) | 4.0116 to 4.0270 at tt, 4.0129 to 4.0326 at ss_cold, 4.0174 to 4.0286 at ff_hot, all met |
+| records/gain_mismatch_tt_ss_cold_ff_hot.md | gain bench, twenty mismatch samples at each corner (ea5e846, core extracted) | 4.0090 to 4.0339 at tt over nineteen, 4.0064 to 4.0411 at ss_cold, 4.0170 to 4.0360 at ff_hot; ss_cold sample 17 above 4.04 and tt sample 7 without an operating point, both pending |
+| records/frame_mismatch_tt.md | frame bench, ten mismatch samples at tt (ea5e846, core extracted) | function 1.80 to 7.23 mV, handoff 28.7 to 51.4 mV, hold_margin 68.2 to 85.8 ns over nine, all met; sample 7 without an operating point, pending |
 | records/offset_mismatch_tt.md | offset bench on the SAR plates, twenty samples at tt (ee89d17, core extracted) | -1.35 to +0.98 mV trimmed, -0.41 to +6.59 mV untrimmed, all met |
-| records/frame_mismatch_tt.md | frame bench, ten mismatch samples at tt (ee89d17, core extracted) | function 2.18 to 7.75 mV, handoff 28.5 to 44.7 mV, hold_margin 11.85 to 11.94 ns, all met |
 | records/offset_mismatch_ss_cold.md | the same offset bench, twenty samples at ss_cold (bfd610a, the circuit of ee89d17, core extracted) | -1.56 to +0.44 mV trimmed, +4.02 to +11.15 mV untrimmed, all met |
 | records/frame_mismatch_ss_cold.md | frame bench, ten mismatch samples at ss_cold (bfd610a, core extracted) | function 2.72 to 9.09 mV, handoff 60.3 to 82.6 mV; sample 10 fails beyond_ok (5.22 uA after a clipped -0.3 V pixel against 4.76 uA), pending |
 | records/offset_mismatch_ff_hot.md | the same offset bench, ten samples at ff_hot (5c27727) | -0.62 to +1.65 mV trimmed, -4.64 to +3.88 mV untrimmed, all met |

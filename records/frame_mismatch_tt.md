@@ -2,36 +2,36 @@
 
 Command: `make sweep-frame SWEEP_CORNERS=tt SAMPLES_frame=10`
 
-Recorded on 2026-12-22 20:22 UTC, from a run on commit ee89d17.
+Recorded on 2026-12-23 02:15 UTC, from a run on commit ea5e846.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| whole stage with its logic: worst output error of a calibrated pixel record, typical corner | at most 17 | 4.8552 | mV | tt | 4.8552 | 4.8552 | met on the schematic |
-| whole stage with its logic: worst output error of a calibrated pixel record | at most 17 | 4.8552 | mV | tt | 4.8552 | 4.8552 | met on the schematic |
-| output common mode at the crossing, from vdd/2: the SAR's input range | at most 120 | 35.472 | mV | tt | 35.472 | 35.472 | met on the schematic |
-| output switch opened before ph_z, worst sample of the frame, forced trips included | at least 2 | 11.9 | ns | tt | 11.9 | 11.9 | met on the schematic |
-| share of the held result that the SAR plates keep at the end of their hold | at least 0.9 | 0.94981 | V/V | tt | 0.94981 | 0.94981 | met on the schematic |
+| whole stage with its logic: worst output error of a calibrated pixel record, typical corner | at most 17 | 2.9723 | mV | tt | 2.9723 | 2.9723 | met on the schematic |
+| whole stage with its logic: worst output error of a calibrated pixel record | at most 17 | 2.9723 | mV | tt | 2.9723 | 2.9723 | met on the schematic |
+| output common mode at the crossing, from vdd/2: the SAR's input range | at most 120 | 34.757 | mV | tt | 34.757 | 34.757 | met on the schematic |
+| output switch opened before ph_z, worst sample of the frame, forced trips included | at least 2 | 79.8 | ns | tt | 79.8 | 79.8 | met on the schematic |
+| share of the held result that the SAR plates keep at the end of their hold | at least 0.9 | 0.94977 | V/V | tt | 0.94977 | 0.94977 | met on the schematic |
 
 | row | where | value | unit | netlist |
 |---|---|---|---|---|
-| function_tt | tt | 4.85516 | mV | schematic |
-| function | tt | 4.85516 | mV | schematic |
-| handoff | tt | 35.4722 | mV | schematic |
-| hold_margin | tt | 11.9 | ns | schematic |
-| sar_share | tt | 0.949805 | V/V | schematic |
+| function_tt | tt | 2.97227 | mV | schematic |
+| function | tt | 2.97227 | mV | schematic |
+| handoff | tt | 34.7567 | mV | schematic |
+| hold_margin | tt | 79.8 | ns | schematic |
+| sar_share | tt | 0.949766 | V/V | schematic |
 
 Every run, as its bench printed it:
 
-| run | error_mv | held_error_mv | kept_off_mv | cm_error_mv | trip_ns | switch_margin_ns | sar_ratio | sar_pedestal_mv | idle_ua | beyond_ok | held_ok |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| frame tt | 4.85516 | 7.258 | 2.46185 | 35.4722 | 783.77 | 11.9 | 0.949805 | -2.32274 | 3.83995 | 1 | 1 |
-| frame tt_sample_1 | 3.44659 | 5.858 | 2.39914 | 32.539 | 781.62 | 11.87 | 0.949731 | -2.32681 | 3.86517 | 1 | 1 |
-| frame tt_sample_2 | 3.18721 | 4.676 | 2.31917 | 29.6709 | 781.33 | 11.91 | 0.949688 | -2.34088 | 3.85132 | 1 | 1 |
-| frame tt_sample_3 | 4.46643 | 2.069 | 2.60429 | 44.6917 | 781.61 | 11.91 | 0.949877 | -2.3244 | 3.85201 | 1 | 1 |
-| frame tt_sample_4 | 3.23999 | 5.628 | 2.49049 | 33.9179 | 792.92 | 11.91 | 0.949787 | -2.31162 | 3.71929 | 1 | 1 |
-| frame tt_sample_5 | 7.74619 | 5.327 | 2.57615 | 39.1758 | 783.45 | 11.92 | 0.949845 | -2.33987 | 3.8405 | 1 | 1 |
-| frame tt_sample_6 | 4.29408 | 2.874 | 2.48009 | 28.7162 | 773.5 | 11.92 | 0.949757 | -2.35744 | 3.95706 | 1 | 1 |
-| frame tt_sample_7 | 2.18024 | 3.396 | 2.52888 | 35.4392 | 789.14 | 11.88 | 0.949792 | -2.31726 | 3.77322 | 1 | 1 |
-| frame tt_sample_8 | 3.89863 | 3.5 | 2.44502 | 31.4837 | 786.3 | 11.85 | 0.949826 | -2.31277 | 3.80824 | 1 | 1 |
-| frame tt_sample_9 | 5.70266 | 8.091 | 2.37452 | 40.3236 | 789.74 | 11.94 | 0.949866 | -2.31633 | 3.78168 | 1 | 1 |
-| frame tt_sample_10 | 3.36368 | 3.92 | 2.51825 | 28.5038 | 783.25 | 11.91 | 0.94982 | -2.33153 | 3.82764 | 1 | 1 |
+| run | error_mv | held_error_mv | kept_off_mv | cm_error_mv | trip_ns | switch_margin_ns | sar_ratio | sar_pedestal_mv | idle_ua | beyond_ok | held_ok | done_at | done_us | vin_0 | trip_ns_0 | open_ns_0 | z_ns_0 | vin_1 | trip_ns_1 | open_ns_1 | z_ns_1 | vin_2 | trip_ns_2 | open_ns_2 | z_ns_2 | vin_3 | trip_ns_3 | open_ns_3 | z_ns_3 | vin_4 | trip_ns_4 | open_ns_4 | z_ns_4 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| frame tt | 2.97227 | 5.258 | 2.12475 | 34.7567 | 789.07 | 79.8 | 0.949766 | -2.20689 | 5.06411 | 1 | 1 | - | - | - | - | - | - | - | - | - | - | - | - | - | - | - | - | - | - | - | - | - | - |
+| frame tt_sample_1 | 4.86397 | 7.105 | 2.13171 | 40.1382 | 803.28 | 68.16 | 0.949824 | -2.17092 | 4.9215 | 1 | 1 | - | - | - | - | - | - | - | - | - | - | - | - | - | - | - | - | - | - | - | - | - | - |
+| frame tt_sample_2 | 5.9815 | 8.313 | 1.9971 | 46.0748 | 777.54 | 82.39 | 0.949586 | -2.24048 | 5.18702 | 1 | 1 | - | - | - | - | - | - | - | - | - | - | - | - | - | - | - | - | - | - | - | - | - | - |
+| frame tt_sample_3 | 7.2323 | 9.538 | 2.21291 | 28.6834 | 782.53 | 85.77 | 0.949719 | -2.2249 | 5.15996 | 1 | 1 | - | - | - | - | - | - | - | - | - | - | - | - | - | - | - | - | - | - | - | - | - | - |
+| frame tt_sample_4 | 2.52807 | 4.836 | 2.05338 | 34.4693 | 785.12 | 78.78 | 0.94964 | -2.22141 | 5.1409 | 1 | 1 | - | - | - | - | - | - | - | - | - | - | - | - | - | - | - | - | - | - | - | - | - | - |
+| frame tt_sample_5 | 6.45845 | 4.175 | 2.10033 | 34.3796 | 786.34 | 83.17 | 0.949762 | -2.20436 | 5.1128 | 1 | 1 | - | - | - | - | - | - | - | - | - | - | - | - | - | - | - | - | - | - | - | - | - | - |
+| frame tt_sample_6 | 1.7951 | 2.544 | 2.15925 | 46.7062 | 799.68 | 71.98 | 0.949876 | -2.17902 | 4.93177 | 1 | 1 | - | - | - | - | - | - | - | - | - | - | - | - | - | - | - | - | - | - | - | - | - | - |
+| frame tt_sample_7 | - | - | - | - | - | - | - | - | - | - | - | 0 | 0 | -0.125 | -8000 | -8000 | -8000 | 0 | -9000 | -9000 | -9000 | 0.125 | -10000 | -10000 | -10000 | -0.3 | -11000 | -11000 | -11000 | 0.3 | -12000 | -12000 | -12000 |
+| frame tt_sample_8 | 2.28927 | 3.133 | 2.10476 | 51.3635 | 797.16 | 77.84 | 0.949917 | -2.16806 | 4.93931 | 1 | 1 | - | - | - | - | - | - | - | - | - | - | - | - | - | - | - | - | - | - | - | - | - | - |
+| frame tt_sample_9 | 4.39783 | 4.822 | 2.05648 | 34.538 | 777.28 | 85.32 | 0.949659 | -2.21821 | 5.16833 | 1 | 1 | - | - | - | - | - | - | - | - | - | - | - | - | - | - | - | - | - | - | - | - | - | - |
+| frame tt_sample_10 | 7.19825 | 9.474 | 1.95493 | 31.5383 | 799.26 | 71.02 | 0.949814 | -2.2005 | 4.95384 | 1 | 1 | - | - | - | - | - | - | - | - | - | - | - | - | - | - | - | - | - | - | - | - | - | - |
