@@ -267,18 +267,26 @@ endmodule
 """
 
 
-def test_rebuild_follows_a_source_scale(tmp_path):
-    bench = tmp_path / "rebuild_tb.sv"
-    bench.write_text(REBUILD_BENCH)
-    binary = tmp_path / "rebuild.vvp"
+def compile_bench(folder, name, text):
+    bench = folder / f"{name}_tb.sv"
+    bench.write_text(text)
+    binary = folder / f"{name}.vvp"
     subprocess.run(["iverilog", "-g2012", "-o", str(binary), str(ROOT / "model" / "hilt_ramp.sv"), str(bench)],
                    check=True)
-    params, _ = all_params()
-    path = tmp_path / "params.txt"
+    return binary
+
+
+def run_with(binary, path, params):
     model_params.write(params, path)
     done = run_model(binary, path)
     assert done.returncode == 0, done.stdout
-    figures = read_values(done.stdout)
+    return read_values(done.stdout)
+
+
+def test_rebuild_follows_a_source_scale(tmp_path):
+    binary = compile_bench(tmp_path, "rebuild", REBUILD_BENCH)
+    params, _ = all_params()
+    figures = run_with(binary, tmp_path / "params.txt", params)
     # a faster P source reaches the crossing sooner and overshoots further before the stop
     assert figures["held_after"] != pytest.approx(figures["held_before"], abs=1e-5)
 
@@ -305,20 +313,12 @@ endmodule
 
 @pytest.mark.parametrize("limit", [0.85, 0.93])
 def test_bright_pixel_stops_at_the_range_limit(tmp_path, limit):
-    bench = tmp_path / "bright_tb.sv"
-    bench.write_text(BRIGHT_BENCH)
-    binary = tmp_path / "bright.vvp"
-    subprocess.run(["iverilog", "-g2012", "-o", str(binary), str(ROOT / "model" / "hilt_ramp.sv"), str(bench)],
-                   check=True)
+    binary = compile_bench(tmp_path, "bright", BRIGHT_BENCH)
     figures = {}
     for name, value in (("limited", limit), ("unreached", 1.5)):
         params, _ = all_params()
         params["limit"] = value
-        path = tmp_path / f"{name}.txt"
-        model_params.write(params, path)
-        done = run_model(binary, path)
-        assert done.returncode == 0, done.stdout
-        figures[name] = read_values(done.stdout)
+        figures[name] = run_with(binary, tmp_path / f"{name}.txt", params)
     # outp runs on past the limit only for the detector's forced trip and the sources' stop
     assert limit < figures["limited"]["outp"] < limit + 0.05
     # with the limit out of reach the ramps run to the end of the window
