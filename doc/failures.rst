@@ -740,7 +740,7 @@ with a probe of the supply, stage at tt, core extracted):
 - Stacks whose middle floated, and a latch whose nodes kicked each other, put up to
   1.52 V across devices of the autozero window at ss_cold and 1.32 V (stress bench).
 - With a 0.3 by 2 um inverter the gate's capacitance, which grows as lim_in nears the
-  threshold, loaded the P ramp 0.7 % more at the top of the range than at the bottom.
+  threshold, loaded the P ramp 0.9 % more at the top of the range than at the bottom (0.2 % before the limit).
   The stage's gain rose by 0.13 % and the model row read 1.83 mV (model bench alone).
   The inverter is now 0.15 by 1 um.
 

@@ -149,7 +149,7 @@ XMaz3p az_b az vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 * inverter would sit near its threshold, with outp at vcmi or just past the limit.
 * The narrowest devices, so that the gate, whose capacitance changes as lim_in nears the
 * threshold, is a small part of the load that the limit puts on outp. With 0.3 by 2 um the
-* P ramp's load rose by 0.7 % over the range and the stage's gain by 0.13 %.
+* P ramp's load rose by 0.9 % over the range and the stage's gain by 0.13 %.
 XMlim_n lim_o lim_in lim_f vss sg13_lv_nmos w=0.15u l=1u ng=1
 XMlim_p lim_o lim_in vdd vdd sg13_lv_pmos w=0.15u l=1u ng=1
 XMlim_fz lim_f az vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
@@ -167,8 +167,8 @@ XMlim_sn lim_step azd_b vcmi vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMlim_sp lim_step azd_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 
 * ph_t_zcd = ph_t and lim_o
-* Skewed so that the gate switches while lim_o is still high, about 10 ns sooner than a
-* balanced gate on the slow fall of the inverter's output. After a forced trip the footer
+* Skewed so that the gate switches while lim_o is still high, early on the slow fall of
+* the inverter's output. After a forced trip the footer
 * lets lim_o rise again, and ph_t_zcd returns high for the rest of ph_t. The detector's
 * trip latch holds, and its tail stays off until ph_p.
 XMlim_a1n lim_t_b ph_t lim_t_m vss sg13_lv_nmos w=2u l=0.13u ng=1
