@@ -171,7 +171,10 @@ machine otherwise idle. Its verdict was SIGNOFF PASS for the drawn core and SIGN
 for the stage, for one reason only: the memory row, met at every corner since the range
 limit, still stood on the pending list, and signoff fails a pending row under which
 nothing fails. The row is off the list since. The three rows it missed
-(strongarm_offset, power_saturated and logic_bench) are all on the pending list. That is still half again the 30-minute aim for
+(strongarm_offset, power_saturated and logic_bench) are all on the pending list. A second
+clean-clone run, of commit c246c25 on the same circuit with the row removed, gave every
+figure of the first run again (the same values.csv) and ended in SIGNOFF PASS for the
+drawn core and SIGNOFF OPEN for the stage, in 48 minutes (2858 s, 02:50 to 03:38 UTC). That is still half again the 30-minute aim for
 CI (pending list).
 
 Recorded runs outside CI, each with its commit. The sweeps of ea5e846 are of this circuit;
