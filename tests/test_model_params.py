@@ -241,30 +241,35 @@ def test_model_stops_on_a_bad_parameter_file(model_binary, tmp_path, change):
     assert done.returncode != 0
 
 
-REBUILD_BENCH = """
+def model_bench(name, vin, body):
+    """A testbench around one model instance, converting vin, with body after its declarations."""
+    return f"""
 `timescale 1ns / 1ps
-module rebuild_tb;
+module {name}_tb;
   logic convert = 0;
   real held, sar, common_mode;
   logic cmp;
   real first_held;
   hilt_ramp_model model (
-      .convert(convert), .vin(0.05), .cal(1'b0), .off_a(4'd0), .off_b(4'd0), .half_a(1'b0), .half_b(1'b0),
+      .convert(convert), .vin({vin}), .cal(1'b0), .off_a(4'd0), .off_b(4'd0), .half_a(1'b0), .half_b(1'b0),
       .held(held), .sar(sar), .common_mode(common_mode), .cmp(cmp));
   initial begin
     #10 convert = 1;
     #10 convert = 0;
-    first_held = held;
+{body}
+    $finish;
+  end
+endmodule
+"""
+
+
+REBUILD_BENCH = model_bench("rebuild", 0.05, """    first_held = held;
     model.scale_p = 1.1;
     model.rebuild();
     #10 convert = 1;
     #10 convert = 0;
     $display("held_before = %.9f", first_held);
-    $display("held_after = %.9f", held);
-    $finish;
-  end
-endmodule
-"""
+    $display("held_after = %.9f", held);""")
 
 
 def compile_bench(folder, name, text):
@@ -291,24 +296,8 @@ def test_rebuild_follows_a_source_scale(tmp_path):
     assert figures["held_after"] != pytest.approx(figures["held_before"], abs=1e-5)
 
 
-BRIGHT_BENCH = """
-`timescale 1ns / 1ps
-module bright_tb;
-  logic convert = 0;
-  real held, sar, common_mode;
-  logic cmp;
-  hilt_ramp_model model (
-      .convert(convert), .vin(0.3), .cal(1'b0), .off_a(4'd0), .off_b(4'd0), .half_a(1'b0), .half_b(1'b0),
-      .held(held), .sar(sar), .common_mode(common_mode), .cmp(cmp));
-  initial begin
-    #10 convert = 1;
-    #10 convert = 0;
-    $display("outp = %.9f", common_mode + 0.5 * held);
-    $display("held = %.9f", held);
-    $finish;
-  end
-endmodule
-"""
+BRIGHT_BENCH = model_bench("bright", 0.3, """    $display("outp = %.9f", common_mode + 0.5 * held);
+    $display("held = %.9f", held);""")
 
 
 @pytest.mark.parametrize("limit", [0.85, 0.93])
