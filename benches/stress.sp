@@ -1,13 +1,18 @@
-Hilt-Ramp device stress: every cds_sampler device over conversions with col at 0.35 V and at 0.95 V
-.param period=1u ibias=250n vrst=0.35
+Hilt-Ramp device stress: every cds_sampler device, from either state of the range limit's latch, with pixels in and beyond the range at both ends of col
+.param period=1u ibias=250n vrst=0.35 beyond=-0.6 q0=0
 .include $ROOT/benches/harness/stage.inc
 .include $ROOT/benches/harness/powerup.inc
 .include $ROOT/benches/harness/tied.inc
 .csparam period={period}
-.csparam discard={discard}
 
-* col holds vrst through both samples, at one end of its range in each transient
-Vvin vin 0 0
+* Each transient: a pixel beyond the range, then a 0 V pixel. With the reset level at
+* 0.35 V the pixel beyond the dark end takes col to 0.95 V, with it at 0.95 V the pixel
+* beyond the bright end takes col to 0.35 V, so col stays within its swing.
+Vvin vin 0 pwl(0 {beyond} {period} {beyond} {period+1n} 0)
+
+* The range limit's latch comes up in either state. It is set by ph_t and reset by ph_r,
+* which comes first, so each transient's first ph_r meets the state given here.
+.ic v(xstage.xsampler.lim_q)={q0*vdd} v(xstage.xsampler.lim_q_b)={(1-q0)*vdd}
 
 * every net that a sampler device touches, kept through the reset;
 * measure.stress fails on one left out
@@ -35,15 +40,24 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 * 0.5 ns at most; at 0.25 ns the peaks at tt read 3 to 4 mV lower
-let tstop = (discard + 1) * period
+let tstop = 2 * period
+* latch reset, then set, at each end of col
 tran 0.2n $&tstop 0 0.5n
-wrdata stress_low.dat all
-alterparam vrst=0.95
+wrdata stress_dark_reset.dat all
+alterparam q0=1
 reset
 tran 0.2n $&tstop 0 0.5n
-wrdata stress_high.dat all
-let conversions = 2 * (discard + 1)
-echo "conversions = $&conversions"
+wrdata stress_dark_set.dat all
+alterparam vrst=0.95
+alterparam beyond=0.6
+reset
+tran 0.2n $&tstop 0 0.5n
+wrdata stress_bright_set.dat all
+alterparam q0=0
+reset
+tran 0.2n $&tstop 0 0.5n
+wrdata stress_bright_reset.dat all
+echo "conversions = 8"
 shell sh $ROOT/benches/harness/cputime.sh
 .endc
 .end

@@ -47,6 +47,8 @@ def run(tmp_path):
     # col, mid (the pMOS's source), ctl
     write(tmp_path, FILES[0], [(0.35, 1.2, 1.2), (0.35, 2.1, 0.0), (0.35, 1.2, 1.2)])
     write(tmp_path, FILES[1], [(0.95, 1.2, 1.2), (0.95, 1.9, 0.95), (0.95, 1.2, 1.2)])
+    for file in FILES[2:]:
+        write(tmp_path, file, [(0.5, 1.2, 1.2), (0.5, 1.2, 1.2)])
     return tmp_path
 
 
@@ -83,10 +85,17 @@ def test_lost_net_fails(run):
         figures_of(run)
 
 
-def test_missing_file_fails(run):
-    (run / FILES[1]).unlink()
+@pytest.mark.parametrize("file", FILES)
+def test_missing_file_fails(run, file):
+    (run / file).unlink()
     with pytest.raises(BenchError, match="no"):
         figures_of(run)
+
+
+def test_worst_from_the_last_file(run):
+    # the pMOS's drain kicked below ground: its gate-drain voltage beats the first file's 2.1 V
+    write(run, FILES[-1], [(0.5, 1.2, 1.2), (0.5, 1.2, -1.0)])
+    assert figures_of(run)["vgd"] == (pytest.approx(1.2 + 1.0), "xmhigh")
 
 
 def test_garbled_line_fails(run):
