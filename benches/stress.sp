@@ -31,8 +31,8 @@ Vvin vin 0 pwl(0 {beyond} {period} {beyond} {period+1n} 0)
 + xstage.tripb xstage.ph_t_zcd xstage.xsampler.az xstage.xsampler.az_b xstage.xsampler.azd
 + xstage.xsampler.azd_b xstage.xsampler.lim_f xstage.xsampler.lim_in
 + xstage.xsampler.lim_in_d xstage.xsampler.lim_o xstage.xsampler.lim_step
-+ xstage.xsampler.lim_t_b xstage.xsampler.lim_t_m xstage.xsampler.lim_ft_m
-+ xstage.xsampler.lim_q xstage.xsampler.lim_q_b xstage.xsampler.lim_q_m xstage.xsampler.lim_qb_m
++ xstage.xsampler.lim_t_b xstage.xsampler.lim_t_m
++ xstage.xsampler.lim_q xstage.xsampler.lim_q_b
 + xstage.xsampler.az_m
 
 .control

@@ -379,3 +379,9 @@ the part of the work that will bring the check.
      - A range limit forces the trip once outp passes (vdd + vcmi)/2. Still above
        15 uW, listed.
      - power bench, power_saturated row.
+   * - F3
+     - The range limit put up to 1.70 V across lv devices at 1.32 V.
+     - minor
+     - Its latch is two inverters, set while ph_z is low; its footers are single
+       devices.
+     - stress bench, both latch states, pixels beyond the range.

@@ -757,3 +757,41 @@ a higher current than an in-range pixel's while the input is far beyond the rang
 more than a 0 V pixel's from 520 to 700 ns). Those two terms are what is left above
 15 uW. The second needs a tail whose current does not follow its drain, which is a new
 detector, and was not tried.
+
+The range limit put more than 1.5 V across lv devices
+-----------------------------------------------------
+The stress bench held col at its reset level, so it saw only in-range 0 V pixels, and its
+operating point left the limit's latch set. Started from either state of that latch, and
+with a pixel beyond each end of the range, it failed at ss_cold and 1.32 V (stress bench
+alone, core extracted, on the sampler of b04a0b4):
+
+- A latch that came up reset gave the limit no autozero through the first conversion:
+  the latch was set by ph_t. The first rise of ph_z, which takes outn from vdd to vcmi,
+  took the dummy's input from the 0.1 V of the operating point to 0.38 V below ground:
+  1.703 V across the dummy's autozero switches and 1.699 V across its pMOS gate.
+- With the latch reset, the rise of ph_r lifted the floating middle of XMlq1p and XMlq2p
+  to 1.651 V, across XMlq2p.
+- The footer's node lim_f floated once the trip had come, and the fall of ph_t through
+  XMlim_ft took it 0.155 V below ground, 1.495 V across XMlim_n under lim_o at vdd.
+
+A first mend reordered the latch's pMOS stacks, set the latch while ph_z is low, and
+drove lim_f as the output of a complex gate, to vdd while the footer is off. It read
+1.915 V across XMlqb2p, whose middle the operating point left floating at 0.09 V and the
+fall of z_b took to -0.5 V; 1.594 V across XMlim_ft, whose middle fell below ground when
+a forced trip came after ph_t had fallen; and 1.503 V between XMlim_n's gate, 0.07 V
+below ground while outp is precharged, and lim_f, kicked above vdd by the rise of ph_t
+(the same bench).
+
+The latch is now two cross-coupled inverters with an nMOS to ground on each side, set
+while ph_z is low and reset by ph_r, so it has no stack and is set before the first
+window whatever its state at power-up. The footer is two single devices to ground, on
+with az or with tripb (from ph_p until the trip; through ph_p the inverter's input is
+far below its threshold), so no edge of ph_t reaches lim_f, and lim_f carries three MIM
+units instead of one. lim_f then stays within 25 mV of ground at ss_cold and 30 mV at
+ff, -20 C, and the largest voltage across any sampler device is 1.474 V at ss_cold and
+1.440 V at ff, -20 C, both at 1.32 V (stress bench alone, core extracted). The limit's
+input still floats between its autozero windows, and the operating point leaves the
+dummy's input at 0.1 V with outn at vdd, which the first ph_z takes 0.12 V below ground
+(1.474 V between the gate and the drain of the dummy's pMOS switch at ss_cold).
+power_uw and the bright row read 14.24 and 16.63 uW, as before (power bench alone, tt,
+core extracted).

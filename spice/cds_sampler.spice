@@ -121,18 +121,17 @@ XClim_in4 lim_in outp cap_cmim w=1.84u l=1.84u
 XClim_step1 lim_in lim_step cap_cmim w=1.84u l=1.84u
 XClim_step2 lim_in lim_step cap_cmim w=1.84u l=1.84u
 
-* autozero window, ph_z after ph_t until ph_r
-* The cross-coupled devices are the smallest, and each latch node carries a small load.
-* At 0.5 um the fall of one node pulled the other 0.2 V below ground through their
-* gate-drain capacitance.
-XMlq1n lim_q ph_r vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMlq2n lim_q lim_q_b vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
-XMlq1p lim_q_m ph_r vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-XMlq2p lim_q lim_q_b lim_q_m vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
-XMlqb1n lim_q_b ph_t vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMlqb2n lim_q_b lim_q vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
-XMlqb1p lim_qb_m ph_t vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-XMlqb2p lim_q_b lim_q lim_qb_m vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+* autozero window, from the rise of ph_z until ph_r
+* The latch is set while ph_z is low and reset by ph_r, so a latch that comes up reset is
+* set before the first window. Two cross-coupled inverters with an nMOS to ground on each
+* side; with no series stack in the latch, no node of it floats. The set and reset devices
+* are about ten times as strong as the inverters' pMOS, which they overcome to flip it.
+XMlq_n lim_q lim_q_b vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+XMlq_p lim_q lim_q_b vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1
+XMlqb_n lim_q_b lim_q vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+XMlqb_p lim_q_b lim_q vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1
+XMlq_r lim_q ph_r vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMlq_s lim_q_b z_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XClim_q lim_q vss cap_cmim w=1.84u l=1.84u
 XClim_q_b lim_q_b vss cap_cmim w=1.84u l=1.84u
 * lim_q_b at the top of the stack: with z_b there, its rise at the fall of ph_z lifted the
@@ -145,16 +144,22 @@ XMaz3n az_b az vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMaz3p az_b az vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 
 * limit inverter
-* The footer is on in the autozero window and in ph_t until the trip. Elsewhere the
-* inverter would sit near its threshold, with outp at vcmi or just past the limit.
+* The footer is on in the autozero window and from ph_p until the trip; through ph_p outp
+* is at ground, and the inverter's input far below its threshold. Elsewhere the inverter
+* would sit near its threshold, with outp at vcmi or just past the limit. Each footer is
+* one device to ground, so that no edge of ph_t reaches lim_f.
 * The narrowest devices, so that the gate, whose capacitance changes as lim_in nears the
 * threshold, is a small part of the load that the limit puts on outp. With 0.3 by 2 um the
 * P ramp's load rose by 0.9 % over the range and the stage's gain by 0.13 %.
 XMlim_n lim_o lim_in lim_f vss sg13_lv_nmos w=0.15u l=1u ng=1
 XMlim_p lim_o lim_in vdd vdd sg13_lv_pmos w=0.15u l=1u ng=1
 XMlim_fz lim_f az vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMlim_ft lim_f ph_t lim_ft_m vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMlim_fr lim_ft_m tripb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMlim_fr lim_f tripb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+* lim_f floats while both footers are off, and the fall of az or tripb kicks it below
+* ground under lim_o at vdd; with three units it stays within 30 mV of ground.
+XClim_f1 lim_f vss cap_cmim w=1.84u l=1.84u
+XClim_f2 lim_f vss cap_cmim w=1.84u l=1.84u
+XClim_f3 lim_f vss cap_cmim w=1.84u l=1.84u
 XMlim_zn lim_in az lim_o vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMlim_zp lim_in az_b lim_o vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 
@@ -192,10 +197,8 @@ XMlim_p_d vdd lim_in_d vdd vdd sg13_lv_pmos w=0.15u l=1u ng=1
 XMlim_zn_d lim_in_d az lim_o vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMlim_zp_d lim_in_d az_b lim_o vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 
-* Loads on the two nodes that float between stacked devices. Bare, the footer's node was
-* kicked 0.16 V below ground by the fall of ph_t and the gate's by the start of the
-* autozero, 1.495 V across the devices above them at ss_cold and 1.32 V.
-XClim_f lim_f vss cap_cmim w=1.84u l=1.84u
+* Load on the node between the gate's nMOS. Bare, it was kicked 0.16 V below ground by
+* the start of the autozero, 1.495 V across the device above it at ss_cold and 1.32 V.
 XClim_t_m lim_t_m vss cap_cmim w=1.84u l=1.84u
 
 * estimated wire loads of the limit
