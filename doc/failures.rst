@@ -795,3 +795,7 @@ dummy's input at 0.1 V with outn at vdd, which the first ph_z takes 0.12 V below
 (1.474 V between the gate and the drain of the dummy's pMOS switch at ss_cold).
 power_uw and the bright row read 14.24 and 16.63 uW, as before (power bench alone, tt,
 core extracted).
+In the clean-clone CI run of 5b24c46 every row held where it held before, but the
+startup row read 4 conversions at tt where the run of ea5e846 read 3: the fourth
+conversion after the supply ramp is 0.53 mV from the settled result, against the
+bench's 0.5 mV. Which part of the change moves it is not traced.

@@ -261,11 +261,20 @@ def split_where(where):
     sample = re.fullmatch(r"sample (\d+)", rest)
     if sample:
         return corner, "", True
-    qualifier = rest
-    temperature = re.fullmatch(r"temp=(-?[\d.]+)", rest)
-    if temperature:
-        qualifier = f"{temperature.group(1)} C"
-    return corner, qualifier, False
+    return corner, canonical_qualifier(rest.split()), False
+
+
+def canonical_qualifier(words):
+    """One spelling of a run's conditions: key=value words by name, then the temperature."""
+    temperatures = []
+    others = []
+    for word in words:
+        temperature = re.fullmatch(r"temp=(-?[\d.]+)", word)
+        if temperature:
+            temperatures.append(f"{temperature.group(1)} C")
+        elif word:
+            others.append(word)
+    return " ".join(sorted(others) + temperatures)
 
 
 def expected_corners(spec, configuration):
@@ -273,9 +282,10 @@ def expected_corners(spec, configuration):
     qualifiers = [""]
     for key, values in spec.get("at", {}).items():
         values = values if isinstance(values, list) else [values]
-        words = [f"{number(v)} C" if key == "temp" else f"{key}={v:g}" for v in values]
+        words = [f"temp={number(v)}" if key == "temp" else f"{key}={v:g}" for v in values]
         qualifiers = [" ".join(filter(None, (q, w))) for q in qualifiers for w in words]
-    return [(corner, qualifier) for corner in corners for qualifier in qualifiers]
+    return [(corner, canonical_qualifier(qualifier.split())) for corner in corners
+            for qualifier in qualifiers]
 
 
 def status_text(spec, line_margin, pending_key, pending):

@@ -13,8 +13,7 @@ from pathlib import Path
 from measure.runlog import BenchError
 
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
-FILES = ("stress_dark_reset.dat", "stress_dark_set.dat", "stress_bright_set.dat",
-         "stress_bright_reset.dat")
+FILES = ("stress_dark_reset.dat", "stress_bright_set.dat")
 GROUND = "0"
 
 

@@ -85,3 +85,12 @@ def test_corners_of_a_row_run_at_a_supply_and_temperatures():
     assert expected_corners({"corners": ["tt"], "at": {"temp": [27, 85]}}, configuration) == [
         ("tt", "27 C"), ("tt", "85 C")]
     assert expected_corners({}, configuration) == [("tt", ""), ("ss_cold", "")]
+
+
+def test_a_supply_with_a_temperature_matches_the_run_in_either_order():
+    from doc.plots import split_where
+    configuration = {"corner": [{"name": "tt"}, {"name": "ff_hot"}]}
+    expected = expected_corners({"corners": ["ff_hot"], "at": {"vdd": 1.32, "temp": -20}}, configuration)
+    assert expected == [("ff_hot", "vdd=1.32 -20 C")]
+    assert split_where("ff_hot temp=-20 vdd=1.32") == ("ff_hot", "vdd=1.32 -20 C", False)
+    assert split_where("tt temp=85") == ("tt", "85 C", False)

@@ -47,8 +47,6 @@ def run(tmp_path):
     # col, mid (the pMOS's source), ctl
     write(tmp_path, FILES[0], [(0.35, 1.2, 1.2), (0.35, 2.1, 0.0), (0.35, 1.2, 1.2)])
     write(tmp_path, FILES[1], [(0.95, 1.2, 1.2), (0.95, 1.9, 0.95), (0.95, 1.2, 1.2)])
-    for file in FILES[2:]:
-        write(tmp_path, file, [(0.5, 1.2, 1.2), (0.5, 1.2, 1.2)])
     return tmp_path
 
 
