@@ -799,3 +799,15 @@ In the clean-clone CI run of 5b24c46 every row held where it held before, but th
 startup row read 4 conversions at tt where the run of ea5e846 read 3: the fourth
 conversion after the supply ramp is 0.53 mV from the settled result, against the
 bench's 0.5 mV. Which part of the change moves it is not traced.
+
+The far ends of the ramp source's long nMOS devices were out of a tie's reach
+------------------------------------------------------------------------------
+The kit's latch-up rule LU.b allows at most 20 um from any part of n+ diffusion outside
+an n well to a substrate tie. In the ramp source's upper nMOS row the ties were 0.78 um
+squares at the row's channel edge, and the 24 um long devices there (the ibias mirror
+units, the cascode feed and diode lines, the start-up comparator's tail) reach 24.7 um
+up from it: the top 4 um of thirteen diffusions lay beyond 20 um. The kit's own deck did
+not flag them, because it flags only a diffusion with no tie in reach at all. Each nmos
+row's ties now run the height of the row's tallest device, so every part of every n+
+diffusion is within a few um of one; tests/test_latchup.py holds each part of the drawn
+blocks to the kit's LU.b value.

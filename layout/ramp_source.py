@@ -304,20 +304,26 @@ def array_cell(layout, name):
     return cell, access
 
 
-def tap_cell(layout, well):
-    name = f"{NAME}_tap_{well}"
+def tap_cell(layout, well, height=None, end="bottom"):
+    """A substrate or well tie. An nmos row's ties run the height of its tallest device, so every
+    part of each n+ diffusion in the row, the far end of a 24 um device too, lies within a few um
+    of one and well inside the kit's latch-up spacing (LU.b, 20 um); the via up to Metal2 sits at
+    the channel's end."""
     centre = 0.39 if well == "n" else 0.5
     rail = "vss" if well == "n" else "vdd"
+    length = max(snap(height - 0.1), 0.78) if (well == "n" and height) else 0.78
+    y_via = centre if end == "bottom" else snap(length - centre)
+    name = f"{NAME}_tap_{well}" + (f"_{round(length * 1000)}_{end}" if length > 0.78 else "")
     if layout.has_cell(name):
-        return layout.cell(name), [(rail, centre, centre)]
+        return layout.cell(name), [(rail, centre, y_via)]
     cell = layout.create_cell(name)
     if well == "n":
-        kit.place(cell, kit.pcell(layout, "ptap1"), 0, 0)
+        kit.place(cell, kit.pcell(layout, "ptap1", w="0.78u", l=f"{length}u"), 0, 0)
     else:
         # a 1 um ntap1 keeps its buried n layer wide enough
         kit.place(cell, kit.pcell(layout, "ntap1", w="1u", l="1u"), 0, 0)
-    kit.via_stack(cell, centre, centre, "Metal1", "Metal2")
-    return cell, [(rail, centre, centre)]
+    kit.via_stack(cell, centre, y_via, "Metal1", "Metal2")
+    return cell, [(rail, centre, y_via)]
 
 
 def orient(orientation):
@@ -380,17 +386,26 @@ def draw(layout):
                # Straps that come down into a channel shared with the row below run on Metal4,
                # so the two rows' straps never meet.
                "layer": "Metal4" if direction == "down" and shared else "Metal2"}
-        x = 0.0
+        built = []
         for item in items:
             if item[0] == "tap":
-                cell, access = tap_cell(layout, well)
-                trans = orient("R0")
+                built.append(None)
+                continue
             elif item[0] == "array":
                 cell, access = array_cell(layout, item[1])
                 trans = orient("R0" if direction == "up" else "MX")
             else:
                 cell, access = device_cell(layout, item[0])
                 trans = orient(item[1])
+            built.append((cell, access, trans))
+        tallest = max((trans * cell.dbbox()).height() for cell, _, trans in filter(None, built))
+        x = 0.0
+        for entry in built:
+            if entry is None:
+                cell, access = tap_cell(layout, well, tallest, "bottom" if direction == "down" else "top")
+                trans = orient("R0")
+            else:
+                cell, access, trans = entry
             box = trans * cell.dbbox()
             trans = pya.DCplxTrans(snap(x - box.left), 0) * trans
             row["items"].append((cell, trans, access))

@@ -163,6 +163,9 @@ three (zcd 102, ramp_source 84 and out_switch 23 devices), and the extracted wir
 606, 673 and 37 fF for areas of 5466, 8185 and 596 um2 (doc/core.png). The switch delay
 is timed from the trip to the rise of the hold switches' gate, one inverter earlier
 than before the plates lost their nMOS.
+The sign-off's DRC holds a diffusion to the kit's latch-up spacing (LU.b, 20 um to a
+substrate tie) only where no tie is in reach at all; tests/test_latchup.py holds every
+part of each n+ diffusion of the three drawn blocks to it, and they meet it.
 
 Every planted fault was caught in that run: the join gate track beside sarp
 (tests/faults/out_switch_join_beside_sarp.patch) by the hold_injection row of the drawn

@@ -293,7 +293,10 @@ Supply power of the whole stage at tt as the power bench measures it (power benc
 
 
 In the same run the drawn core had no DRC violation and matched in netgen LVS
-(zcd 102, ramp_source 84 and out_switch 23 devices).
+(zcd 102, ramp_source 84 and out_switch 23 devices). Every part of each n+ diffusion of
+the three blocks lies within the kit's latch-up spacing (LU.b, 20 um) of a substrate tie
+(tests/test_latchup.py, in the same run); the sign-off's DRC flags a diffusion against
+that rule only where no tie is in reach at all.
 
 ![core.png](core.png)
 
