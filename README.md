@@ -80,13 +80,9 @@ pedestal.
 ## Results
 
 Every figure in the two tables below comes from one run of `.ci/run` on a clean clone
-of commit 5b24c46 on 2026-12-23 (`signoff run` on signoff/hilt_ramp_core.toml and then
-signoff/hilt_ramp.toml). The circuit of that commit is that of this one. After it, the
-stress bench was cut from four transients to two (the latch reset with the dark end, set
-with the bright end; on this circuit the four gave the same figures in pairs), its rows
-were moved ahead of the short ones, and documents and the pending list changed; the
-stress figures at ss_cold were run again on the cut bench alone (1.462, 1.462, 1.474 V
-at -20 C and 1.32 V, the same). zcd, ramp_source and out_switch are simulated from their extracted layouts
+of commit 3d4e2db on 2026-12-24 (`signoff run` on signoff/hilt_ramp_core.toml and then
+signoff/hilt_ramp.toml). The circuit and layout of that commit are those of this one.
+zcd, ramp_source and out_switch are simulated from their extracted layouts
 (capacitance only); cds_sampler and strongarm are still schematics with estimated wire
 and plate loads, so every stage figure is from the stage with its core extracted. No
 figure of the stage comes from the model; the model row compares it with the stage. Offset rows take five fixed-seed
@@ -96,31 +92,31 @@ keeps at the end of its hold (470 ns of the next period).
 
 | row | limit | tt | ss_cold | ff_hot | status |
 | --- | --- | --- | --- | --- | --- |
-| gain | 3.96 to 4.04 V/V | 4.0172 | 4.0194 | 4.0236 | met |
-| inl (what the SAR keeps) | at most 2 mV | 0.27 | 0.36 | 0.11 | met |
-| memory (spread of 0 V after both ends and both clipped pixels) | at most 0.5 mV | 0.21 | 0.31 | 0.19 | met |
+| gain | 3.96 to 4.04 V/V | 4.0173 | 4.0194 | 4.0237 | met |
+| inl (what the SAR keeps) | at most 2 mV | 0.27 | 0.31 | 0.11 | met |
+| memory (spread of 0 V after both ends and both clipped pixels) | at most 0.5 mV | 0.19 | 0.34 | 0.17 | met |
 | offset, trimmed (on the SAR plates, five samples) | -2.5 to 2.5 mV | -1.22 to +0.40 | -0.86 to +0.39 | -0.90 to +0.26 | met |
 | offset, untrimmed (reported, last conversion before the search) | none | +2.4 to +4.2 | +6.8 to +8.8 | +0.1 to +1.7 | reported |
 | noise (estimate from .noise and kT/C) | at most 450 uVrms | 299 (27 C), 369 (85 C) |  |  | met |
 | power, 1.2 V, 27 C, 1 MS/s, after the discarded conversions | at most 15 uW | 14.24 |  |  | met |
 | power_saturated (a row of bright pixels beyond the range, each stopped by the range limit) | at most 15 uW | 16.63 |  |  | missed, pending |
 | calibration (codes reached from -15 and +15) | at most 12 cycles | 6 | 6 | 6 | met |
-| function_tt, function (frame error on the SAR plates) | at most 17 mV | 2.93 | 4.79 | 4.47 | met |
-| kept_off (worst sample off the plates' line, reported) | 5 mV gate | 2.05 | 1.97 | 2.58 | within the gate |
-| held_error (frame error on the held result before ph_z, reported) | none | 5.23 | 3.20 | 7.66 | reported |
-| handoff (common mode at the hold and on the SAR plates) | at most 120 mV | 34.8 | 66.8 | 45.4 | met |
-| hold_margin (output switch open before ph_z) | at least 2 ns | 80.6 | 72.2 | 105 | met |
+| function_tt, function (frame error on the SAR plates) | at most 17 mV | 2.94 | 4.79 | 4.48 | met |
+| kept_off (worst sample off the plates' line, reported) | 5 mV gate | 2.04 | 1.97 | 2.58 | within the gate |
+| held_error (frame error on the held result before ph_z, reported) | none | 5.23 | 3.21 | 7.67 | reported |
+| handoff (common mode at the hold and on the SAR plates) | at most 120 mV | 34.8 | 67.0 | 45.4 | met |
+| hold_margin (output switch open before ph_z) | at least 2 ns | 80.5 | 72.1 | 105 | met |
 | sar_share (frame bench) | at least 0.90 | 0.950 | 0.953 | 0.946 | met |
 | startup (conversions to discard after vdd alone ramps over 500 ns) | at most 4 | 4 | 4 | 3 | met |
 | strongarm_offset (on the SAR plates, ten samples) | -3.3 to 3.3 mV | -2.88 to +2.13 | -3.38 to +1.88 | -2.63 to +2.63 | missed at ss_cold sample 8, pending |
 | sampler_vds, sampler_vgs, sampler_vgd (largest voltage across any cds_sampler device, supply at 1.32 V, the range limit's latch started reset and set, a pixel beyond each end of the range) | at most 1.5 V | 1.448, 1.448, 1.446 | 1.462, 1.462, 1.474 | 1.431, 1.431, 1.429 | met |
 | sampler_vds_cold, sampler_vgs_cold, sampler_vgd_cold (the same at -20 C) | at most 1.5 V | 1.456, 1.456, 1.454 | | 1.440, 1.440, 1.438 | met |
 | logic_reset (Icarus) | 0 unknown outputs | 0 | | | met |
-| model (what the SAR keeps, the model against the stage with its core extracted, tt only) | at most 1.5 mV | 0.78 | | | met |
+| model (what the SAR keeps, the model against the stage with its core extracted, tt only) | at most 1.5 mV | 0.76 | | | met |
 | logic_bench (searches around the model, StrongARM noise on) | 0 failures | 27 of 888 | | | missed, pending |
 | logic_quiet (the same searches, noise off) | 0 failures | 0 | | | met |
 | flow_violations, flow_setup, flow_hold (cal_search, slow and fast corners, 5% derate) | 0, at least 0 ns, at least 0 ns | 0, 2.96, 0.108 | | | met |
-| gain_2ms, inl_2ms (stretch) | 3.96 to 4.04 V/V, at most 2 mV | 4.0027, 1.28 | | | met |
+| gain_2ms, inl_2ms (stretch) | 3.96 to 4.04 V/V, at most 2 mV | 4.0029, 1.24 | | | met |
 | power_8uw (stretch) | at most 8 uW | 14.24 | | | missed |
 
 The model (doc/model.rst) takes its parameters from block decks that the model bench
@@ -160,12 +156,12 @@ extracted, SIGNOFF PASS in the same run:
 The trim step is read on xp - xn; the stage's Cx / (4 C2) of about 1.85 turns it into
 an input-referred step. DRC found no violation in the three blocks, LVS matched all
 three (zcd 102, ramp_source 84 and out_switch 23 devices), and the extracted wiring is
-606, 673 and 37 fF for areas of 5466, 8185 and 596 um2 (doc/core.png). The switch delay
+606, 675 and 37 fF for areas of 5466, 8185 and 596 um2 (doc/core.png). The switch delay
 is timed from the trip to the rise of the hold switches' gate, one inverter earlier
 than before the plates lost their nMOS.
 The sign-off's DRC holds a diffusion to the kit's latch-up spacing (LU.b, 20 um to a
 substrate tie) only where no tie is in reach at all; tests/test_latchup.py holds every
-part of each n+ diffusion of the three drawn blocks to it, and they meet it.
+part of each n+ diffusion of the three drawn blocks to it, and in the same run they met it.
 
 Every planted fault was caught in that run: the join gate track beside sarp
 (tests/faults/out_switch_join_beside_sarp.patch) by the hold_injection row of the drawn
@@ -174,14 +170,14 @@ model with the comparator's noise off (logic_quiet), cal_search enabling the hal
 of the bank under trial and bank b's half-step device drawn at a full step, which moves
 the model's step_half_b.
 
-The run took 110 minutes of wall time (6620 s, 08:38 to 10:29 UTC, empty HOME), with the
-machine otherwise idle, and 785 CPU minutes; the stage benches' conversions cost about
-twice what they cost alone (offset bench 102 to 126 s a conversion). Its verdict was
-SIGNOFF PASS for the drawn core and SIGNOFF OPEN for the stage: the three rows it missed
-(strongarm_offset, power_saturated and logic_bench) are all on the pending list. The
-startup row reads 4 at tt, where the run of ea5e846 read 3: its fourth conversion is
-0.53 mV from the settled result, against the bench's 0.5 mV. That is far past the
-30-minute aim for CI (pending list).
+The run took 58 minutes of wall time (3467 s, 10:42 to 11:40 UTC, empty HOME), with the
+machine otherwise idle, and 420 CPU minutes; the offset bench's conversions cost 62 to
+68 s each. Its verdict was SIGNOFF PASS for the drawn core and SIGNOFF OPEN for the
+stage: the three rows it missed (strongarm_offset, power_saturated and logic_bench) are
+all on the pending list. The startup row reads 4 at tt, its limit, where the run of
+ea5e846 read 3: the fourth conversion after the supply ramp is 0.51 mV from the settled
+result on the held output, against the bench's 0.5 mV. The run is past the 30-minute aim
+for CI (pending list).
 
 Recorded runs outside CI, each with its commit. The sweeps of ea5e846 are of the first
 circuit with the range limit, before its latch and footer were redrawn; the others are of
