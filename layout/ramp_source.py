@@ -304,14 +304,14 @@ def array_cell(layout, name):
     return cell, access
 
 
-def tap_cell(layout, well, height=None, end="bottom"):
+def tap_cell(layout, well, height, end):
     """A substrate or well tie. An nmos row's ties run the height of its tallest device, so every
     part of each n+ diffusion in the row, the far end of a 24 um device too, lies within a few um
     of one and well inside the kit's latch-up spacing (LU.b, 20 um); the via up to Metal2 sits at
     the channel's end."""
     centre = 0.39 if well == "n" else 0.5
     rail = "vss" if well == "n" else "vdd"
-    length = max(snap(height - 0.1), 0.78) if (well == "n" and height) else 0.78
+    length = max(snap(height - 0.1), 0.78) if well == "n" else 0.78
     y_via = centre if end == "bottom" else snap(length - centre)
     name = f"{NAME}_tap_{well}" + (f"_{round(length * 1000)}_{end}" if length > 0.78 else "")
     if layout.has_cell(name):
@@ -391,7 +391,7 @@ def draw(layout):
             if item[0] == "tap":
                 built.append(None)
                 continue
-            elif item[0] == "array":
+            if item[0] == "array":
                 cell, access = array_cell(layout, item[1])
                 trans = orient("R0" if direction == "up" else "MX")
             else:

@@ -20,7 +20,7 @@ sys.path.insert(0, str(ROOT / "layout"))
 
 import kit  # noqa: E402
 
-KLAYOUT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "klayout"
+KLAYOUT = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "klayout"
 RULES = KLAYOUT / "tech" / "drc" / "rule_decks" / "sg13g2_tech_default.json"
 
 
@@ -84,9 +84,7 @@ def test_strip_tied_at_both_ends_has_none():
 
 
 def test_drawn_blocks_keep_every_part_of_n_plus_within_reach_of_a_tie():
-    env = dict(os.environ, KLAYOUT_PATH=str(KLAYOUT))
-    subprocess.run(["klayout", "-zz", "-r", str(ROOT / "layout" / "core.py")], cwd=ROOT, env=env, check=True,
-                   capture_output=True, timeout=300)
+    subprocess.run(["make", "layout"], cwd=ROOT, check=True, capture_output=True, timeout=300)
     bound = bound_um()
     misses = {}
     for name in blocks():
